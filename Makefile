@@ -1,0 +1,44 @@
+# Herecov cell library: `make` builds every cell and view, `make test` builds and checks.
+
+PYTHON312 := $(shell PYENV_VERSION=3.12.1 python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null)
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+UV := $(PYTHON312) -m uv
+CELLS := pfal_tap pfal_buf
+
+.PHONY: all venv cells lef test pytest signoff sizing clean
+
+all: cells
+
+venv: $(VENV)/installed
+
+# ihp-gdsfactory 2.0.1 also requires gdsfactoryplus, which we don't use, so it goes in without its
+# dependencies after requirements.txt has brought the ones we need.
+$(VENV)/installed: requirements.txt
+	@test -n "$(PYTHON312)" || { echo "Python 3.12.1 from pyenv is missing"; exit 1; }
+	$(UV) --version >/dev/null 2>&1 || $(PYTHON312) -m pip install -q --no-cache-dir uv
+	$(UV) venv -q --allow-existing --python $(PYTHON312) $(VENV)
+	$(UV) pip install -q --python $(PYTHON) -r requirements.txt
+	$(UV) pip install -q --python $(PYTHON) --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+cells: venv
+	$(PYTHON) -m herecov.cells.build --gds build/gds --lef build/lef $(CELLS)
+
+# Copy the LEF views that `make cells` wrote over the committed ones.
+lef: cells
+	cp build/lef/*.lef lef/
+
+test: pytest signoff
+
+pytest: cells
+	$(PYTHON) -m pytest -q
+
+signoff: cells
+	signoff run signoff/herecov.toml
+
+sizing: venv
+	$(PYTHON) -m herecov.sim.sizing
+
+clean:
+	rm -rf build

@@ -1,0 +1,202 @@
+pfal_buf sizing
+===============
+
+The cell
+--------
+
+pfal_buf is the PFAL gate of the architecture with one true-side and one
+complement-side tree device. Every device is an ``sg13_lv_nmos`` or
+``sg13_lv_pmos`` with L = 0.13 um. We sized three widths, and the table gives
+the widths we recommend.
+
+======  ======  ======  ======  ======  ============  ======================
+device  drain   gate    source  bulk    width         recommended width (um)
+======  ======  ======  ======  ======  ============  ======================
+MP1     Y       Y_b     PCK     PCK     latch PMOS    0.50
+MP2     Y_b     Y       PCK     PCK     latch PMOS    0.50
+MN1     Y       Y_b     VSS     VSS     latch NMOS    0.30
+MN2     Y_b     Y       VSS     VSS     latch NMOS    0.30
+MF      PCK     A       Y       VSS     tree          0.50
+MFB     PCK     A_b     Y_b     VSS     tree          0.50
+======  ======  ======  ======  ======  ============  ======================
+
+The bench
+---------
+
+The bench ``herecov/sim/benches/pfal_buf_chain.sp`` is a schematic chain of
+five pfal_buf stages. Stages 1 to 4 run on PCK1 to PCK4, and stage 5 runs on
+PCK1 again, from its own copy of the source so that its clock energy is
+measured apart. The power clocks are ideal trapezoids with ramps of T/4 and a
+peak at the corner supply, and each phase lags the one before by T/4. Every
+output rail carries 2 fF of extra load. Stage 1 is driven by an ideal
+dual-rail source on the phase before PCK1 with the bits
+1 1 0 0 1 0 1 1 1 0 0 0, repeated, so the data change after runs of one, two
+and three of the opposite value. Each run lasts 16 cycles, and ngspice ends
+a run that goes astray after 400000 time steps.
+
+We ran the grid below, 36 points in all, with the latch NMOS at 0.30 um
+throughout.
+
+================  ===============================================
+item              values
+================  ===============================================
+tree width        0.30, 0.50 and 0.80 um
+latch PMOS width  0.30 and 0.50 um
+corner            tt at 1.2 V and 25 C, ss at 1.08 V and 125 C
+PCK frequency     100 MHz, 500 MHz and 1 GHz
+================  ===============================================
+
+How a point is judged
+---------------------
+
+A point passes when every stage holds the input's value in every hold quarter
+of the run, including every data change. The high rail must stay at or above
+90% of the PCK peak and the low rail at or below 10% of it plus a residue
+allowance of 0.10 V. That allowance keeps a passing low rail below the
+threshold of the next stage's tree.
+
+We judge the second half of each hold quarter. An adiabatic output trails PCK
+by the time constant of its charging path, and after a data change it also
+has to pull the old rail down from its residue, so the first half of hold is
+left for it to settle. A stage that settles too late shows up as a miss in the
+stages after it. The results table also gives the worst levels at the very
+start of hold, where no point at 1 GHz would pass.
+
+The PCK energy per stage and cycle is the mean over stages 2 to 4, which have
+a real driver and a real load. For each stage we integrate the power of its
+PCK source, v times i, on ngspice's own time points over the 12 cycles after
+two settling cycles, which is one whole data pattern. Delivered energy is the
+positive part, recovered energy the negative part as a positive number, and
+net energy their difference. A point that misses has no energy figure.
+
+How to reproduce
+----------------
+
+From the repository root::
+
+    python -m herecov.sim.sizing
+
+The script reads each run through ``herecov/sim/runs.py``, so a run whose log
+shows an aborted transient, a failed measure or an ngspice error, or whose
+data stop short, fails there. Runs go six at a time, with one ngspice thread
+each, and the whole grid took about a minute and a half. Every figure on this
+page came from one run of that command, and each row's run folder is named
+after its point, as in ``build/sizing/ss_500MHz_tree0.50_latn0.30_latp0.50``.
+The script writes the same tables to ``build/sizing/results.rst`` and the
+per-hold misses to ``build/sizing/results.json``. No run failed in the reader.
+
+Results
+-------
+
+Widths are given as tree / latch NMOS / latch PMOS. The highest frequency is
+the highest of the three grid frequencies at which every stage follows every
+data change.
+
+==================  ======  ===============  =====================
+widths (um)         corner  highest f (MHz)  net energy there (fJ)
+==================  ======  ===============  =====================
+0.30 / 0.30 / 0.30  tt      500              1.48
+0.30 / 0.30 / 0.30  ss      100              0.65
+0.30 / 0.30 / 0.50  tt      500              1.43
+0.30 / 0.30 / 0.50  ss      500              1.63
+0.50 / 0.30 / 0.30  tt      1000             2.24
+0.50 / 0.30 / 0.30  ss      500              1.69
+0.50 / 0.30 / 0.50  tt      1000             2.08
+0.50 / 0.30 / 0.50  ss      500              1.55
+0.80 / 0.30 / 0.30  tt      1000             2.36
+0.80 / 0.30 / 0.30  ss      500              1.77
+0.80 / 0.30 / 0.50  tt      1000             2.18
+0.80 / 0.30 / 0.50  ss      500              1.62
+==================  ======  ===============  =====================
+
+Every point of the grid:
+
+==================  ======  =======  ============  =====================  ============================  ==============  ==============  ========
+widths (um)         corner  f (MHz)  follows       high / low judged (V)  high / low at hold start (V)  delivered (fJ)  recovered (fJ)  net (fJ)
+==================  ======  =======  ============  =====================  ============================  ==============  ==============  ========
+0.30 / 0.30 / 0.30  tt      100      yes           1.20 / 0.00            1.19 / 0.00                   3.79            3.24            0.55
+0.30 / 0.30 / 0.30  tt      500      yes           1.20 / 0.00            0.87 / 0.21                   4.34            2.87            1.48
+0.30 / 0.30 / 0.30  tt      1000     no, 35 of 76  0.66 / 0.49            0.58 / 0.56                   miss
+0.30 / 0.30 / 0.30  ss      100      yes           1.08 / 0.00            1.06 / 0.00                   3.16            2.52            0.65
+0.30 / 0.30 / 0.30  ss      500      no, 35 of 76  0.63 / 0.41            0.52 / 0.50                   miss
+0.30 / 0.30 / 0.30  ss      1000     no, 37 of 76  0.00 / 1.09            0.05 / 0.77                   miss
+0.30 / 0.30 / 0.50  tt      100      yes           1.20 / 0.00            1.19 / 0.00                   4.13            3.60            0.53
+0.30 / 0.30 / 0.50  tt      500      yes           1.20 / 0.00            0.93 / 0.23                   4.71            3.28            1.43
+0.30 / 0.30 / 0.50  tt      1000     no, 7 of 76   1.06 / 0.11            0.63 / 0.55                   miss
+0.30 / 0.30 / 0.50  ss      100      yes           1.08 / 0.00            1.07 / 0.00                   3.42            2.81            0.61
+0.30 / 0.30 / 0.50  ss      500      yes           1.02 / 0.04            0.57 / 0.49                   4.08            2.45            1.63
+0.30 / 0.30 / 0.50  ss      1000     no, 37 of 76  0.00 / 1.09            0.06 / 0.88                   miss
+0.50 / 0.30 / 0.30  tt      100      yes           1.20 / 0.00            1.19 / 0.00                   4.46            3.90            0.56
+0.50 / 0.30 / 0.30  tt      500      yes           1.20 / 0.00            0.95 / 0.11                   4.96            3.45            1.51
+0.50 / 0.30 / 0.30  tt      1000     yes           1.09 / 0.03            0.66 / 0.49                   5.21            2.97            2.24
+0.50 / 0.30 / 0.30  ss      100      yes           1.08 / 0.00            1.06 / 0.00                   3.67            3.03            0.65
+0.50 / 0.30 / 0.30  ss      500      yes           1.02 / 0.01            0.59 / 0.44                   4.17            2.49            1.69
+0.50 / 0.30 / 0.30  ss      1000     no, 55 of 76  0.00 / 1.10            0.02 / 0.78                   miss
+0.50 / 0.30 / 0.50  tt      100      yes           1.20 / 0.00            1.19 / 0.00                   4.79            4.26            0.52
+0.50 / 0.30 / 0.50  tt      500      yes           1.20 / 0.00            1.02 / 0.13                   5.31            3.89            1.41
+0.50 / 0.30 / 0.50  tt      1000     yes           1.17 / 0.01            0.68 / 0.50                   5.58            3.49            2.08
+0.50 / 0.30 / 0.50  ss      100      yes           1.08 / 0.00            1.07 / 0.00                   3.92            3.33            0.59
+0.50 / 0.30 / 0.50  ss      500      yes           1.07 / 0.00            0.62 / 0.45                   4.44            2.89            1.55
+0.50 / 0.30 / 0.50  ss      1000     no, 53 of 76  0.00 / 1.09            0.04 / 0.89                   miss
+0.80 / 0.30 / 0.30  tt      100      yes           1.20 / 0.00            1.18 / 0.00                   5.48            4.87            0.61
+0.80 / 0.30 / 0.30  tt      500      yes           1.20 / 0.00            0.99 / 0.06                   5.93            4.30            1.63
+0.80 / 0.30 / 0.30  tt      1000     yes           1.15 / 0.01            0.71 / 0.43                   6.01            3.65            2.36
+0.80 / 0.30 / 0.30  ss      100      yes           1.08 / 0.00            1.06 / 0.00                   4.48            3.78            0.70
+0.80 / 0.30 / 0.30  ss      500      yes           1.05 / 0.01            0.63 / 0.39                   4.84            3.07            1.77
+0.80 / 0.30 / 0.30  ss      1000     no, 54 of 76  0.00 / 1.10            0.00 / 0.78                   miss
+0.80 / 0.30 / 0.50  tt      100      yes           1.20 / 0.00            1.19 / 0.00                   5.79            5.24            0.55
+0.80 / 0.30 / 0.50  tt      500      yes           1.20 / 0.00            1.07 / 0.07                   6.27            4.79            1.48
+0.80 / 0.30 / 0.50  tt      1000     yes           1.18 / 0.01            0.73 / 0.45                   6.44            4.26            2.18
+0.80 / 0.30 / 0.50  ss      100      yes           1.08 / 0.00            1.07 / 0.00                   4.71            4.10            0.61
+0.80 / 0.30 / 0.50  ss      500      yes           1.07 / 0.01            0.66 / 0.41                   5.16            3.54            1.62
+0.80 / 0.30 / 0.50  ss      1000     no, 43 of 76  0.00 / 1.10            0.04 / 0.89                   miss
+==================  ======  =======  ============  =====================  ============================  ==============  ==============  ========
+
+The first miss of each point that misses, with the stage, the cycle of the
+run and the bit it should hold:
+
+==================================================  ======================================================================
+run folder                                          first miss
+==================================================  ======================================================================
+build/sizing/tt_1000MHz_tree0.30_latn0.30_latp0.30  stage 1 cycle 2 bit 0: high rail down to 1.05 V, low rail up to 0.06 V
+build/sizing/ss_500MHz_tree0.30_latn0.30_latp0.30   stage 1 cycle 2 bit 0: high rail down to 0.95 V, low rail up to 0.06 V
+build/sizing/ss_1000MHz_tree0.30_latn0.30_latp0.30  stage 1 cycle 2 bit 0: high rail down to 0.35 V, low rail up to 0.71 V
+build/sizing/tt_1000MHz_tree0.30_latn0.30_latp0.50  stage 5 cycle 2 bit 0: high rail down to 1.06 V, low rail up to 0.11 V
+build/sizing/ss_1000MHz_tree0.30_latn0.30_latp0.50  stage 1 cycle 2 bit 0: high rail down to 0.42 V, low rail up to 0.70 V
+build/sizing/ss_1000MHz_tree0.50_latn0.30_latp0.30  stage 1 cycle 2 bit 0: high rail down to 0.58 V, low rail up to 0.49 V
+build/sizing/ss_1000MHz_tree0.50_latn0.30_latp0.50  stage 1 cycle 2 bit 0: high rail down to 0.65 V, low rail up to 0.47 V
+build/sizing/ss_1000MHz_tree0.80_latn0.30_latp0.30  stage 1 cycle 2 bit 0: high rail down to 0.66 V, low rail up to 0.41 V
+build/sizing/ss_1000MHz_tree0.80_latn0.30_latp0.50  stage 1 cycle 2 bit 0: high rail down to 0.77 V, low rail up to 0.35 V
+==================================================  ======================================================================
+
+At 1 GHz and ss no width set follows the data. The first change of the
+pattern, a 0 after two 1s, already misses the levels in stage 1, and later
+stages take the wrong value, as the design review found. A 0.30 um tree also
+misses at tt and 1 GHz, and with a 0.30 um latch PMOS also at ss and 500 MHz.
+There the high rail of stage 1 only reaches 1.05 V and 0.95 V after a data
+change, and the later stages lose it. With a 0.30 um tree and a 0.50 um latch
+PMOS at tt and 1 GHz, only stage 5 misses, by 20 mV. Stage 5 has no stage
+after it, so this may be partly an edge of the bench, but we count it as a
+miss.
+
+Recommendation
+--------------
+
+We recommend a 0.50 um tree, a 0.30 um latch NMOS and a 0.50 um latch PMOS.
+It is the narrowest tree that follows the data up to 1 GHz at tt and 500 MHz
+at ss, and the wider latch PMOS raises the judged high rail at those two
+points to 1.17 V and 1.07 V, about 0.1 V above the limit, where the 0.30 um
+latch PMOS leaves 0.01 V at tt and 1 GHz. It also has the lowest net PCK
+energy of the six sets at every point where any set follows the data.
+
+What was not run
+----------------
+
+These are schematic runs without layout parasitics, on ideal trapezoid clocks
+with no clock generator or rail resistance, and with the 2 fF rail load
+standing in for wiring. We did not vary the latch NMOS width, the supply
+within a corner (the design review's miss at tt with 1.08 V), mismatch or any
+corner other than tt and ss. The energy study's independent recomputation and
+step-halving test were not part of this run, and the DCDB family was not
+sized. The widths must be confirmed on the extracted pfal_buf in the pipeline
+bench.

@@ -1,0 +1,65 @@
+import subprocess
+import sys
+
+import pytest
+
+from herecov.cells import build, pfal
+from herecov.cells import template as t
+
+
+def run_build(tmp_path, *cells):
+    return subprocess.run(
+        [sys.executable, "-m", "herecov.cells.build", "--gds", str(tmp_path / "gds"), "--lef", str(tmp_path / "lef"), *cells],
+        capture_output=True, text=True,
+    )
+
+
+@pytest.mark.parametrize("request_text, message", [
+    ("pfal_buf:tree_width=0.502", "off the 5 nm grid"),
+    ("pfal_buf:nmos_width=0.145", "below the kit minimum"),
+    ("pfal_buf:pmos_width=1.185", "does not fit"),
+    ("pfal_buf:tree_width=abc", "not a number"),
+    ("pfal_buf:gate_length=0.2", "unknown parameter"),
+    ("pfal_tap:tree_width=0.5", "unknown parameter"),
+    ("nokit_inv", "unknown cell"),
+])
+def test_bad_request_writes_nothing(tmp_path, request_text, message):
+    result = run_build(tmp_path, "pfal_tap", request_text)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert not (tmp_path / "gds").exists() and not (tmp_path / "lef").exists()
+
+
+def test_limits_are_accepted_exactly():
+    pfal.pfal_buf(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
+    pfal.pfal_buf(pmos_width=1.18)
+
+
+def test_build_writes_every_view(tmp_path):
+    result = run_build(tmp_path, "pfal_tap", "pfal_buf:tree_width=0.6")
+    assert result.returncode == 0, result.stderr
+    for name in ("pfal_tap", "pfal_buf"):
+        assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0
+        assert (tmp_path / "lef" / f"{name}.lef").read_text().startswith("# Written by herecov/cells/build.py")
+    assert (tmp_path / "lef" / "herecov_site.lef").exists()
+
+
+def test_every_row_cell_is_on_the_template():
+    for generator in build.GENERATORS.values():
+        cell = generator()
+        assert abs(cell.width / t.SITE_WIDTH - cell.sites) < 1e-9
+        rails = {(box.layer, box.net, box.y0, box.y1) for box in cell.boxes if box.x0 == 0 and box.x1 == round(cell.width * 1000)}
+        assert ("Metal1", "VSS", 90, 330) in rails
+        assert ("Metal1", "PCK", 3870, 4110) in rails
+        assert ("Metal2", "VDC", 520, 720) in rails
+        inside = [box for box in cell.boxes if box.layer != "NWell"]
+        assert all(0 <= box.x0 and box.x1 <= cell.width * 1000 + 1e-6 for box in inside)
+        assert all(0 <= box.y0 and box.y1 <= t.HEIGHT * 1000 + 1e-6 for box in inside)
+
+
+def test_pins_are_reachable_by_a_via():
+    cell = pfal.pfal_buf()
+    pads = [box for box in cell.boxes if box.layer == "Metal1.pin" and box.net in ("A", "A_b", "Y", "Y_b")]
+    assert {box.net for box in pads} == {"A", "A_b", "Y", "Y_b"}
+    via = round((t.RULES["V1.a"] + 2 * t.RULES["V1.c"]) * 1000)
+    assert all(min(box.width, box.height) >= via for box in pads)
