@@ -19,16 +19,16 @@ def read(name, stop=2e-9, cycles=2, columns=COLUMNS):
 # log
 
 def test_good_log_passes():
-    runs.check_log(CASES / "good.log")
+    runs.check_log(CASES / "good.out")
 
 
 @pytest.mark.parametrize(
     "name, reason",
     [
-        ("aborted.log", "timestep too small"),
-        ("measure_failed.log", "ngspice error"),
-        ("error.log", "ngspice error"),
-        ("step_limit.log", "step limit"),
+        ("aborted.out", "timestep too small"),
+        ("measure_failed.out", "ngspice error"),
+        ("error.out", "ngspice error"),
+        ("step_limit.out", "step limit"),
     ],
 )
 def test_bad_log_fails(name, reason):

@@ -1,11 +1,11 @@
 `timescale 1ns / 1ps
 
-// Chain of pfal_buf stages on the phases listed in PHASES, fed by a dual-rail driver on PCK1.
-// RISE gives the driver's value at each rise of PCK1 and HOLD the value it moves to at the start
-// of the hold quarter: 1 is (1,0), 0 is (0,1), n is null (0,0) and b is both rails high.
 module pfal_chain_tb;
   parameter integer PERIOD = 40;
   parameter PHASES = "1234";
+
+  // The driver of stage 1 takes one letter of RISE per cycle at the rise of PCK1 and one of HOLD
+  // from the start of its hold quarter. 1 is (1,0), 0 is (0,1), n is null and b is both rails high.
   parameter RISE = "110010";
   parameter HOLD = "nnnnnn";
 

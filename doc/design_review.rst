@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan had two reviews before any design work. The first found twelve faults, numbered as in the plan's design review record. The second added four cases, numbered 5.1 to 5.4 after the issue that brought them. This table keeps each one with what the library does about it and what covers it today. "Not built yet" means the part that would carry the fix has not landed, and ``signoff/pending`` lists it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 30 26
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - A pfal_buf chain at ss and 1 GHz loses a 0 after a 1, because the old high rail keeps a residue of about abs(Vtp) through the wait quarter.
+     - Benches drive data that changes after runs of the opposite value and check every stage. Each family states its highest working frequency per corner. Points above it are listed misses.
+     - The schematic sizing run of ``doc/sizing.rst``, whose data change after runs of one to three, found no width set that follows the data at ss and 1 GHz. The pipeline bench on extracted netlists is not built yet.
+   * - 2
+     - serious
+     - A DCDB chain loses data changes at 500 MHz and 1 GHz, because its low rail sits at VDC plus the diode threshold.
+     - The same frequency statement per VDC and corner, with dcdb_buf drivers and toggling data.
+     - Not built yet.
+   * - 3
+     - serious
+     - A DCDB low level is above the input threshold of a kit latch.
+     - Every DCDB path ends in a pfal_buf before any static kit cell.
+     - Not built yet.
+   * - 4
+     - serious
+     - A Via1 on the VSS rail put its Metal2 pad 0.17 from the VDC rail.
+     - VDC is 0.20 wide at y 0.52 to 0.72, the 1.05 track takes only the narrow Via1, and signal pins start at 1.47.
+     - ``violations()`` in the template, with a case just past Mn.b in ``tests/test_template.py``, and ``signoff`` drc on every cell. The routed block with VSS straps is not built yet.
+   * - 5
+     - serious
+     - The kit's ntap1 draws nBuLay, and taps of adjacent rows on different phases would break NBL.c.
+     - pfal_tap draws its n-well tie without nBuLay.
+     - ``signoff`` drc and lvs on pfal_tap. The tie's connection to the well is judged only in a routed block, which is not built yet.
+   * - 6
+     - serious
+     - ``signoff`` abuts cells only in rows that share rails, so the R0-on-R0 joint had no DRC before the block.
+     - The herecov_stack slice of two R0 rows on different PCK nets.
+     - Not built yet.
+   * - 7
+     - serious
+     - PCK table indices written as full ramps make ``signoff`` simulate slower edges than meant.
+     - PCK indices are 20% to 80% slews, from 150 ps to 1.5 ns.
+     - Not built yet.
+   * - 8
+     - serious
+     - The 256-pair adder check as one transient takes about 24 minutes.
+     - Eight parallel runs of 32 pairs, and CI prints each stage's wall time.
+     - ``.ci/run`` prints each stage's wall time. The adder is not built yet.
+   * - 9
+     - serious
+     - The static reference row passes or fails by the choice of C, load and side input.
+     - The stimulus is fixed, and C is the sum of every fully swinging net's capacitance, listed in the report, plus the load.
+     - Not built yet.
+   * - 10
+     - serious
+     - ``signoff`` logic fails the tie's constant LO output.
+     - LO is declared a constant and checked in the pipeline bench.
+     - Not built yet.
+   * - 11
+     - moderate
+     - ngspice exits 0 after an aborted transient, so a check on truncated data can pass. A relative tolerance divides by about zero on small figures.
+     - Run readers fail on an aborted transient, a failed measure, an ngspice error, a short stop time or a wrong cycle count. Energy figures agree within 1% of each figure, or both stay below 0.01% of the delivered PCK energy.
+     - ``herecov/sim/runs.py`` with ``tests/test_runs.py``, which has an aborted log, a failed measure, a waveform cut one step short, a garbled number and a missing column. The sizing study compares its numpy energies with ngspice's own integration. The missing VDC vector and the step-halving test come with the energy study, which is not built yet.
+   * - 12
+     - moderate
+     - With vector lists, ``signoff`` does not simulate setup and hold, so a wrong constraint passes.
+     - Our own constraint bench, and a planted fault that shrinks setup.
+     - Not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - no.
+     - failing case
+     - what we do
+     - status
+   * - 5.1
+     - All shuttle structures share one set of PCK pads, so the pads show only their summed energy, and the static chain shares VDD with the rest.
+     - Each chain and array gets its own PCK pads, one unloaded PCK set measures pad loss, and the static reference chain gets its own supply pad.
+     - Not built yet. The rule stands in the top's pending row.
+   * - 5.2
+     - A vector order in which every change comes from the strongest vectors lets a cell pass at a frequency where its weaker vectors lose data, and a frequency found per family can overstate a cell's.
+     - Every vector follows at least two cycles of the opposite value at each judged output, and the highest frequency is stated per cell as the lowest over its vectors.
+     - pfal_buf's ``signoff`` vectors already follow that order. The pipeline bench, and the cells with more than one vector per output value, are not built yet.
+   * - 5.3
+     - The flip-flop model keeps a PCK1 output until the next PCK1 rise, so a gate on PCK3 or PCK4 fed straight from PCK1 samples a valid bit in Verilog and loses it in silicon.
+     - The Verilog model returns its outputs to null on the fall of PCK, and gives x when an input leaves null and its sampled value while PCK is high, or changes within a hold window after the rise. We tried x from the fall of PCK, as the case suggested, but then the next stage of a correct chain took that x for a fighting input and lost its data. The hold window is 0.1 ns until the specify block carries the characterised hold time.
+     - Fixed in ``verilog/pfal_buf.v``. ``tests/test_verilog_models.py`` shows that a gate fed straight from PCK1 on PCK3 or PCK4, a flipped input and both rails high give x, that a correct chain over all four phases keeps its data, and that the phase-error case catches a model without the hold window or without recovery on the fall. An x on a characterised setup or hold violation comes with the specify block, which is not built yet.
+   * - 5.4
+     - The tester can flip a data pad while the first stage's PCK is high, which makes its tree fight the latch.
+     - Each data input is retimed by a kit flip-flop whose outputs change only in the first stage's wait quarter, and one pad-to-pad path is simulated at tt and ss.
+     - Not built yet. The rule stands in the top's pending row.

@@ -1,0 +1,45 @@
+# Herecov
+
+Herecov is a cell library for IHP SG13G2 in positive-feedback adiabatic logic (PFAL) and its diode-connected, DC-biased variant (DCDB-PFAL). Each cell runs from a trapezoidal power clock PCK instead of a DC supply, so the charge on its nodes flows back to the clock generator when PCK ramps down. The library is built for an open shuttle that will give measured SG13G2 energy figures for charge-recovery arithmetic.
+
+This release holds the row template, the tap cell pfal_tap and the dual-rail buffer pfal_buf. Everything else the library plans is listed in `signoff/pending`.
+
+## Set-up
+
+On a fresh machine of the project's kind, from the repository root:
+
+    make        # builds the Python environment, every cell's GDS and its LEF
+    make test   # builds, then runs pytest and `signoff run signoff/herecov.toml`
+
+`make lef` copies freshly built LEF views over the committed ones, and `make sizing` reruns the transistor sizing study of `doc/sizing.rst`.
+
+## Sign-off
+
+The project needs the `signoff` command on the PATH. It judges the drawn cells (DRC, abutment, LVS, extraction, LEF, originality) and the models (logic, Liberty, arcs) against the kit. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the library is not signed off yet.
+
+## Tools and packages
+
+The kit is ihp-sg13g2 under `$PDK_ROOT`. Magic, Netgen, KLayout, ngspice 45 and Icarus Verilog come from the machine. The Python side needs Python 3.12.1 from pyenv and these packages, which `make` installs into `.venv` with uv:
+
+| package | what we use it for |
+| --- | --- |
+| klayout | writing the GDS and merging shapes for the LEF |
+| ihp-gdsfactory 2.0.1 (installed with --no-deps) | its layer map, which our layer table is tested against |
+| gdsfactory | required by ihp-gdsfactory |
+| klayout-pex | the second-opinion extraction of the energy study (not used yet) |
+| numpy | reading and integrating ngspice waveforms |
+| pytest | the project's tests |
+
+The generators draw with klayout.db on a layer table of our own, which a test checks against ihp-gdsfactory's map, instead of with gdsfactory. Importing ihp-gdsfactory takes about 30 s, and gdsfactory picks its process kit from the machine's `PDK` variable, which names another kit here.
+
+## Layout of the repository
+
+| folder | holds |
+| --- | --- |
+| herecov/cells | the row template and one generator module per cell family |
+| herecov/sim | ngspice benches, the run reader and the sizing study |
+| cells | CDL schematics, written apart from the layout |
+| lef, verilog | committed views |
+| signoff | `herecov.toml`, the locked `herecov.limits.toml` and `pending` |
+| tests | pytest tests, with `tests/cases` for inputs we write |
+| doc | the template, the design review and the sizing study |
