@@ -39,12 +39,12 @@ First review
      - serious
      - The kit's ntap1 draws nBuLay, and taps of adjacent rows on different phases would break NBL.c.
      - pfal_tap draws its n-well tie without nBuLay.
-     - ``signoff`` drc and lvs on pfal_tap. The tie's connection to the well is judged only in a routed block, which is not built yet.
+     - ``signoff`` drc and lvs on pfal_tap, and drc on herecov_stack, where taps of two phases stand at the same x in adjacent rows. The tie's connection to the well is judged only in a routed block, which is not built yet.
    * - 6
      - serious
      - ``signoff`` abuts cells only in rows that share rails, so the R0-on-R0 joint had no DRC before the block.
      - The herecov_stack slice of two R0 rows on different PCK nets.
-     - Not built yet.
+     - ``signoff`` drc and lvs on herecov_stack, which holds every row cell built so far, with its bench showing that each row runs from its own phase.
    * - 7
      - serious
      - PCK table indices written as full ramps make ``signoff`` simulate slower edges than meant.

@@ -45,4 +45,4 @@ Every device must lie within 20 of a tie of its own well (LU.a and LU.b). With a
 Checks
 ------
 
-``tests/test_template.py`` runs ``violations()`` on the template and on copies moved just past each rule, and compares the site with ``lef/herecov_site.lef`` and the track pitches with the kit's technology LEF. The kit's own DRC deck runs through ``signoff`` on every cell alone, between taps and side by side in rows that share rails. The joint where two R0 rows meet has not had a DRC run yet, because the herecov_stack slice that covers it is not built.
+``tests/test_template.py`` runs ``violations()`` on the template and on copies moved just past each rule, and compares the site with ``lef/herecov_site.lef`` and the track pitches with the kit's technology LEF. The kit's own DRC deck runs through ``signoff`` on every cell alone, between taps and side by side in rows that share rails. The joint where two R0 rows meet is covered by the herecov_stack slice, two rows on PCK1 and PCK2 that hold every row cell, which passes the same deck. Its bench shows that each row's buffers run from their own phase and stay low while it is low.

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from herecov.cells import build, pfal
+from herecov.cells import build, pfal, stack
 from herecov.cells import template as t
 
 
@@ -45,7 +45,7 @@ def test_build_writes_every_view(tmp_path):
 
 
 def test_every_row_cell_is_on_the_template():
-    for generator in build.GENERATORS.values():
+    for generator in stack.ROW_CELLS.values():
         cell = generator()
         assert abs(cell.width / t.SITE_WIDTH - cell.sites) < 1e-9
         rails = {(box.layer, box.net, box.y0, box.y1) for box in cell.boxes if box.x0 == 0 and box.x1 == round(cell.width * 1000)}
@@ -63,3 +63,14 @@ def test_pins_are_reachable_by_a_via():
     assert {box.net for box in pads} == {"A", "A_b", "Y", "Y_b"}
     via = round((t.RULES["V1.a"] + 2 * t.RULES["V1.c"]) * 1000)
     assert all(min(box.width, box.height) >= via for box in pads)
+
+
+def test_stack_holds_every_row_cell_on_two_phases():
+    assert set(stack.ROW_CELLS) == set(build.GENERATORS) - {"herecov_stack"}
+    slice_ = stack.herecov_stack()
+    rows = {placed.y for placed in slice_.placed}
+    assert rows == {0, round(2 * 2100)}
+    for y in rows:
+        assert {placed.cell.name for placed in slice_.placed if placed.y == y} == set(stack.ROW_CELLS)
+    assert {"PCK1", "PCK2"} <= set(slice_.pins) and "PCK" not in slice_.pins
+

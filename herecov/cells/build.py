@@ -8,9 +8,9 @@ import inspect
 import pathlib
 import sys
 
-from herecov.cells import lef, pfal, tap
+from herecov.cells import lef, pfal, stack, tap
 
-GENERATORS = {**pfal.GENERATORS, **tap.GENERATORS}
+GENERATORS = {**pfal.GENERATORS, **tap.GENERATORS, **stack.GENERATORS}
 
 
 def request(text: str):

@@ -60,6 +60,9 @@ class RowCell:
     labels: list[tuple[str, str, int, int]] = field(default_factory=list)
     pins: dict[str, str] = field(default_factory=dict)
 
+    lef_class = "CORE"
+    height = t.HEIGHT
+
     @property
     def width(self) -> float:
         return t.cell_width(self.sites)
@@ -137,11 +140,10 @@ class RowCell:
                 nets.setdefault(box.net, []).append(box)
         return nets
 
-    def write_gds(self, path: str) -> None:
+    def insert(self, layout):
+        """Draw this cell into a klayout.db Layout and give back its cell."""
         import klayout.db as db
 
-        layout = db.Layout()
-        layout.dbu = 0.001
         top = layout.create_cell(self.name)
         for box in self.boxes:
             index = layout.layer(*LAYERS[box.layer])
@@ -150,6 +152,14 @@ class RowCell:
             index = layout.layer(*LAYERS[layer])
             top.shapes(index).insert(db.Text(text, db.Trans(x, y)))
         merge(layout, top)
+        return top
+
+    def write_gds(self, path: str) -> None:
+        import klayout.db as db
+
+        layout = db.Layout()
+        layout.dbu = 0.001
+        self.insert(layout)
         layout.write(path)
 
 

@@ -41,16 +41,16 @@ def macro(cell: RowCell) -> str:
     lines = [HEADER.rstrip("\n"), "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     lines += [
         f"MACRO {cell.name}",
-        "  CLASS CORE ;",
+        f"  CLASS {cell.lef_class} ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell.name} 0 0 ;",
-        f"  SIZE {cell.width:.2f} BY {t.HEIGHT:.2f} ;",
-        "  SYMMETRY Y ;",
-        f"  SITE {t.SITE_NAME} ;",
+        f"  SIZE {cell.width:.2f} BY {cell.height:.2f} ;",
     ]
+    if cell.lef_class == "CORE":
+        lines += ["  SYMMETRY Y ;", f"  SITE {t.SITE_NAME} ;"]
     by_layer = {layer: cell.net_boxes(layer) for layer in METALS}
     order = [n for n, u in cell.pins.items() if u == "INPUT"] + [n for n, u in cell.pins.items() if u == "OUTPUT"]
-    order += [n for n in ("PCK", "VSS", "VDC") if n in cell.pins]
+    order += [n for n in cell.pins if n.startswith("PCK")] + [n for n in ("VSS", "VDC") if n in cell.pins]
     for net in order:
         use = cell.pins[net]
         direction = {"INPUT": "INPUT", "OUTPUT": "OUTPUT"}.get(use, "INOUT")
