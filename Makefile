@@ -23,19 +23,22 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 cells: venv
-	$(PYTHON) -m herecov.cells.build --gds build/gds --lef build/lef $(CELLS)
+	$(call STEP,$(PYTHON) -m herecov.cells.build --gds build/gds --lef build/lef $(CELLS))
 
 # Copy the LEF views that `make cells` wrote over the committed ones.
 lef: cells
 	cp build/lef/*.lef lef/
 
+# Each step prints its wall time, which CI keeps an eye on.
+STEP = @start=$$(date +%s); echo "=== $@"; $(1); code=$$?; echo "=== $@: $$(( $$(date +%s) - start )) s"; exit $$code
+
 test: pytest signoff
 
 pytest: cells
-	$(PYTHON) -m pytest -q
+	$(call STEP,$(PYTHON) -m pytest -q)
 
 signoff: cells
-	signoff run signoff/herecov.toml
+	$(call STEP,signoff run signoff/herecov.toml)
 
 sizing: venv
 	$(PYTHON) -m herecov.sim.sizing

@@ -69,6 +69,15 @@ two settling cycles, which is one whole data pattern. Delivered energy is the
 positive part, recovered energy the negative part as a positive number, and
 net energy their difference. A point that misses has no energy figure.
 
+As a cross-check, ngspice integrates the clock power of stage 3 a second time
+with its own ``meas tran ... integ`` over the same window, and the script
+compares the three figures with its own for that stage. Each must agree within 1% of the script's
+figure, and a figure below 0.01% of the window's delivered energy must be that
+small in both. A disagreement, or an ngspice figure that is missing or does not
+parse, fails the run. The check held at every point of the grid. The largest
+difference was 0.20%, in net energy at tt, 100 MHz and 0.80 / 0.30 / 0.50,
+the point where net energy is the smallest share of delivered energy.
+
 How to reproduce
 ----------------
 
@@ -79,11 +88,12 @@ From the repository root::
 The script reads each run through ``herecov/sim/runs.py``, so a run whose log
 shows an aborted transient, a failed measure or an ngspice error, or whose
 data stop short, fails there. Runs go six at a time, with one ngspice thread
-each, and the whole grid took about a minute and a half. Every figure on this
-page came from one run of that command, and each row's run folder is named
+each, and the whole grid took about 70 s. Every figure on this page came from
+one run of that command, and each row's run folder is named
 after its point, as in ``build/sizing/ss_500MHz_tree0.50_latn0.30_latp0.50``.
 The script writes the same tables to ``build/sizing/results.rst`` and the
-per-hold misses to ``build/sizing/results.json``. No run failed in the reader.
+per-hold misses and both sets of stage 3 figures to
+``build/sizing/results.json``. No run failed in the reader.
 
 Results
 -------
@@ -196,7 +206,7 @@ These are schematic runs without layout parasitics, on ideal trapezoid clocks
 with no clock generator or rail resistance, and with the 2 fF rail load
 standing in for wiring. We did not vary the latch NMOS width, the supply
 within a corner (the design review's miss at tt with 1.08 V), mismatch or any
-corner other than tt and ss. The energy study's independent recomputation and
-step-halving test were not part of this run, and the DCDB family was not
+corner other than tt and ss. The cross-check covers stage 3 only, the energy
+study's step-halving test was not part of this run, and the DCDB family was not
 sized. The widths must be confirmed on the extracted pfal_buf in the pipeline
 bench.

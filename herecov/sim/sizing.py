@@ -2,6 +2,7 @@
 
 import itertools
 import json
+import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -35,6 +36,13 @@ ENERGY_CYCLES = 12
 
 # Stages 2 to 4 have a real driver and a real load.
 ENERGY_STAGES = [2, 3, 4]
+
+# The bench integrates this stage's clock energy again with its own measures.
+CHECK_STAGE = 3
+
+ENERGY_KINDS = ["delivered", "recovered", "net"]
+AGREEMENT = 0.01
+NEGLIGIBLE = 1e-4
 
 HIGH_FRACTION = 0.90
 LOW_FRACTION = 0.10
@@ -94,6 +102,8 @@ def deck(point):
         "wlatn": f"{point.latch_nmos}u",
         "wlatp": f"{point.latch_pmos}u",
         "cycles": f"{CYCLES}",
+        "settling": f"{SETTLING_CYCLES}",
+        "energy_cycles": f"{ENERGY_CYCLES}",
     }
     for name, value in values.items():
         text = set_line(text, rf"^\.param {name}=.*$", f".param {name}={value}")
@@ -184,6 +194,64 @@ def clock_energy(time, voltage, current, start, stop):
     return delivered, delivered - net.sum()
 
 
+def spice_energies(log, stage):
+    """Read the clock energies of one stage that the bench's own measures printed."""
+    log = Path(log)
+    if not log.is_file():
+        raise runs.RunError(log.parent, f"no log {log.name}")
+    text = log.read_text(errors="replace")
+    energies = {}
+    for kind in ENERGY_KINDS:
+        name = f"pck{stage}_{kind}"
+
+        # Take only the bare print line, not the measure's own line with from= and to=.
+        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
+        if len(values) != 1:
+            raise runs.RunError(log.parent, f"{log.name} prints {name} {len(values)} times, expected once")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise runs.RunError(log.parent, f"{log.name} gives {name} as {values[0]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise runs.RunError(log.parent, f"{log.name} gives {name} as {values[0]!r}, not a finite number")
+        energies[kind] = value
+    return energies
+
+
+def compare_energies(folder, ours, theirs):
+    """Raise RunError unless numpy's and ngspice's energies of one stage agree.
+
+    Each figure must lie within AGREEMENT of numpy's value. A figure below
+    NEGLIGIBLE times the delivered energy must be that small in both. Returns
+    the largest relative difference among the figures compared that way.
+    """
+    floor = NEGLIGIBLE * abs(ours["delivered"])
+    largest = 0.0
+    for kind in ENERGY_KINDS:
+        mine, other = ours[kind], theirs[kind]
+        figures = f"{kind} energy {mine:.6e} J from numpy and {other:.6e} J from ngspice"
+        small = [abs(mine) <= floor, abs(other) <= floor]
+        if all(small):
+            continue
+        if any(small):
+            raise runs.RunError(folder, f"{figures}, only one at most {floor:.3e} J")
+        difference = abs(mine - other) / abs(mine)
+        if difference > AGREEMENT:
+            raise runs.RunError(folder, f"{figures} differ by {difference:.2%}")
+        largest = max(largest, difference)
+    return largest
+
+
+def stage_energies(data, period):
+    """Delivered and recovered clock energy of each energy stage over the energy window."""
+    start = SETTLING_CYCLES * period
+    stop = start + ENERGY_CYCLES * period
+    return {
+        stage: clock_energy(data["time"], data[f"v(pck{stage})"], data[f"i(vpck{stage})"], start, stop)
+        for stage in ENERGY_STAGES
+    }
+
+
 def simulate(point):
     folder = BUILD / point.name
     vdd = CORNERS[point.corner]["vdd"]
@@ -192,21 +260,20 @@ def simulate(point):
     try:
         runs.run(deck(point), folder)
         data = runs.read_wrdata(folder / DATA_NAME, columns(), stop=CYCLES * period, period=period, cycles=CYCLES)
+        energies = stage_energies(data, period)
+
+        delivered, recovered = energies[CHECK_STAGE]
+        ours = {"delivered": delivered, "recovered": recovered, "net": delivered - recovered}
+        theirs = spice_energies(folder / runs.LOG_NAME, CHECK_STAGE)
+        difference = compare_energies(folder, ours, theirs)
+        result["check"] = {"stage": CHECK_STAGE, "numpy": ours, "ngspice": theirs, "difference": difference}
     except runs.RunError as error:
         result["error"] = error.reason
         return result
 
     result.update(check_stages(data, vdd, period))
 
-    start = SETTLING_CYCLES * period
-    stop = start + ENERGY_CYCLES * period
-    energies = []
-    for stage in ENERGY_STAGES:
-        delivered, recovered = clock_energy(
-            data["time"], data[f"v(pck{stage})"], data[f"i(vpck{stage})"], start, stop
-        )
-        energies.append((delivered / ENERGY_CYCLES, recovered / ENERGY_CYCLES))
-    delivered, recovered = np.mean(energies, axis=0)
+    delivered, recovered = np.mean(list(energies.values()), axis=0) / ENERGY_CYCLES
     result["delivered"] = delivered
     result["recovered"] = recovered
     result["net"] = delivered - recovered
@@ -288,6 +355,13 @@ def main():
         point_table(results),
         "",
     ]
+    checked = [result for result in results if "check" in result]
+    if checked:
+        worst = max(checked, key=lambda result: result["check"]["difference"])
+        report.append(
+            f"numpy and ngspice agree on the stage {CHECK_STAGE} clock energy at {len(checked)} of {len(results)} "
+            f"points, at worst by {worst['check']['difference']:.4%} in {worst['folder']}."
+        )
     for result in results:
         if "error" in result:
             report.append(f"{result['folder']}: run failed, {result['error']}")

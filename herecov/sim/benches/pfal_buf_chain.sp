@@ -10,11 +10,15 @@ pfal_buf five-stage four-phase chain, schematic
 .param wlatp=0.3u
 .param cload=2f
 .param cycles=16
+.param settling=2
+.param energy_cycles=12
 
 .param period={1/freq}
 .param q={period/4}
 .csparam tstop={cycles*period}
 .csparam tstep={period/1000}
+.csparam energy_start={settling*period}
+.csparam energy_stop={(settling+energy_cycles)*period}
 
 .lib cornerMOSlv.lib mos_tt
 .temp 25
@@ -80,6 +84,19 @@ option numdgt=15
 * End a run that goes astray by its step count, not by wall time.
 stop after 400000
 tran $&tstep $&tstop 0 $&tstep
+
+* Integrate stage 3's clock energy a second time, for sizing.py to compare.
+* Keep these lines whole, because ngspice drops + continuations in .control.
+* A source's current is counted flowing in at its + node, so -v*i is the
+* power PCK3 delivers.
+let pck3_power = -v(pck3)*i(vpck3)
+let pck3_gain = (pck3_power+abs(pck3_power))/2
+let pck3_loss = (abs(pck3_power)-pck3_power)/2
+meas tran pck3_delivered integ pck3_gain from=$&energy_start to=$&energy_stop
+meas tran pck3_recovered integ pck3_loss from=$&energy_start to=$&energy_stop
+meas tran pck3_net integ pck3_power from=$&energy_start to=$&energy_stop
+print pck3_delivered pck3_recovered pck3_net
+
 wrdata chain.txt v(d) v(d_b) v(pck1) v(pck2) v(pck3) v(pck4) v(pck5) i(vpck1) i(vpck2) i(vpck3) i(vpck4) i(vpck5) v(y1) v(y1_b) v(y2) v(y2_b) v(y3) v(y3_b) v(y4) v(y4_b) v(y5) v(y5_b)
 .endc
 
