@@ -109,3 +109,65 @@ def test_negligible_figure_in_only_one_fails(ours_net, theirs_net):
     # The floor is 0.01% of 6.37e-14 J, about 6.4e-18 J.
     with pytest.raises(runs.RunError, match="net energy .* only one at most"):
         sizing.compare_energies(CASES, dict(OURS, net=ours_net), dict(OURS, net=theirs_net))
+
+
+# levels in hold
+
+PERIOD = 1.0
+
+
+def chain_data(high, low):
+    time = np.linspace(0, sizing.CYCLES * PERIOD, 16001)
+    data = {"time": time, "v(d)": np.full_like(time, 1.2), "v(d_b)": np.zeros_like(time)}
+    for stage in range(1, sizing.STAGES + 1):
+        data[f"v(y{stage})"] = np.full_like(time, high)
+        data[f"v(y{stage}_b)"] = np.full_like(time, low)
+    return data
+
+
+@pytest.mark.parametrize(
+    "high, low, misses",
+    [
+        (0.90 * 1.2, 0.0, False),
+        (0.90 * 1.2 - 0.001, 0.0, True),
+        (1.2, 0.10 * 1.2 + sizing.RESIDUE_ALLOWANCE, False),
+        (1.2, 0.10 * 1.2 + sizing.RESIDUE_ALLOWANCE + 0.001, True),
+    ],
+    ids=["high at its limit", "high just below", "low at its limit", "low just above"],
+)
+def test_hold_levels_at_their_limits(high, low, misses):
+    result = sizing.check_stages(chain_data(high, low), 1.2, PERIOD)
+    assert result["holds"] > 0
+    assert bool(result["misses"]) == misses
+
+
+def test_wrong_value_in_hold_is_a_miss():
+    result = sizing.check_stages(chain_data(0.0, 1.2), 1.2, PERIOD)
+    assert len(result["misses"]) == result["holds"]
+
+
+# highest working frequency
+
+def result(frequency, passes):
+    point = {"corner": "tt", "frequency": frequency, "tree": 0.5, "latch_nmos": 0.3, "latch_pmos": 0.5}
+    return {"point": point, "holds": 10, "misses": [] if passes else ["stage 1"], "net": frequency * 1e-24}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_highest_passing_frequency_in_either_order(order):
+    results = [result(100e6, True), result(500e6, True), result(1e9, False)][::order]
+    row = next(line for line in sizing.highest_table(results).splitlines() if line.startswith("0.50"))
+    assert row.split()[6] == "500"
+
+
+def test_groups_need_not_be_next_to_each_other():
+    other = result(1e9, True)
+    other["point"]["corner"] = "ss"
+    results = [result(100e6, True), other, result(500e6, True)]
+    rows = [line.split() for line in sizing.highest_table(results).splitlines() if line.startswith("0.50")]
+    assert sorted((row[5], row[6]) for row in rows) == [("ss", "1000"), ("tt", "500")]
+
+
+def test_no_passing_frequency_is_none():
+    row = next(line for line in sizing.highest_table([result(100e6, False)]).splitlines() if line.startswith("0.50"))
+    assert row.split()[6] == "none"

@@ -328,9 +328,10 @@ def point_table(results):
 def highest_table(results):
     header = ["widths (um)", "corner", "highest f (MHz)", "net energy there (fJ)"]
     rows = []
-    for (widths, corner), group in itertools.groupby(
-        results, key=lambda result: (Point(**result["point"]).widths, result["point"]["corner"])
-    ):
+    def key(result):
+        return Point(**result["point"]).widths, result["point"]["corner"]
+
+    for (widths, corner), group in itertools.groupby(sorted(results, key=key), key=key):
         passing = [result for result in group if follows(result)]
         if passing:
             best = max(passing, key=lambda result: result["point"]["frequency"])
