@@ -31,8 +31,7 @@ MACRO pfal_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.95 0.72 1.11 3.09 ;
-        RECT 1.11 2.2 2.06 2.42 ;
+        RECT 0.95 2.2 2.06 2.42 ;
     END
   END Y
   PIN Y_b
@@ -40,8 +39,7 @@ MACRO pfal_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.24 0.72 2.4 3.09 ;
-        RECT 1.29 1.78 2.24 2 ;
+        RECT 1.29 1.78 2.4 2 ;
     END
   END Y_b
   PIN PCK
@@ -50,9 +48,6 @@ MACRO pfal_buf
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.22 0.72 0.38 3.87 ;
-        RECT 2.97 0.72 3.13 3.87 ;
-        RECT 1.595 2.83 1.755 3.87 ;
         RECT 0 3.87 3.36 4.11 ;
     END
   END PCK
@@ -63,7 +58,6 @@ MACRO pfal_buf
     PORT
       LAYER Metal1 ;
         RECT 0 0.09 3.36 0.33 ;
-        RECT 1.595 0.33 1.755 0.88 ;
     END
   END VSS
   PIN VDC
@@ -75,6 +69,17 @@ MACRO pfal_buf
         RECT 0 0.52 3.36 0.72 ;
     END
   END VDC
+  OBS
+    LAYER Metal1 ;
+      RECT 1.595 0.33 1.755 0.88 ;
+      RECT 0.22 0.72 0.38 3.87 ;
+      RECT 0.95 0.72 1.11 2.2 ;
+      RECT 2.24 0.72 2.4 1.78 ;
+      RECT 2.97 0.72 3.13 3.87 ;
+      RECT 2.24 2 2.4 3.09 ;
+      RECT 0.95 2.42 1.11 3.09 ;
+      RECT 1.595 2.83 1.755 3.87 ;
+  END
 END pfal_buf
 
 END LIBRARY

@@ -16,7 +16,6 @@ MACRO pfal_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.35 3.66 0.61 3.87 ;
         RECT 0 3.87 0.96 4.11 ;
     END
   END PCK
@@ -27,7 +26,6 @@ MACRO pfal_tap
     PORT
       LAYER Metal1 ;
         RECT 0 0.09 0.96 0.33 ;
-        RECT 0.35 0.33 0.61 0.47 ;
     END
   END VSS
   PIN VDC
@@ -39,6 +37,11 @@ MACRO pfal_tap
         RECT 0 0.52 0.96 0.72 ;
     END
   END VDC
+  OBS
+    LAYER Metal1 ;
+      RECT 0.35 0.33 0.61 0.47 ;
+      RECT 0.35 3.66 0.61 3.87 ;
+  END
 END pfal_tap
 
 END LIBRARY

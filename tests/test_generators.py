@@ -20,6 +20,12 @@ def run_build(tmp_path, *cells):
     ("pfal_buf:pmos_width=1.185", "does not fit"),
     ("pfal_buf:tree_width=abc", "not a number"),
     ("pfal_buf:gate_length=0.2", "unknown parameter"),
+    ("pfal_xor2:tree_width=1.052", "off the 5 nm grid"),
+    ("pfal_xor2:pmos_width=0.145", "below the kit minimum"),
+    ("pfal_xor2:tree_width=1.1", "does not fit"),
+    ("pfal_xor2:nmos_width=0.865", "does not fit"),
+    ("pfal_xor2:pmos_width=0.915", "does not fit"),
+    ("pfal_xor2:gate_length=0.2", "unknown parameter"),
     ("pfal_tap:tree_width=0.5", "unknown parameter"),
     ("nokit_inv", "unknown cell"),
 ])
@@ -33,6 +39,8 @@ def test_bad_request_writes_nothing(tmp_path, request_text, message):
 def test_limits_are_accepted_exactly():
     pfal.pfal_buf(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
     pfal.pfal_buf(pmos_width=1.18)
+    pfal.pfal_xor2(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
+    pfal.pfal_xor2(tree_width=1.095, nmos_width=0.86, pmos_width=0.91)
 
 
 def test_build_writes_every_view(tmp_path):
@@ -57,10 +65,14 @@ def test_every_row_cell_is_on_the_template():
         assert all(0 <= box.y0 and box.y1 <= t.HEIGHT * 1000 + 1e-6 for box in inside)
 
 
-def test_pins_are_reachable_by_a_via():
-    cell = pfal.pfal_buf()
-    pads = [box for box in cell.boxes if box.layer == "Metal1.pin" and box.net in ("A", "A_b", "Y", "Y_b")]
-    assert {box.net for box in pads} == {"A", "A_b", "Y", "Y_b"}
+@pytest.mark.parametrize("generator, signals", [
+    (pfal.pfal_buf, {"A", "A_b", "Y", "Y_b"}),
+    (pfal.pfal_xor2, {"A", "A_b", "B", "B_b", "Y", "Y_b"}),
+])
+def test_pins_are_reachable_by_a_via(generator, signals):
+    cell = generator()
+    pads = [box for box in cell.boxes if box.layer == "Metal1.pin" and box.net in signals]
+    assert {box.net for box in pads} == signals
     via = round((t.RULES["V1.a"] + 2 * t.RULES["V1.c"]) * 1000)
     assert all(min(box.width, box.height) >= via for box in pads)
 

@@ -13,15 +13,17 @@ def um(value: int) -> str:
     return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
 
 
-def rectangles(boxes) -> list[db.Box]:
-    region = db.Region()
+def region(boxes) -> db.Region:
+    shapes = db.Region()
     for box in boxes:
-        region.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
-    region.merge()
-    return sorted(
-        (piece.bbox() for piece in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()),
-        key=lambda b: (b.bottom, b.left),
-    )
+        shapes.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    shapes.merge()
+    return shapes
+
+
+def rectangles(shapes: db.Region) -> list[db.Box]:
+    pieces = shapes.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()
+    return sorted((piece.bbox() for piece in pieces), key=lambda b: (b.bottom, b.left))
 
 
 def site() -> str:
@@ -48,7 +50,9 @@ def macro(cell: RowCell) -> str:
     ]
     if cell.lef_class == "CORE":
         lines += ["  SYMMETRY Y ;", f"  SITE {t.SITE_NAME} ;"]
-    by_layer = {layer: cell.net_boxes(layer) for layer in METALS}
+    # Ports are the drawn pin shapes. The rest of the metal, of pin nets too, goes under OBS, so
+    # that a router reaches a net only where the cell means it to.
+    pins = {layer: cell.net_boxes(layer + ".pin") for layer in METALS}
     order = [n for n, u in cell.pins.items() if u == "INPUT"] + [n for n, u in cell.pins.items() if u == "OUTPUT"]
     order += [n for n in cell.pins if n.startswith("PCK")] + [n for n in ("VSS", "VDC") if n in cell.pins]
     for net in order:
@@ -60,18 +64,22 @@ def macro(cell: RowCell) -> str:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for layer in METALS:
-            boxes = by_layer[layer].get(net, [])
+            boxes = pins[layer].get(net, [])
             if boxes:
                 lines.append(f"      LAYER {layer} ;")
-                lines += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(boxes)]
+                lines += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(region(boxes))]
         lines += ["    END", f"  END {net}"]
-    hidden = {layer: [b for net, boxes in by_layer[layer].items() if net not in cell.pins for b in boxes] for layer in METALS}
+    hidden = {}
+    for layer in METALS:
+        metal = region(box for boxes in cell.net_boxes(layer).values() for box in boxes)
+        ports = region(box for boxes in pins[layer].values() for box in boxes)
+        hidden[layer] = rectangles(metal - ports)
     if any(hidden.values()):
         lines.append("  OBS")
         for layer in METALS:
             if hidden[layer]:
                 lines.append(f"    LAYER {layer} ;")
-                lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(hidden[layer])]
+                lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in hidden[layer]]
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

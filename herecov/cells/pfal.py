@@ -100,4 +100,138 @@ def pfal_buf(tree_width: float = 0.50, nmos_width: float = 0.30, pmos_width: flo
     return cell
 
 
-GENERATORS = {"pfal_buf": pfal_buf}
+# Column pitches that the exclusive OR adds to the buffer's.
+BARE_PITCH = 0.255      # S/D column to a gate with no pad beside it, Cnt.f
+BRANCH_PITCH = 0.395    # column under a branch's end to the next gate, Gat.b from the end's poly pad
+BREAK_PITCH = 0.51      # S/D columns on either side of a break in the diffusion, Act.b
+
+# Heights of the exclusive OR. Both branches run at the upper bar's height, the B_b pad sits just
+# under the Y branch, and the n1 and n2 links and the pads above them clear the branch ends.
+BRANCH_Y = Y_BAR_Y
+B_B_PAD_Y = 1.915
+LINK_Y = 2.70
+RAISED_PAD_Y = 3.185
+
+
+def pfal_xor2(tree_width: float = 1.05, nmos_width: float = 0.30, pmos_width: float = 0.50) -> RowCell:
+    """Y = A ^ B, with the first tree level shared: A feeds n1 and A_b feeds n2 from PCK."""
+    # The tree is 1.05 um wide because, with two devices in series, 0.90 um lost a data change in
+    # signoff's logic check at ss, where n1 or n2, still charged from the cycle before, lifts the
+    # output that has to go low.
+
+    # Keep the poly straps half of Gat.b inside the upper and lower cell edges, so that they clear the
+    # straps of the rows above and below.
+    strap = t.RULES["Gat.b"] / 2
+    top_strap = (round(t.HEIGHT - strap - t.GATE_LENGTH, 3), round(t.HEIGHT - strap, 3))
+    bottom_strap = (strap, round(strap + t.GATE_LENGTH, 3))
+
+    # widths, with the latch NMOS held to pfal_buf's band
+    largest_tree = round(B_B_PAD_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3)
+    largest_nmos = round(INPUT_PAD_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3)
+    largest_pmos = round(top_strap[0] - t.RULES["Gat.b"] - t.RULES["Gat.c"] - t.PMOS_BOTTOM, 3)
+    check_width("pfal_xor2", "tree_width", tree_width, largest_tree)
+    check_width("pfal_xor2", "nmos_width", nmos_width, largest_nmos)
+    check_width("pfal_xor2", "pmos_width", pmos_width, largest_pmos)
+
+    cell = RowCell("pfal_xor2", sites=14)
+    cell.frame()
+
+    # The latch sits in the middle as in pfal_buf, and no Metal1 can cross it. So n1 keeps its three
+    # devices on the left and n2 its three on the right, each latch gate has a poly branch that takes
+    # its net past the column beside it, and B and B_b cross in poly straps along the upper and lower
+    # cell edges.
+
+    # columns
+    x = {}
+    position = 0.30
+    for name, pitch in (("pck_left", 0), ("a", INPUT_PITCH), ("n1", BARE_PITCH), ("b", BARE_PITCH),
+                        ("y_b_end", BRANCH_PITCH), ("n1_link", BREAK_PITCH), ("b_b_left", BARE_PITCH),
+                        ("y", BARE_PITCH), ("y_b_gate", LATCH_OUTER), ("rails", LATCH_INNER),
+                        ("y_gate", LATCH_INNER), ("y_b", LATCH_OUTER), ("b_b", INPUT_PITCH),
+                        ("n2_link", INPUT_PITCH), ("y_end", BREAK_PITCH), ("b_right", BRANCH_PITCH),
+                        ("n2", BARE_PITCH), ("a_b", BARE_PITCH), ("pck_right", INPUT_PITCH)):
+        position = round(position + pitch, 3)
+        x[name] = position
+
+    # NMOS strips: PCK | A | n1 | B | Y_b, then n1 | B_b | Y | Y_b | VSS | Y | Y_b | B_b | n2,
+    # then Y | B | n2 | A_b | PCK
+    edge = CONTACT / 2 + t.RULES["Cnt.c"]
+    bottom = t.NMOS_BOTTOM
+    strips = [("pck_left", "y_b_end", tree_width), ("n1_link", "y", tree_width), ("y", "rails", nmos_width),
+              ("rails", "y_b", nmos_width), ("y_b", "n2_link", tree_width), ("y_end", "pck_right", tree_width)]
+    for left, right, width in strips:
+        cell.rect("Activ", x[left] - edge, bottom, x[right] + edge, bottom + width)
+    tree_columns = ("pck_left", "n1", "y_b_end", "n1_link", "n2_link", "y_end", "n2", "pck_right")
+    column_width = {name: tree_width for name in tree_columns}
+    column_width |= {"y": max(tree_width, nmos_width), "rails": nmos_width, "y_b": max(tree_width, nmos_width)}
+    nmos_contacts = {name: cell.contacts(x[name], bottom, bottom + width) for name, width in column_width.items()}
+
+    # PMOS strip: Y | Y_b | PCK | Y | Y_b
+    pmos_bottom = t.PMOS_BOTTOM
+    pmos_top = pmos_bottom + pmos_width
+    cell.rect("Activ", x["y"] - edge, pmos_bottom, x["y_b"] + edge, pmos_top)
+    pmos_contacts = {name: cell.contacts(x[name], pmos_bottom, pmos_top) for name in ("y", "rails", "y_b")}
+    cell.rect("pSD", 0, pmos_bottom - t.RULES["pSD.i"], cell.width, pmos_top + t.RULES["pSD.i"])
+
+    # input gates and straps
+    poly_bottom = bottom - t.RULES["Gat.c"]
+    tree_end = bottom + tree_width + t.RULES["Gat.c"]
+    half = t.GATE_LENGTH / 2
+    for name, net, y0, y1 in (("a", "A", poly_bottom, RAISED_PAD_Y), ("a_b", "A_b", poly_bottom, RAISED_PAD_Y),
+                              ("b", "B", poly_bottom, top_strap[1]), ("b_right", "B", poly_bottom, top_strap[1]),
+                              ("b_b", "B_b", bottom_strap[0], B_B_PAD_Y),
+                              ("b_b_left", "B_b", bottom_strap[0], tree_end)):
+        cell.rect("GatPoly", x[name] - half, y0, x[name] + half, y1, net)
+    cell.rect("GatPoly", x["b"] - half, top_strap[0], x["b_right"] + half, top_strap[1], "B")
+    cell.rect("GatPoly", x["b_b_left"] - half, bottom_strap[0], x["b_b"] + half, bottom_strap[1], "B_b")
+    for name, net, y in (("a", "A", RAISED_PAD_Y), ("a_b", "A_b", RAISED_PAD_Y),
+                         ("b", "B", RAISED_PAD_Y), ("b_b", "B_b", B_B_PAD_Y)):
+        cell.gate_contact(x[name], y, net)
+
+    # latch gates and their branches
+    poly_top = pmos_top + t.RULES["Gat.c"]
+    for gate, end, net, bar_y in (("y_b_gate", "y_b_end", "Y_b", Y_B_BAR_Y), ("y_gate", "y_end", "Y", Y_BAR_Y)):
+        cell.rect("GatPoly", x[gate] - half, poly_bottom, x[gate] + half, poly_top, net)
+        cell.rect("GatPoly", x[gate], BRANCH_Y - half, x[end], BRANCH_Y + half, net)
+        cell.gate_contact(x[gate], bar_y, net)
+        cell.gate_contact(x[end], BRANCH_Y, net)
+
+    # source and drain strips
+    def low(ys):
+        return min(ys) - CONTACT / 2 - M1_END
+
+    def high(ys):
+        return max(ys) + CONTACT / 2 + M1_END
+
+    reach = CONTACT / 2 + M1_END
+    link_top = LINK_Y + M1_WIDTH / 2
+    for name in ("pck_left", "pck_right"):
+        cell.column(x[name], low(nmos_contacts[name]), t.PCK_RAIL[1], "PCK")
+    for name, net in (("n1", "n1"), ("n1_link", "n1"), ("n2_link", "n2"), ("n2", "n2")):
+        cell.column(x[name], low(nmos_contacts[name]), link_top, net)
+    for name, net in (("y_b_end", "Y_b"), ("y_end", "Y")):
+        cell.column(x[name], low(nmos_contacts[name]), BRANCH_Y + reach, net)
+    cell.column(x["y"], low(nmos_contacts["y"]), high(pmos_contacts["y"]), "Y")
+    cell.column(x["y_b"], low(nmos_contacts["y_b"]), high(pmos_contacts["y_b"]), "Y_b")
+    cell.column(x["rails"], t.VSS_RAIL[0], high(nmos_contacts["rails"]), "VSS")
+    cell.column(x["rails"], low(pmos_contacts["rails"]), t.PCK_RAIL[1], "PCK")
+
+    # n1 and n2 links over the branch ends
+    for first, last, net in (("n1", "n1_link", "n1"), ("n2_link", "n2", "n2")):
+        cell.metal1(x[first] - M1_WIDTH / 2, LINK_Y - M1_WIDTH / 2, x[last] + M1_WIDTH / 2, link_top, net)
+
+    # cross-coupling bars, which are also the output pins
+    cell.pin("Y", "Metal1", x["y"] - M1_WIDTH / 2, Y_BAR_Y - BAR_HEIGHT / 2,
+             x["y_gate"] + reach, Y_BAR_Y + BAR_HEIGHT / 2, "OUTPUT")
+    cell.pin("Y_b", "Metal1", x["y_b_gate"] - reach, Y_B_BAR_Y - BAR_HEIGHT / 2,
+             x["y_b"] + M1_WIDTH / 2, Y_B_BAR_Y + BAR_HEIGHT / 2, "OUTPUT")
+
+    # input pins
+    for name, net, y in (("a", "A", RAISED_PAD_Y), ("a_b", "A_b", RAISED_PAD_Y),
+                         ("b", "B", RAISED_PAD_Y), ("b_b", "B_b", B_B_PAD_Y)):
+        cell.pin(net, "Metal1", x[name] - PIN_WIDTH / 2, y - INPUT_PAD_HEIGHT / 2,
+                 x[name] + PIN_WIDTH / 2, y + INPUT_PAD_HEIGHT / 2, "INPUT")
+    return cell
+
+
+GENERATORS = {"pfal_buf": pfal_buf, "pfal_xor2": pfal_xor2}

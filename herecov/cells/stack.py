@@ -13,9 +13,11 @@ from herecov.cells.draw import Box, RowCell
 
 # Cells of each row from left to right, True for a cell mirrored about its vertical axis. The rows
 # are offset so that taps, buffers and both of them face each other across the joint.
-LOWER_ROW = [("pfal_tap", False), ("pfal_buf", False), ("pfal_tap", False), ("pfal_buf", True), ("pfal_tap", False)]
-UPPER_ROW = [("pfal_tap", False), ("pfal_buf", True), ("pfal_buf", False), ("pfal_tap", False), ("pfal_buf", False)]
-ROW_CELLS = {"pfal_tap": tap.pfal_tap, "pfal_buf": pfal.pfal_buf}
+LOWER_ROW = [("pfal_tap", False), ("pfal_buf", False), ("pfal_tap", False), ("pfal_xor2", False),
+             ("pfal_buf", True), ("pfal_tap", False)]
+UPPER_ROW = [("pfal_tap", False), ("pfal_buf", True), ("pfal_xor2", False), ("pfal_tap", False),
+             ("pfal_buf", False), ("pfal_xor2", True)]
+ROW_CELLS = {"pfal_tap": tap.pfal_tap, "pfal_buf": pfal.pfal_buf, "pfal_xor2": pfal.pfal_xor2}
 SHARED = ("VSS", "VDC")
 
 
@@ -84,14 +86,14 @@ def herecov_stack() -> Slice:
     stack = Slice("herecov_stack", round(width, 3), round(2 * t.HEIGHT, 3))
 
     # place and rename
-    buffers = 0
+    gates = 0
     for row, y, clock in rows:
         x = 0
         for name, mirrored in row:
             placed = Placed(drawn[name], x, y, mirrored)
             stack.placed.append(placed)
-            suffix = str(buffers) if name == "pfal_buf" else None
-            buffers += name == "pfal_buf"
+            suffix = None if name == "pfal_tap" else str(gates)
+            gates += name != "pfal_tap"
             for box in placed.cell.boxes:
                 if box.layer.startswith(("Metal1", "Metal2")):
                     stack.boxes.append(placed.moved(box, rename(box.net, clock, suffix)))
@@ -112,7 +114,8 @@ def rename(net: str | None, clock: str, suffix: str | None) -> str | None:
         return net
     if net == "PCK":
         return clock
-    return net.replace("A", f"A{suffix}", 1) if net.startswith("A") else net.replace("Y", f"Y{suffix}", 1)
+    base, underscore, rest = net.partition("_")
+    return f"{base}{suffix}{underscore}{rest}"
 
 
 GENERATORS = {"herecov_stack": herecov_stack}

@@ -1,71 +1,112 @@
 * herecov_stack: each row runs from its own power clock
-Xstack a0 a0_b a1 a1_b a2 a2_b a3 a3_b a4 a4_b y0 y0_b y1 y1_b y2 y2_b y3 y3_b y4 y4_b pck1 pck2 vss vdc herecov_stack
+Xstack a0 a0_b a1 a1_b b1 b1_b a2 a2_b a3 a3_b a4 a4_b b4 b4_b a5 a5_b a6 a6_b b6 b6_b
++ y0 y0_b y1 y1_b y2 y2_b y3 y3_b y4 y4_b y5 y5_b y6 y6_b pck1 pck2 vss vdc herecov_stack
 Vpck1 pck1 0 pwl(0 0 2n 0 4n {vdd} 30n {vdd})
 Vpck2 pck2 0 pwl(0 0 12n 0 14n {vdd} 30n {vdd})
 Vvss vss 0 0
 Vvdc vdc 0 {vdc}
 
-* lower row holds 1 and 0, upper row 1, 0 and 1
+* lower row: buffer 1, exclusive OR of 1 and 0, buffer 0
 Va0 a0 0 {vdd}
 Va0b a0_b 0 0
-Va1 a1 0 0
-Va1b a1_b 0 {vdd}
-Va2 a2 0 {vdd}
-Va2b a2_b 0 0
-Va3 a3 0 0
-Va3b a3_b 0 {vdd}
+Va1 a1 0 {vdd}
+Va1b a1_b 0 0
+Vb1 b1 0 0
+Vb1b b1_b 0 {vdd}
+Va2 a2 0 0
+Va2b a2_b 0 {vdd}
+
+* upper row: buffer 1, exclusive OR of 1 and 1, buffer 0, exclusive OR of 0 and 1
+Va3 a3 0 {vdd}
+Va3b a3_b 0 0
 Va4 a4 0 {vdd}
 Va4b a4_b 0 0
+Vb4 b4 0 {vdd}
+Vb4b b4_b 0 0
+Va5 a5 0 0
+Va5b a5_b 0 {vdd}
+Va6 a6 0 0
+Va6b a6_b 0 {vdd}
+Vb6 b6 0 {vdd}
+Vb6b b6_b 0 0
 
 .control
 set num_threads=1
 tran 10p 24n
 
-* PCK1 high, PCK2 still low
+* PCK1 high and PCK2 still low at 10 ns, both high at 22 ns
 meas tran pck1_early find v(pck1) at=10n
-meas tran y0_early find v(y0) at=10n
-meas tran y0b_early find v(y0_b) at=10n
-meas tran y1_early find v(y1) at=10n
-meas tran y1b_early find v(y1_b) at=10n
-meas tran y2_early find v(y2) at=10n
-meas tran y2b_early find v(y2_b) at=10n
-meas tran y3_early find v(y3) at=10n
-meas tran y3b_early find v(y3_b) at=10n
-meas tran y4_early find v(y4) at=10n
-meas tran y4b_early find v(y4_b) at=10n
-
-* both high
 meas tran pck1_late find v(pck1) at=22n
 meas tran pck2_late find v(pck2) at=22n
-meas tran y0_late find v(y0) at=22n
-meas tran y1b_late find v(y1_b) at=22n
-meas tran y2_late find v(y2) at=22n
-meas tran y2b_late find v(y2_b) at=22n
-meas tran y3_late find v(y3) at=22n
-meas tran y3b_late find v(y3_b) at=22n
-meas tran y4_late find v(y4) at=22n
-meas tran y4b_late find v(y4_b) at=22n
 
-* Take maxima and minima as (a + b +- abs(a - b)) / 2, and magnitudes for the low levels.
-let lower_high_min = (y0_early + y1b_early - abs(y0_early - y1b_early)) / 2
-let lower_low_max = (abs(y0b_early) + abs(y1_early) + abs(abs(y0b_early) - abs(y1_early))) / 2
-let upper_idle_a = (abs(y2_early) + abs(y2b_early) + abs(abs(y2_early) - abs(y2b_early))) / 2
-let upper_idle_b = (abs(y3_early) + abs(y3b_early) + abs(abs(y3_early) - abs(y3b_early))) / 2
-let upper_idle_c = (abs(y4_early) + abs(y4b_early) + abs(abs(y4_early) - abs(y4b_early))) / 2
-let upper_idle_ab = (upper_idle_a + upper_idle_b + abs(upper_idle_a - upper_idle_b)) / 2
-let upper_idle_max = (upper_idle_ab + upper_idle_c + abs(upper_idle_ab - upper_idle_c)) / 2
-let upper_high_ab = (y2_late + y3b_late - abs(y2_late - y3b_late)) / 2
-let upper_high_min = (upper_high_ab + y4_late - abs(upper_high_ab - y4_late)) / 2
-let upper_low_ab = (abs(y2b_late) + abs(y3_late) + abs(abs(y2b_late) - abs(y3_late))) / 2
-let upper_low_max = (upper_low_ab + abs(y4b_late) + abs(upper_low_ab - abs(y4b_late))) / 2
-let lower_kept_min = (y0_late + y1b_late - abs(y0_late - y1b_late)) / 2
+* rails that should be high and low in each row
+let lower_ones = vector(3)
+let lower_zeros = vector(3)
+let lower_kept_ones = vector(3)
+let upper_ones = vector(4)
+let upper_zeros = vector(4)
+let upper_idle_rails = vector(8)
 
-let lower_high = lower_high_min / pck1_early
-let lower_low = lower_low_max / pck1_early
-let upper_idle = upper_idle_max / pck1_early
-let upper_high = upper_high_min / pck2_late
-let upper_low = upper_low_max / pck2_late
-let lower_kept = lower_kept_min / pck1_late
+meas tran v0 find v(y0) at=10n
+meas tran v1 find v(y1) at=10n
+meas tran v2 find v(y2_b) at=10n
+let lower_ones[0] = v0
+let lower_ones[1] = v1
+let lower_ones[2] = v2
+meas tran v0 find v(y0_b) at=10n
+meas tran v1 find v(y1_b) at=10n
+meas tran v2 find v(y2) at=10n
+let lower_zeros[0] = v0
+let lower_zeros[1] = v1
+let lower_zeros[2] = v2
+meas tran v0 find v(y0) at=22n
+meas tran v1 find v(y1) at=22n
+meas tran v2 find v(y2_b) at=22n
+let lower_kept_ones[0] = v0
+let lower_kept_ones[1] = v1
+let lower_kept_ones[2] = v2
+
+meas tran v0 find v(y3) at=10n
+meas tran v1 find v(y3_b) at=10n
+meas tran v2 find v(y4) at=10n
+meas tran v3 find v(y4_b) at=10n
+meas tran v4 find v(y5) at=10n
+meas tran v5 find v(y5_b) at=10n
+meas tran v6 find v(y6) at=10n
+meas tran v7 find v(y6_b) at=10n
+let upper_idle_rails[0] = v0
+let upper_idle_rails[1] = v1
+let upper_idle_rails[2] = v2
+let upper_idle_rails[3] = v3
+let upper_idle_rails[4] = v4
+let upper_idle_rails[5] = v5
+let upper_idle_rails[6] = v6
+let upper_idle_rails[7] = v7
+
+meas tran v0 find v(y3) at=22n
+meas tran v1 find v(y4_b) at=22n
+meas tran v2 find v(y5_b) at=22n
+meas tran v3 find v(y6) at=22n
+let upper_ones[0] = v0
+let upper_ones[1] = v1
+let upper_ones[2] = v2
+let upper_ones[3] = v3
+meas tran v0 find v(y3_b) at=22n
+meas tran v1 find v(y4) at=22n
+meas tran v2 find v(y5) at=22n
+meas tran v3 find v(y6_b) at=22n
+let upper_zeros[0] = v0
+let upper_zeros[1] = v1
+let upper_zeros[2] = v2
+let upper_zeros[3] = v3
+
+* Take magnitudes of the low levels, so that a rail a little below ground reads as low.
+let lower_high = vecmin(lower_ones) / pck1_early
+let lower_low = vecmax(abs(lower_zeros)) / pck1_early
+let upper_idle = vecmax(abs(upper_idle_rails)) / pck1_early
+let upper_high = vecmin(upper_ones) / pck2_late
+let upper_low = vecmax(abs(upper_zeros)) / pck2_late
+let lower_kept = vecmin(lower_kept_ones) / pck1_late
 print lower_high lower_low upper_idle upper_high upper_low lower_kept
 .endc
 .end

@@ -1,0 +1,76 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from herecov.sim import swing
+
+CASES = Path(__file__).parent / "cases" / "swing"
+
+
+def test_report_reads():
+    found = swing.read_report(CASES / "good.rst")
+    assert found["tt"] == swing.Swing("tt", 1.2, 0.612, 1.18, 7)
+    assert found["ss"].highest_low == 0.655 and found["ss"].lowest_high == 1.05
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("missing_corner.rst", "no row for ss"),
+        ("garbled.rst", "garbled number"),
+        ("short_row.rst", "does not parse"),
+        ("twice.rst", "corner tt twice"),
+        ("absent.rst", "no swing report"),
+    ],
+)
+def test_bad_report_fails(name, message):
+    with pytest.raises(ValueError, match=message):
+        swing.read_report(CASES / name)
+
+
+def test_written_report_reads_back(tmp_path):
+    swings = [swing.Swing("tt", 1.2, 0.5, 1.1, 7), swing.Swing("ss", 1.08, 0.6, 1.0, 7)]
+    path = tmp_path / "report.rst"
+    path.write_text(swing.report("dcdb_xor2", swings, "python -m herecov.sim.swing dcdb_xor2"))
+    assert swing.read_report(path) == {s.corner: s for s in swings}
+
+
+MEASURED = swing.Swing("tt", 1.2, 0.612, 1.180, 7)
+
+
+@pytest.mark.parametrize(
+    "levels, holds",
+    [
+        (["0.612", "1.180"], True),
+        (["0.611", "1.180"], False),
+        (["0.612", "1.181"], False),
+        (["vdc + 0.365", "vdd - 0.02"], True),
+        (["vdc + 0.36", "vdd - 0.02"], False),
+    ],
+    ids=["at both limits", "highest 0 just below", "lowest 1 just above", "as expressions", "expression just below"],
+)
+def test_stated_levels_must_cover_the_swing(levels, holds):
+    assert swing.covers(levels, MEASURED, vdd=1.2, vdc=0.25) is holds
+
+
+@pytest.mark.parametrize("text", ["vdd * 0.9", "vcc - 0.1", "", "vdd -"])
+def test_garbled_level_fails(text):
+    with pytest.raises(ValueError):
+        swing.evaluate(text, 1.2, 0.25)
+
+
+def test_the_worst_hold_is_kept_in_either_order():
+    period = 10e-9
+    time = np.linspace(0, 10 * period, 20001)
+    base = {"time": time, "v(pck)": np.zeros_like(time)}
+    for levels in ((0.2, 0.7), (0.7, 0.2)):
+        low = np.where(time < 3 * period, levels[0], levels[1])
+        sequence = swing.SEQUENCES["dcdb_xor2"]
+        truth = np.array([swing.FUNCTIONS["dcdb_xor2"](*vector) for vector in sequence])
+        cycle = np.minimum((time // period).astype(int), len(sequence) - 1)
+        y = np.where(truth[cycle] == 1, 1.2, low)
+        y_b = np.where(truth[cycle] == 1, low, 1.2)
+        result = swing.measure("dcdb_xor2", base | {"v(y)": y, "v(y_b)": y_b}, 1.2, period, "tt")
+        assert result.highest_low == pytest.approx(0.7)
+        assert result.lowest_high == pytest.approx(1.2)
