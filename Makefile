@@ -4,9 +4,9 @@ PYTHON312 := $(shell PYENV_VERSION=3.12.1 python3.12 -c 'import sys; print(sys.e
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 UV := $(PYTHON312) -m uv
-CELLS := pfal_tap pfal_buf pfal_xor2 herecov_stack
+CELLS := pfal_tap pfal_buf pfal_xor2 dcdb_xor2 herecov_stack
 
-.PHONY: all venv cells lef test pytest signoff sizing clean
+.PHONY: all venv cells lef extracted test pytest signoff sizing swing clean
 
 all: cells
 
@@ -34,7 +34,11 @@ STEP = @start=$$(date +%s); echo "=== $@"; $(1); code=$$?; echo "=== $@: $$(( $$
 
 test: pytest signoff
 
-pytest: cells
+# The DCDB swing test simulates the netlist that signoff extracts.
+extracted: cells
+	$(call STEP,signoff extract signoff/herecov.toml dcdb_xor2)
+
+pytest: cells extracted
 	$(call STEP,$(PYTHON) -m pytest -q)
 
 signoff: cells
@@ -42,6 +46,9 @@ signoff: cells
 
 sizing: venv
 	$(PYTHON) -m herecov.sim.sizing
+
+swing: extracted
+	$(PYTHON) -m herecov.sim.swing dcdb_xor2
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ MACRO herecov_stack
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN herecov_stack 0 0 ;
-  SIZE 22.08 BY 8.40 ;
+  SIZE 23.52 BY 8.40 ;
   PIN A0
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -61,7 +61,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.59 1.455 14.8 1.905 ;
+        RECT 19.39 2.96 19.6 3.41 ;
     END
   END A2
   PIN A2_b
@@ -69,15 +69,31 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.57 1.455 12.78 1.905 ;
+        RECT 13.01 2.96 13.22 3.41 ;
     END
   END A2_b
+  PIN B2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 18.88 2.96 19.09 3.41 ;
+    END
+  END B2
+  PIN B2_b
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 14.79 1.69 15 2.14 ;
+    END
+  END B2_b
   PIN A3
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.55 5.655 3.76 6.105 ;
+        RECT 1.52 7.16 1.73 7.61 ;
     END
   END A3
   PIN A3_b
@@ -85,15 +101,31 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.53 5.655 1.74 6.105 ;
+        RECT 7.9 7.16 8.11 7.61 ;
     END
   END A3_b
+  PIN B3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.03 7.16 2.24 7.61 ;
+    END
+  END B3
+  PIN B3_b
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.12 5.89 6.33 6.34 ;
+    END
+  END B3_b
   PIN A4
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.88 7.16 5.09 7.61 ;
+        RECT 11.71 5.655 11.92 6.105 ;
     END
   END A4
   PIN A4_b
@@ -101,31 +133,15 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.24 7.16 10.45 7.61 ;
+        RECT 9.69 5.655 9.9 6.105 ;
     END
   END A4_b
-  PIN B4
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 5.39 7.16 5.6 7.61 ;
-    END
-  END B4
-  PIN B4_b
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 8.46 5.89 8.67 6.34 ;
-    END
-  END B4_b
   PIN A5
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.56 5.655 12.77 6.105 ;
+        RECT 19.39 7.16 19.6 7.61 ;
     END
   END A5
   PIN A5_b
@@ -133,15 +149,31 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 14.58 5.655 14.79 6.105 ;
+        RECT 14.03 7.16 14.24 7.61 ;
     END
   END A5_b
+  PIN B5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 18.88 7.16 19.09 7.61 ;
+    END
+  END B5
+  PIN B5_b
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 15.81 5.89 16.02 6.34 ;
+    END
+  END B5_b
   PIN A6
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 21.31 7.16 21.52 7.61 ;
+        RECT 20.72 5.655 20.93 6.105 ;
     END
   END A6
   PIN A6_b
@@ -149,25 +181,9 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 15.95 7.16 16.16 7.61 ;
+        RECT 22.74 5.655 22.95 6.105 ;
     END
   END A6_b
-  PIN B6
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 20.8 7.16 21.01 7.61 ;
-    END
-  END B6
-  PIN B6_b
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 17.73 5.89 17.94 6.34 ;
-    END
-  END B6_b
   PIN Y0
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -205,7 +221,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.3 2.2 14.41 2.42 ;
+        RECT 15.52 2.2 17.65 2.42 ;
     END
   END Y2
   PIN Y2_b
@@ -213,7 +229,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.96 1.78 14.07 2 ;
+        RECT 15.18 1.78 17.31 2 ;
     END
   END Y2_b
   PIN Y3
@@ -221,7 +237,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.26 6.4 3.37 6.62 ;
+        RECT 3.47 6.4 5.6 6.62 ;
     END
   END Y3
   PIN Y3_b
@@ -229,7 +245,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.92 5.98 3.03 6.2 ;
+        RECT 3.81 5.98 5.94 6.2 ;
     END
   END Y3_b
   PIN Y4
@@ -237,7 +253,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.83 6.4 7.94 6.62 ;
+        RECT 10.42 6.4 11.53 6.62 ;
     END
   END Y4
   PIN Y4_b
@@ -245,7 +261,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.17 5.98 8.28 6.2 ;
+        RECT 10.08 5.98 11.19 6.2 ;
     END
   END Y4_b
   PIN Y5
@@ -253,7 +269,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.95 6.4 14.06 6.62 ;
+        RECT 16.54 6.4 17.65 6.62 ;
     END
   END Y5
   PIN Y5_b
@@ -261,7 +277,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.29 5.98 14.4 6.2 ;
+        RECT 16.2 5.98 17.31 6.2 ;
     END
   END Y5_b
   PIN Y6
@@ -269,7 +285,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 18.46 6.4 19.57 6.62 ;
+        RECT 21.11 6.4 22.22 6.62 ;
     END
   END Y6
   PIN Y6_b
@@ -277,7 +293,7 @@ MACRO herecov_stack
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 18.12 5.98 19.23 6.2 ;
+        RECT 21.45 5.98 22.56 6.2 ;
     END
   END Y6_b
   PIN PCK1
@@ -286,7 +302,7 @@ MACRO herecov_stack
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.87 16.32 4.11 ;
+        RECT 0 3.87 21.12 4.11 ;
     END
   END PCK1
   PIN PCK2
@@ -295,7 +311,7 @@ MACRO herecov_stack
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 8.07 22.08 8.31 ;
+        RECT 0 8.07 23.52 8.31 ;
     END
   END PCK2
   PIN VSS
@@ -304,8 +320,8 @@ MACRO herecov_stack
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0.09 16.32 0.33 ;
-        RECT 0 4.29 22.08 4.53 ;
+        RECT 0 0.09 21.12 0.33 ;
+        RECT 0 4.29 23.52 4.53 ;
     END
   END VSS
   PIN VDC
@@ -314,8 +330,8 @@ MACRO herecov_stack
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 0.52 16.32 0.72 ;
-        RECT 0 4.72 22.08 4.92 ;
+        RECT 0 0.52 21.12 0.72 ;
+        RECT 0 4.72 23.52 4.92 ;
     END
   END VDC
   OBS
@@ -324,8 +340,10 @@ MACRO herecov_stack
       RECT 2.555 0.33 2.715 0.88 ;
       RECT 4.67 0.33 4.93 0.47 ;
       RECT 8.435 0.33 8.595 0.88 ;
-      RECT 13.605 0.33 13.765 0.88 ;
-      RECT 15.71 0.33 15.97 0.47 ;
+      RECT 20.51 0.33 20.77 0.47 ;
+      RECT 16.23 0.515 16.6 0.725 ;
+      RECT 15.825 0.62 15.985 1.36 ;
+      RECT 16.845 0.62 17.005 1.52 ;
       RECT 5.5 0.655 5.66 3.87 ;
       RECT 6.12 0.655 6.28 2.62 ;
       RECT 6.77 0.655 6.93 2.44 ;
@@ -336,80 +354,94 @@ MACRO herecov_stack
       RECT 10.32 0.655 10.48 2.44 ;
       RECT 10.97 0.655 11.13 2.62 ;
       RECT 11.59 0.655 11.75 3.87 ;
+      RECT 12.67 0.655 12.83 3.87 ;
+      RECT 13.29 0.655 13.45 2.62 ;
+      RECT 13.94 0.655 14.1 2.44 ;
+      RECT 14.45 0.655 14.61 2.62 ;
+      RECT 15.18 0.655 15.34 1.78 ;
+      RECT 17.49 0.655 17.65 2.2 ;
+      RECT 18 0.655 18.16 2.62 ;
+      RECT 18.51 0.655 18.67 2.44 ;
+      RECT 19.16 0.655 19.32 2.62 ;
+      RECT 19.78 0.655 19.94 3.87 ;
       RECT 1.18 0.72 1.34 3.87 ;
       RECT 1.91 0.72 2.07 2.2 ;
       RECT 3.2 0.72 3.36 1.78 ;
       RECT 3.93 0.72 4.09 3.87 ;
-      RECT 12.23 0.72 12.39 3.87 ;
-      RECT 12.96 0.72 13.12 1.78 ;
-      RECT 14.25 0.72 14.41 2.2 ;
-      RECT 14.98 0.72 15.14 3.87 ;
+      RECT 16.335 0.725 16.495 0.88 ;
+      RECT 15.825 1.36 16.845 1.52 ;
       RECT 3.2 2 3.36 3.09 ;
       RECT 9.08 2 9.24 3.09 ;
-      RECT 12.96 2 13.12 3.09 ;
+      RECT 15.18 2 15.34 3.09 ;
       RECT 1.91 2.42 2.07 3.09 ;
       RECT 7.79 2.42 7.95 3.09 ;
-      RECT 14.25 2.42 14.41 3.09 ;
+      RECT 17.49 2.42 17.65 3.09 ;
       RECT 6.12 2.62 7.44 2.78 ;
       RECT 9.81 2.62 11.13 2.78 ;
+      RECT 13.29 2.62 14.61 2.78 ;
+      RECT 18 2.62 19.32 2.78 ;
       RECT 2.555 2.83 2.715 3.87 ;
       RECT 8.435 2.83 8.595 3.87 ;
-      RECT 13.605 2.83 13.765 3.87 ;
+      RECT 16.335 2.83 16.495 3.87 ;
       RECT 0.35 3.66 0.61 3.87 ;
       RECT 4.67 3.66 4.93 3.87 ;
-      RECT 15.71 3.66 15.97 3.87 ;
+      RECT 20.51 3.66 20.77 3.87 ;
       RECT 0.35 4.53 0.61 4.67 ;
-      RECT 2.565 4.53 2.725 5.08 ;
-      RECT 7.475 4.53 7.635 5.08 ;
-      RECT 11.39 4.53 11.65 4.67 ;
-      RECT 13.595 4.53 13.755 5.08 ;
-      RECT 18.765 4.53 18.925 5.08 ;
-      RECT 4.54 4.855 4.7 8.07 ;
-      RECT 5.16 4.855 5.32 6.82 ;
-      RECT 5.81 4.855 5.97 6.64 ;
-      RECT 6.32 4.855 6.48 6.82 ;
-      RECT 6.83 4.855 6.99 6.4 ;
-      RECT 8.12 4.855 8.28 5.98 ;
-      RECT 8.85 4.855 9.01 6.82 ;
-      RECT 9.36 4.855 9.52 6.64 ;
-      RECT 10.01 4.855 10.17 6.82 ;
-      RECT 10.63 4.855 10.79 8.07 ;
-      RECT 15.61 4.855 15.77 8.07 ;
-      RECT 16.23 4.855 16.39 6.82 ;
-      RECT 16.88 4.855 17.04 6.64 ;
-      RECT 17.39 4.855 17.55 6.82 ;
-      RECT 18.12 4.855 18.28 5.98 ;
-      RECT 19.41 4.855 19.57 6.4 ;
-      RECT 19.92 4.855 20.08 6.82 ;
-      RECT 20.43 4.855 20.59 6.64 ;
-      RECT 21.08 4.855 21.24 6.82 ;
-      RECT 21.7 4.855 21.86 8.07 ;
-      RECT 1.19 4.92 1.35 8.07 ;
-      RECT 1.92 4.92 2.08 5.98 ;
-      RECT 3.21 4.92 3.37 6.4 ;
-      RECT 3.94 4.92 4.1 8.07 ;
-      RECT 12.22 4.92 12.38 8.07 ;
-      RECT 12.95 4.92 13.11 6.4 ;
-      RECT 14.24 4.92 14.4 5.98 ;
-      RECT 14.97 4.92 15.13 8.07 ;
-      RECT 1.92 6.2 2.08 7.29 ;
-      RECT 8.12 6.2 8.28 7.29 ;
-      RECT 14.24 6.2 14.4 7.29 ;
-      RECT 18.12 6.2 18.28 7.29 ;
-      RECT 3.21 6.62 3.37 7.29 ;
-      RECT 6.83 6.62 6.99 7.29 ;
-      RECT 12.95 6.62 13.11 7.29 ;
-      RECT 19.41 6.62 19.57 7.29 ;
-      RECT 5.16 6.82 6.48 6.98 ;
-      RECT 8.85 6.82 10.17 6.98 ;
-      RECT 16.23 6.82 17.55 6.98 ;
-      RECT 19.92 6.82 21.24 6.98 ;
-      RECT 2.565 7.03 2.725 8.07 ;
-      RECT 7.475 7.03 7.635 8.07 ;
-      RECT 13.595 7.03 13.755 8.07 ;
-      RECT 18.765 7.03 18.925 8.07 ;
+      RECT 10.725 4.53 10.885 5.08 ;
+      RECT 12.83 4.53 13.09 4.67 ;
+      RECT 16.845 4.53 17.005 5.08 ;
+      RECT 21.755 4.53 21.915 5.08 ;
+      RECT 4.52 4.715 4.89 4.925 ;
+      RECT 4.115 4.82 4.275 5.56 ;
+      RECT 5.135 4.82 5.295 5.72 ;
+      RECT 1.18 4.855 1.34 8.07 ;
+      RECT 1.8 4.855 1.96 6.82 ;
+      RECT 2.45 4.855 2.61 6.64 ;
+      RECT 2.96 4.855 3.12 6.82 ;
+      RECT 3.47 4.855 3.63 6.4 ;
+      RECT 5.78 4.855 5.94 5.98 ;
+      RECT 6.51 4.855 6.67 6.82 ;
+      RECT 7.02 4.855 7.18 6.64 ;
+      RECT 7.67 4.855 7.83 6.82 ;
+      RECT 8.29 4.855 8.45 8.07 ;
+      RECT 13.69 4.855 13.85 8.07 ;
+      RECT 14.31 4.855 14.47 6.82 ;
+      RECT 14.96 4.855 15.12 6.64 ;
+      RECT 15.47 4.855 15.63 6.82 ;
+      RECT 16.2 4.855 16.36 5.98 ;
+      RECT 17.49 4.855 17.65 6.4 ;
+      RECT 18 4.855 18.16 6.82 ;
+      RECT 18.51 4.855 18.67 6.64 ;
+      RECT 19.16 4.855 19.32 6.82 ;
+      RECT 19.78 4.855 19.94 8.07 ;
+      RECT 9.35 4.92 9.51 8.07 ;
+      RECT 10.08 4.92 10.24 5.98 ;
+      RECT 11.37 4.92 11.53 6.4 ;
+      RECT 12.1 4.92 12.26 8.07 ;
+      RECT 20.38 4.92 20.54 8.07 ;
+      RECT 21.11 4.92 21.27 6.4 ;
+      RECT 22.4 4.92 22.56 5.98 ;
+      RECT 23.13 4.92 23.29 8.07 ;
+      RECT 4.625 4.925 4.785 5.08 ;
+      RECT 4.115 5.56 5.135 5.72 ;
+      RECT 5.78 6.2 5.94 7.29 ;
+      RECT 10.08 6.2 10.24 7.29 ;
+      RECT 16.2 6.2 16.36 7.29 ;
+      RECT 22.4 6.2 22.56 7.29 ;
+      RECT 3.47 6.62 3.63 7.29 ;
+      RECT 11.37 6.62 11.53 7.29 ;
+      RECT 17.49 6.62 17.65 7.29 ;
+      RECT 21.11 6.62 21.27 7.29 ;
+      RECT 1.8 6.82 3.12 6.98 ;
+      RECT 6.51 6.82 7.83 6.98 ;
+      RECT 14.31 6.82 15.63 6.98 ;
+      RECT 18 6.82 19.32 6.98 ;
+      RECT 4.625 7.03 4.785 8.07 ;
+      RECT 10.725 7.03 10.885 8.07 ;
+      RECT 16.845 7.03 17.005 8.07 ;
+      RECT 21.755 7.03 21.915 8.07 ;
       RECT 0.35 7.86 0.61 8.07 ;
-      RECT 11.39 7.86 11.65 8.07 ;
+      RECT 12.83 7.86 13.09 8.07 ;
   END
 END herecov_stack
 

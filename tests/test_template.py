@@ -90,7 +90,7 @@ def test_layers_follow_the_ihp_gdsfactory_map():
     names = {
         "Activ": "Activdrawing", "GatPoly": "GatPolydrawing", "Cont": "Contdrawing",
         "Metal1": "Metal1drawing", "Metal1.pin": "Metal1pin", "Metal1.text": "Metal1text",
-        "Metal2": "Metal2drawing", "Metal2.pin": "Metal2pin", "Metal2.text": "Metal2text",
+        "Via1": "Via1drawing", "Metal2": "Metal2drawing", "Metal2.pin": "Metal2pin", "Metal2.text": "Metal2text",
         "pSD": "pSDdrawing", "NWell": "NWelldrawing", "NWell.pin": "NWellpin", "prBoundary": "prBoundaryboundary",
     }
     assert set(names) == set(draw.LAYERS)

@@ -16,6 +16,7 @@ LAYERS = {
     "Metal1": (8, 0),
     "Metal1.pin": (8, 2),
     "Metal1.text": (8, 25),
+    "Via1": (19, 0),
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),

@@ -1,5 +1,7 @@
 """PFAL gates: the latch of two cross-coupled inverters on PCK and VSS, and NMOS trees from PCK."""
 
+import math
+
 from herecov.cells import template as t
 from herecov.cells.draw import CONTACT, M1_END, M1_WIDTH, PIN_WIDTH, RowCell
 
@@ -115,6 +117,13 @@ RAISED_PAD_Y = 3.185
 
 def pfal_xor2(tree_width: float = 1.05, nmos_width: float = 0.30, pmos_width: float = 0.50) -> RowCell:
     """Y = A ^ B, with the first tree level shared: A feeds n1 and A_b feeds n2 from PCK."""
+    return exclusive_or("pfal_xor2", tree_width, nmos_width, pmos_width)
+
+
+def exclusive_or(name: str, tree_width: float, nmos_width: float, pmos_width: float,
+                 foot_width: float | None = None) -> RowCell:
+    """The exclusive OR of pfal_xor2, or with foot_width the DCDB one, whose latch NMOS pair
+    returns to VDC through two diode-connected fingers MD."""
     # The tree is 1.05 um wide because, with two devices in series, 0.90 um lost a data change in
     # signoff's logic check at ss, where n1 or n2, still charged from the cycle before, lifts the
     # output that has to go low.
@@ -129,41 +138,54 @@ def pfal_xor2(tree_width: float = 1.05, nmos_width: float = 0.30, pmos_width: fl
     largest_tree = round(B_B_PAD_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3)
     largest_nmos = round(INPUT_PAD_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3)
     largest_pmos = round(top_strap[0] - t.RULES["Gat.b"] - t.RULES["Gat.c"] - t.PMOS_BOTTOM, 3)
-    check_width("pfal_xor2", "tree_width", tree_width, largest_tree)
-    check_width("pfal_xor2", "nmos_width", nmos_width, largest_nmos)
-    check_width("pfal_xor2", "pmos_width", pmos_width, largest_pmos)
-
-    cell = RowCell("pfal_xor2", sites=14)
-    cell.frame()
+    check_width(name, "tree_width", tree_width, largest_tree)
+    check_width(name, "nmos_width", nmos_width, largest_nmos)
+    check_width(name, "pmos_width", pmos_width, largest_pmos)
+    if foot_width is not None:
+        check_width(name, "foot_width", foot_width, round(FOOT_LINK_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3))
 
     # The latch sits in the middle as in pfal_buf, and no Metal1 can cross it. So n1 keeps its three
     # devices on the left and n2 its three on the right, each latch gate has a poly branch that takes
     # its net past the column beside it, and B and B_b cross in poly straps along the upper and lower
     # cell edges.
 
-    # columns
+    # columns, with the foot's FOOT | MD | VDC | MD | FOOT between the latch gates of a DCDB cell
+    middle = [("rails", LATCH_INNER)]
+    if foot_width is not None:
+        middle = [("foot_left", LATCH_INNER), ("diode_left", BARE_PITCH), ("rails", BARE_PITCH),
+                  ("diode_right", BARE_PITCH), ("foot_right", BARE_PITCH)]
     x = {}
     position = 0.30
-    for name, pitch in (("pck_left", 0), ("a", INPUT_PITCH), ("n1", BARE_PITCH), ("b", BARE_PITCH),
-                        ("y_b_end", BRANCH_PITCH), ("n1_link", BREAK_PITCH), ("b_b_left", BARE_PITCH),
-                        ("y", BARE_PITCH), ("y_b_gate", LATCH_OUTER), ("rails", LATCH_INNER),
-                        ("y_gate", LATCH_INNER), ("y_b", LATCH_OUTER), ("b_b", INPUT_PITCH),
-                        ("n2_link", INPUT_PITCH), ("y_end", BREAK_PITCH), ("b_right", BRANCH_PITCH),
-                        ("n2", BARE_PITCH), ("a_b", BARE_PITCH), ("pck_right", INPUT_PITCH)):
+    for column, pitch in (("pck_left", 0), ("a", INPUT_PITCH), ("n1", BARE_PITCH), ("b", BARE_PITCH),
+                          ("y_b_end", BRANCH_PITCH), ("n1_link", BREAK_PITCH), ("b_b_left", BARE_PITCH),
+                          ("y", BARE_PITCH), ("y_b_gate", LATCH_OUTER), *middle,
+                          ("y_gate", LATCH_INNER), ("y_b", LATCH_OUTER), ("b_b", INPUT_PITCH),
+                          ("n2_link", INPUT_PITCH), ("y_end", BREAK_PITCH), ("b_right", BRANCH_PITCH),
+                          ("n2", BARE_PITCH), ("a_b", BARE_PITCH), ("pck_right", INPUT_PITCH)):
         position = round(position + pitch, 3)
-        x[name] = position
+        x[column] = position
+
+    edge = CONTACT / 2 + t.RULES["Cnt.c"]
+    cell = RowCell(name, sites=math.ceil((x["pck_right"] + 2 * edge - 1e-9) / t.SITE_WIDTH))
+    cell.frame()
 
     # NMOS strips: PCK | A | n1 | B | Y_b, then n1 | B_b | Y | Y_b | VSS | Y | Y_b | B_b | n2,
     # then Y | B | n2 | A_b | PCK
-    edge = CONTACT / 2 + t.RULES["Cnt.c"]
     bottom = t.NMOS_BOTTOM
-    strips = [("pck_left", "y_b_end", tree_width), ("n1_link", "y", tree_width), ("y", "rails", nmos_width),
-              ("rails", "y_b", nmos_width), ("y_b", "n2_link", tree_width), ("y_end", "pck_right", tree_width)]
+    latch = [("y", "rails", nmos_width), ("rails", "y_b", nmos_width)]
+    if foot_width is not None:
+        latch = [("y", "foot_left", nmos_width), ("foot_left", "foot_right", foot_width),
+                 ("foot_right", "y_b", nmos_width)]
+    strips = [("pck_left", "y_b_end", tree_width), ("n1_link", "y", tree_width), *latch,
+              ("y_b", "n2_link", tree_width), ("y_end", "pck_right", tree_width)]
     for left, right, width in strips:
         cell.rect("Activ", x[left] - edge, bottom, x[right] + edge, bottom + width)
     tree_columns = ("pck_left", "n1", "y_b_end", "n1_link", "n2_link", "y_end", "n2", "pck_right")
     column_width = {name: tree_width for name in tree_columns}
     column_width |= {"y": max(tree_width, nmos_width), "rails": nmos_width, "y_b": max(tree_width, nmos_width)}
+    if foot_width is not None:
+        column_width |= {"rails": foot_width, "foot_left": max(nmos_width, foot_width),
+                         "foot_right": max(nmos_width, foot_width)}
     nmos_contacts = {name: cell.contacts(x[name], bottom, bottom + width) for name, width in column_width.items()}
 
     # PMOS strip: Y | Y_b | PCK | Y | Y_b
@@ -213,8 +235,11 @@ def pfal_xor2(tree_width: float = 1.05, nmos_width: float = 0.30, pmos_width: fl
         cell.column(x[name], low(nmos_contacts[name]), BRANCH_Y + reach, net)
     cell.column(x["y"], low(nmos_contacts["y"]), high(pmos_contacts["y"]), "Y")
     cell.column(x["y_b"], low(nmos_contacts["y_b"]), high(pmos_contacts["y_b"]), "Y_b")
-    cell.column(x["rails"], t.VSS_RAIL[0], high(nmos_contacts["rails"]), "VSS")
     cell.column(x["rails"], low(pmos_contacts["rails"]), t.PCK_RAIL[1], "PCK")
+    if foot_width is None:
+        cell.column(x["rails"], t.VSS_RAIL[0], high(nmos_contacts["rails"]), "VSS")
+    else:
+        draw_foot(cell, x, nmos_contacts, bottom, high)
 
     # n1 and n2 links over the branch ends
     for first, last, net in (("n1", "n1_link", "n1"), ("n2_link", "n2", "n2")):
@@ -232,6 +257,33 @@ def pfal_xor2(tree_width: float = 1.05, nmos_width: float = 0.30, pmos_width: fl
         cell.pin(net, "Metal1", x[name] - PIN_WIDTH / 2, y - INPUT_PAD_HEIGHT / 2,
                  x[name] + PIN_WIDTH / 2, y + INPUT_PAD_HEIGHT / 2, "INPUT")
     return cell
+
+
+# The FOOT link runs between the latch NMOS pair and the Y_b bar above it.
+FOOT_LINK_Y = 1.44
+# The Via1 pad reaches past V1.c1 sideways so that, with the short strip above it, it meets M1.d.
+VIA_PAD_END = 0.185
+
+
+def draw_foot(cell: RowCell, x: dict, contacts: dict, bottom: float, high) -> None:
+    """MD in two fingers from FOOT to VDC, each gate tied to FOOT over the link."""
+    vdc_y = sum(t.VDC_RAIL) / 2
+    half = t.GATE_LENGTH / 2
+
+    # source to the VDC rail through one Via1
+    cell.centred("Via1", x["rails"], vdc_y, t.RULES["V1.a"], t.RULES["V1.a"])
+    cell.metal1(x["rails"] - VIA_PAD_END, vdc_y - t.RULES["V1.a"] / 2 - t.RULES["V1.c"],
+                x["rails"] + VIA_PAD_END, vdc_y + t.RULES["V1.a"] / 2 + t.RULES["V1.c"], "VDC")
+    cell.column(x["rails"], vdc_y, high(contacts["rails"]), "VDC")
+
+    # diode gates and the FOOT link
+    for gate in ("diode_left", "diode_right"):
+        cell.rect("GatPoly", x[gate] - half, bottom - t.RULES["Gat.c"], x[gate] + half, FOOT_LINK_Y, "FOOT")
+        cell.gate_contact(x[gate], FOOT_LINK_Y, "FOOT")
+    for column in ("foot_left", "foot_right"):
+        cell.column(x[column], min(contacts[column]) - CONTACT / 2 - M1_END, FOOT_LINK_Y, "FOOT")
+    cell.metal1(x["foot_left"] - M1_WIDTH / 2, FOOT_LINK_Y - M1_WIDTH / 2,
+                x["foot_right"] + M1_WIDTH / 2, FOOT_LINK_Y + M1_WIDTH / 2, "FOOT")
 
 
 GENERATORS = {"pfal_buf": pfal_buf, "pfal_xor2": pfal_xor2}

@@ -7,17 +7,18 @@ rails never show.
 
 from dataclasses import dataclass, field
 
-from herecov.cells import pfal, tap
+from herecov.cells import dcdb, pfal, tap
 from herecov.cells import template as t
 from herecov.cells.draw import Box, RowCell
 
 # Cells of each row from left to right, True for a cell mirrored about its vertical axis. The rows
 # are offset so that taps, buffers and both of them face each other across the joint.
 LOWER_ROW = [("pfal_tap", False), ("pfal_buf", False), ("pfal_tap", False), ("pfal_xor2", False),
-             ("pfal_buf", True), ("pfal_tap", False)]
-UPPER_ROW = [("pfal_tap", False), ("pfal_buf", True), ("pfal_xor2", False), ("pfal_tap", False),
-             ("pfal_buf", False), ("pfal_xor2", True)]
-ROW_CELLS = {"pfal_tap": tap.pfal_tap, "pfal_buf": pfal.pfal_buf, "pfal_xor2": pfal.pfal_xor2}
+             ("dcdb_xor2", True), ("pfal_tap", False)]
+UPPER_ROW = [("pfal_tap", False), ("dcdb_xor2", False), ("pfal_buf", True), ("pfal_tap", False),
+             ("pfal_xor2", True), ("pfal_buf", False)]
+ROW_CELLS = {"pfal_tap": tap.pfal_tap, "pfal_buf": pfal.pfal_buf, "pfal_xor2": pfal.pfal_xor2,
+             "dcdb_xor2": dcdb.dcdb_xor2}
 SHARED = ("VSS", "VDC")
 
 

@@ -1,34 +1,36 @@
 * herecov_stack: each row runs from its own power clock
-Xstack a0 a0_b a1 a1_b b1 b1_b a2 a2_b a3 a3_b a4 a4_b b4 b4_b a5 a5_b a6 a6_b b6 b6_b
-+ y0 y0_b y1 y1_b y2 y2_b y3 y3_b y4 y4_b y5 y5_b y6 y6_b pck1 pck2 vss vdc herecov_stack
+Xstack a0 a0_b a1 a1_b b1 b1_b a2 a2_b b2 b2_b a3 a3_b b3 b3_b a4 a4_b a5 a5_b b5 b5_b
++ a6 a6_b y0 y0_b y1 y1_b y2 y2_b y3 y3_b y4 y4_b y5 y5_b y6 y6_b pck1 pck2 vss vdc herecov_stack
 Vpck1 pck1 0 pwl(0 0 2n 0 4n {vdd} 30n {vdd})
 Vpck2 pck2 0 pwl(0 0 12n 0 14n {vdd} 30n {vdd})
 Vvss vss 0 0
 Vvdc vdc 0 {vdc}
 
-* lower row: buffer 1, exclusive OR of 1 and 0, buffer 0
+* lower row: buffer of 1, exclusive OR of 1 and 0, DCDB exclusive OR of 1 and 1
 Va0 a0 0 {vdd}
 Va0b a0_b 0 0
 Va1 a1 0 {vdd}
 Va1b a1_b 0 0
 Vb1 b1 0 0
 Vb1b b1_b 0 {vdd}
-Va2 a2 0 0
-Va2b a2_b 0 {vdd}
+Va2 a2 0 {vdd}
+Va2b a2_b 0 0
+Vb2 b2 0 {vdd}
+Vb2b b2_b 0 0
 
-* upper row: buffer 1, exclusive OR of 1 and 1, buffer 0, exclusive OR of 0 and 1
-Va3 a3 0 {vdd}
-Va3b a3_b 0 0
-Va4 a4 0 {vdd}
-Va4b a4_b 0 0
-Vb4 b4 0 {vdd}
-Vb4b b4_b 0 0
-Va5 a5 0 0
-Va5b a5_b 0 {vdd}
-Va6 a6 0 0
-Va6b a6_b 0 {vdd}
-Vb6 b6 0 {vdd}
-Vb6b b6_b 0 0
+* upper row: DCDB exclusive OR of 0 and 1, buffer of 0, exclusive OR of 1 and 1, buffer of 1
+Va3 a3 0 0
+Va3b a3_b 0 {vdd}
+Vb3 b3 0 {vdd}
+Vb3b b3_b 0 0
+Va4 a4 0 0
+Va4b a4_b 0 {vdd}
+Va5 a5 0 {vdd}
+Va5b a5_b 0 0
+Vb5 b5 0 {vdd}
+Vb5b b5_b 0 0
+Va6 a6 0 {vdd}
+Va6b a6_b 0 0
 
 .control
 set num_threads=1
@@ -39,13 +41,15 @@ meas tran pck1_early find v(pck1) at=10n
 meas tran pck1_late find v(pck1) at=22n
 meas tran pck2_late find v(pck2) at=22n
 
-* rails that should be high and low in each row
+* Rails that should be high and low. The DCDB low rails go apart, as their swing is reduced.
 let lower_ones = vector(3)
-let lower_zeros = vector(3)
+let lower_zeros = vector(2)
+let lower_dcdb_zeros = vector(1)
 let lower_kept_ones = vector(3)
-let upper_ones = vector(4)
-let upper_zeros = vector(4)
 let upper_idle_rails = vector(8)
+let upper_ones = vector(4)
+let upper_zeros = vector(3)
+let upper_dcdb_zeros = vector(1)
 
 meas tran v0 find v(y0) at=10n
 meas tran v1 find v(y1) at=10n
@@ -58,7 +62,7 @@ meas tran v1 find v(y1_b) at=10n
 meas tran v2 find v(y2) at=10n
 let lower_zeros[0] = v0
 let lower_zeros[1] = v1
-let lower_zeros[2] = v2
+let lower_dcdb_zeros[0] = v2
 meas tran v0 find v(y0) at=22n
 meas tran v1 find v(y1) at=22n
 meas tran v2 find v(y2_b) at=22n
@@ -95,10 +99,10 @@ meas tran v0 find v(y3_b) at=22n
 meas tran v1 find v(y4) at=22n
 meas tran v2 find v(y5) at=22n
 meas tran v3 find v(y6_b) at=22n
-let upper_zeros[0] = v0
-let upper_zeros[1] = v1
-let upper_zeros[2] = v2
-let upper_zeros[3] = v3
+let upper_dcdb_zeros[0] = v0
+let upper_zeros[0] = v1
+let upper_zeros[1] = v2
+let upper_zeros[2] = v3
 
 * Take magnitudes of the low levels, so that a rail a little below ground reads as low.
 let lower_high = vecmin(lower_ones) / pck1_early
@@ -107,6 +111,8 @@ let upper_idle = vecmax(abs(upper_idle_rails)) / pck1_early
 let upper_high = vecmin(upper_ones) / pck2_late
 let upper_low = vecmax(abs(upper_zeros)) / pck2_late
 let lower_kept = vecmin(lower_kept_ones) / pck1_late
-print lower_high lower_low upper_idle upper_high upper_low lower_kept
+let lower_dcdb_low = vecmax(lower_dcdb_zeros)
+let upper_dcdb_low = vecmax(upper_dcdb_zeros)
+print lower_high lower_low upper_idle upper_high upper_low lower_kept lower_dcdb_low upper_dcdb_low
 .endc
 .end
