@@ -23,8 +23,8 @@ First review
    * - 2
      - serious
      - A DCDB chain loses data changes at 500 MHz and 1 GHz, because its low rail sits at VDC plus the diode threshold.
-     - The same frequency statement per VDC and corner, with dcdb_buf drivers and toggling data.
-     - Not built yet.
+     - The same frequency statement per VDC and corner, with dcdb_buf drivers and toggling data. DCDB cells state their output swing per corner.
+     - dcdb_xor2 states its swing in ``signoff/herecov.toml`` from the four-phase run of ``doc/dcdb_xor2_swing.rst`` at 100 MHz with VDC at 0.25 V, and ``tests/test_dcdb_swing.py`` reruns it at tt and ss. At ss that run leaves about 50 mV between the highest 0 and the lowest 1. The run has ideal full-swing inputs, and the pipeline bench with dcdb_buf drivers, other VDC values and higher frequencies is not built yet.
    * - 3
      - serious
      - A DCDB low level is above the input threshold of a kit latch.
@@ -44,7 +44,7 @@ First review
      - serious
      - ``signoff`` abuts cells only in rows that share rails, so the R0-on-R0 joint had no DRC before the block.
      - The herecov_stack slice of two R0 rows on different PCK nets.
-     - ``signoff`` drc and lvs on herecov_stack, which holds every row cell built so far, with its bench showing that each row runs from its own phase.
+     - ``signoff`` drc and lvs on herecov_stack, which holds every row cell built so far (pfal_tap, pfal_buf, pfal_xor2 and dcdb_xor2), with its bench showing that each row runs from its own phase.
    * - 7
      - serious
      - PCK table indices written as full ramps make ``signoff`` simulate slower edges than meant.

@@ -2,7 +2,16 @@
 
 Herecov is a cell library for IHP SG13G2 in positive-feedback adiabatic logic (PFAL) and its diode-connected, DC-biased variant (DCDB-PFAL). Each cell runs from a trapezoidal power clock PCK instead of a DC supply, so the charge on its nodes flows back to the clock generator when PCK ramps down. The library is built for an open shuttle that will give measured SG13G2 energy figures for charge-recovery arithmetic.
 
-This release holds the row template, the tap cell pfal_tap and the dual-rail buffer pfal_buf. Everything else the library plans is listed in `signoff/pending`.
+This release holds the row template and these cells. Everything else the library plans is listed in `signoff/pending`.
+
+| cell | function | notes |
+| --- | --- | --- |
+| pfal_buf | Y = A, dual rail (BUF, and INV by taking Y_b) | |
+| pfal_xor2 | Y = A ^ B | first tree level shared between Y and Y_b |
+| dcdb_xor2 | Y = A ^ B | reduced swing, stated in `doc/dcdb_xor2_swing.rst` |
+| pfal_tap | n-well tie to PCK and substrate tie to VSS | at most every 36 um of row |
+
+herecov_stack is a verification slice of two rows on different phases, not a library cell.
 
 ## Set-up
 
@@ -11,7 +20,7 @@ On a fresh machine of the project's kind, from the repository root:
     make        # builds the Python environment, every cell's GDS and its LEF
     make test   # builds, then runs pytest and `signoff run signoff/herecov.toml`
 
-`make lef` copies freshly built LEF views over the committed ones, and `make sizing` reruns the transistor sizing study of `doc/sizing.rst`.
+`make lef` copies freshly built LEF views over the committed ones. `make sizing` reruns the transistor sizing study of `doc/sizing.rst`, and `make swing` reruns the DCDB swing report.
 
 ## Sign-off
 
