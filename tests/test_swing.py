@@ -74,3 +74,54 @@ def test_the_worst_hold_is_kept_in_either_order():
         result = swing.measure("dcdb_xor2", base | {"v(y)": y, "v(y_b)": y_b}, 1.2, period, "tt")
         assert result.highest_low == pytest.approx(0.7)
         assert result.lowest_high == pytest.approx(1.2)
+
+
+# cross-check with ngspice's own measures
+
+def window_data(period=10e-9):
+    time = np.linspace(0, 10 * period, 20001)
+    return {"time": time, "v(y)": 0.6 + 0.1 * np.sin(time / period), "v(y_b)": 1.1 - 0.1 * np.cos(time / period)}
+
+
+def spice_log(path, data, period, shift=0.0, drop=None, garble=None):
+    lines = []
+    for cycle in range(swing.SETTLING_CYCLES, 9):
+        start, stop = swing.judged_window(cycle, period)
+        inside = (data["time"] >= start) & (data["time"] <= stop)
+        for rail, node in (("y", "v(y)"), ("y_b", "v(y_b)")):
+            for kind, value in (("max", data[node][inside].max()), ("min", data[node][inside].min())):
+                name = f"{rail}_{kind}_{cycle}"
+                if name == drop:
+                    continue
+                text = "1.2x" if name == garble else f"{value + (shift if name == 'y_b_min_4' else 0):.6e}"
+                lines.append(f"{name:<20}=  {text} at=  {stop:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return swing.spice_extremes(path)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.0019, True), (-0.0019, True), (0.0021, False), (-0.0021, False)])
+def test_extremes_agree_within_two_millivolts(tmp_path, shift, passes):
+    data = window_data()
+    extremes = spice_log(tmp_path / "run.log", data, 10e-9, shift=shift)
+    if passes:
+        swing.cross_check(data, extremes, 10e-9, 9, tmp_path)
+    else:
+        with pytest.raises(swing.runs.RunError, match="y_b_min_4"):
+            swing.cross_check(data, extremes, 10e-9, 9, tmp_path)
+
+
+def test_missing_measure_fails(tmp_path):
+    data = window_data()
+    extremes = spice_log(tmp_path / "run.log", data, 10e-9, drop="y_max_6")
+    with pytest.raises(swing.runs.RunError, match="no y_max_6"):
+        swing.cross_check(data, extremes, 10e-9, 9, tmp_path)
+
+
+def test_garbled_measure_fails(tmp_path):
+    with pytest.raises(swing.runs.RunError, match="does not parse"):
+        spice_log(tmp_path / "run.log", window_data(), 10e-9, garble="y_min_3")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(swing.runs.RunError, match="no log"):
+        swing.spice_extremes(tmp_path / "run.log")

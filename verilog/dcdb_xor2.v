@@ -1,4 +1,4 @@
-// dcdb_xor2: dual-rail PFAL exclusive OR, Y = A ^ B and Y_b its complement, evaluated on the rise of its power clock.
+// dcdb_xor2: dual-rail DCDB-PFAL exclusive OR, Y = A ^ B and Y_b its complement, evaluated on the rise of its power clock.
 `timescale 1ns / 1ps
 
 module dcdb_xor2 (A, A_b, B, B_b, PCK, Y, Y_b);

@@ -99,23 +99,35 @@ def deck(cell, netlist, corner):
         "option numdgt=8",
         f"tran {period / 2000:.6g} {stop:.6g}",
         "wrdata swing.txt v(pck) v(y) v(y_b)",
+    ]
+
+    # ngspice's own extremes in every judged window, for the cross-check
+    for cycle in range(SETTLING_CYCLES, len(sequence)):
+        start, stop_judged = judged_window(cycle, period)
+        for node, name in (("v(y)", "y"), ("v(y_b)", "y_b")):
+            for kind in ("max", "min"):
+                lines.append(f"meas tran {name}_{kind}_{cycle} {kind} {node} from={start:.6g} to={stop_judged:.6g}")
+    lines += [
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", stop, period
 
 
+def judged_window(cycle, period):
+    quarter = period / 4
+    return cycle * period + 2 * quarter + JUDGED_FROM * quarter, cycle * period + 3 * quarter
+
+
 def measure(cell, data, peak, period, corner):
     """Swing over the judged part of every hold quarter after settling."""
     time = data["time"]
-    quarter = period / 4
     function = FUNCTIONS[cell]
     highest_low, lowest_high, holds = -np.inf, np.inf, 0
     for cycle, vector in enumerate(SEQUENCES[cell]):
         if cycle < SETTLING_CYCLES:
             continue
-        start = cycle * period + 2 * quarter + JUDGED_FROM * quarter
-        stop = cycle * period + 3 * quarter
+        start, stop = judged_window(cycle, period)
         inside = (time >= start) & (time <= stop)
         if inside.sum() < 2:
             raise runs.RunError(BUILD, f"hold quarter of cycle {cycle} has fewer than two time points")
@@ -128,11 +140,50 @@ def measure(cell, data, peak, period, corner):
     return Swing(corner, peak, highest_low, lowest_high, holds)
 
 
+# ngspice and numpy take the same time points, so their extremes agree to well under a millivolt.
+AGREEMENT_V = 0.002
+MEASURE = re.compile(r"^(y|y_b)_(max|min)_(\d+)\s*=\s*(\S+)")
+
+
+def spice_extremes(log):
+    """Each judged window's extremes as ngspice measured them, by (rail, kind, cycle)."""
+    log = Path(log)
+    if not log.is_file():
+        raise runs.RunError(log.parent, f"no log {log.name}")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = MEASURE.match(line.strip())
+        if match:
+            rail, kind, cycle, value = match.groups()
+            try:
+                found[rail, kind, int(cycle)] = float(value)
+            except ValueError:
+                raise runs.RunError(log.parent, f"measure {rail}_{kind}_{cycle} does not parse: {value}") from None
+    return found
+
+
+def cross_check(data, extremes, period, cycles, folder):
+    """Compare numpy's extremes of every judged window with ngspice's."""
+    time = data["time"]
+    for cycle in range(SETTLING_CYCLES, cycles):
+        start, stop = judged_window(cycle, period)
+        inside = (time >= start) & (time <= stop)
+        for rail, node in (("y", "v(y)"), ("y_b", "v(y_b)")):
+            ours = {"max": float(data[node][inside].max()), "min": float(data[node][inside].min())}
+            for kind, value in ours.items():
+                theirs = extremes.get((rail, kind, cycle))
+                if theirs is None:
+                    raise runs.RunError(folder, f"ngspice gave no {rail}_{kind}_{cycle}")
+                if abs(theirs - value) > AGREEMENT_V:
+                    raise runs.RunError(folder, f"{rail}_{kind}_{cycle}: numpy {value:.4f} V, ngspice {theirs:.4f} V")
+
+
 def simulate(cell, netlist, corner):
     text, stop, period = deck(cell, netlist, corner)
     folder = runs.run(text, BUILD / f"{cell}_{corner}")
     cycles = int(round(stop / period))
     data = runs.read_wrdata(folder / "swing.txt", ["v(pck)", "v(y)", "v(y_b)"], stop=stop, period=period, cycles=cycles)
+    cross_check(data, spice_extremes(folder / runs.LOG_NAME), period, len(SEQUENCES[cell]), folder)
     return measure(cell, data, CORNERS[corner]["vdd"], period, corner)
 
 
@@ -154,7 +205,9 @@ def report(cell, swings, command):
         + "each input on the phase before the cell's, and every input vector comes once right after two "
         + "cycles of the opposite output. We judge the second half of each hold quarter after "
         + f"{SETTLING_CYCLES} settling cycles. The highest 0 is the highest level of the rail that should "
-        + "be low, and the lowest 1 the lowest level of the rail that should be high.\n\n"
+        + "be low, and the lowest 1 the lowest level of the rail that should be high. ngspice also "
+        + "measures both rails' extremes in every judged window, and the run fails unless they agree "
+        + f"with ours within {AGREEMENT_V * 1000:.0f} mV.\n\n"
         + f"The run was ``{command}``, with its folders in ``build/swing``.\n\n"
         + rule
         + "corner  PCK (V)   highest 0 (V)  lowest 1 (V)  holds\n"
