@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from herecov.cells import build, pfal, stack
+from herecov.cells import build, dcdb, pfal, stack
 from herecov.cells import template as t
 
 
@@ -16,16 +16,25 @@ def run_build(tmp_path, *cells):
 
 @pytest.mark.parametrize("request_text, message", [
     ("pfal_buf:tree_width=0.502", "off the 5 nm grid"),
-    ("pfal_buf:nmos_width=0.145", "below the kit minimum"),
-    ("pfal_buf:pmos_width=1.185", "does not fit"),
+    ("pfal_buf:nmos_width=0.295", "below the least contacted width"),
+    ("pfal_buf:pmos_width=1.005", "does not fit"),
     ("pfal_buf:tree_width=abc", "not a number"),
     ("pfal_buf:gate_length=0.2", "unknown parameter"),
     ("pfal_xor2:tree_width=1.052", "off the 5 nm grid"),
-    ("pfal_xor2:pmos_width=0.145", "below the kit minimum"),
+    ("pfal_xor2:pmos_width=0.295", "below the least contacted width"),
     ("pfal_xor2:tree_width=1.1", "does not fit"),
     ("pfal_xor2:nmos_width=0.865", "does not fit"),
     ("pfal_xor2:pmos_width=0.915", "does not fit"),
     ("pfal_xor2:gate_length=0.2", "unknown parameter"),
+    ("pfal_maj3:tree_width=1.147", "off the 5 nm grid"),
+    ("pfal_maj3:nmos_width=0.295", "below the least contacted width"),
+    ("pfal_maj3:tree_width=1.155", "does not fit"),
+    ("pfal_maj3:nmos_width=0.865", "does not fit"),
+    ("pfal_maj3:pmos_width=1.005", "does not fit"),
+    ("pfal_maj3:gate_length=0.2", "unknown parameter"),
+    ("dcdb_xor2:foot_width=0.305", "does not fit"),
+    ("dcdb_xor2:nmos_width=0.625", "does not fit"),
+    ("dcdb_xor2:foot_width=0.295", "below the least contacted width"),
     ("pfal_tap:tree_width=0.5", "unknown parameter"),
     ("nokit_inv", "unknown cell"),
 ])
@@ -38,9 +47,13 @@ def test_bad_request_writes_nothing(tmp_path, request_text, message):
 
 def test_limits_are_accepted_exactly():
     pfal.pfal_buf(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
-    pfal.pfal_buf(pmos_width=1.18)
+    pfal.pfal_buf(tree_width=0.86, nmos_width=0.86, pmos_width=1.0)
     pfal.pfal_xor2(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
     pfal.pfal_xor2(tree_width=1.095, nmos_width=0.86, pmos_width=0.91)
+    pfal.pfal_maj3(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
+    pfal.pfal_maj3(tree_width=1.15, nmos_width=0.86, pmos_width=1.0)
+    dcdb.dcdb_xor2(tree_width=1.095, nmos_width=0.62, pmos_width=0.91, foot_width=0.62)
+    dcdb.dcdb_xor2(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH, foot_width=t.MIN_WIDTH)
 
 
 def test_build_writes_every_view(tmp_path):
@@ -68,6 +81,7 @@ def test_every_row_cell_is_on_the_template():
 @pytest.mark.parametrize("generator, signals", [
     (pfal.pfal_buf, {"A", "A_b", "Y", "Y_b"}),
     (pfal.pfal_xor2, {"A", "A_b", "B", "B_b", "Y", "Y_b"}),
+    (pfal.pfal_maj3, {"A", "A_b", "B", "B_b", "C", "C_b", "Y", "Y_b"}),
 ])
 def test_pins_are_reachable_by_a_via(generator, signals):
     cell = generator()

@@ -3,7 +3,7 @@
 import math
 
 from herecov.cells import template as t
-from herecov.cells.draw import CONTACT, M1_END, M1_WIDTH, PIN_WIDTH, RowCell
+from herecov.cells.draw import CONTACT, M1_END, M1_WIDTH, PIN_WIDTH, POLY_PAD, RowCell, snap
 
 # Column pitches of the buffer, from the contact and Metal1 rules.
 INPUT_PITCH = 0.365     # S/D column to an input gate with its 0.21 um pin pad between two strips
@@ -22,7 +22,8 @@ def check_width(cell: str, name: str, value: float, largest: float) -> None:
     if not t.on_grid(value):
         raise ValueError(f"{cell}: {name} = {value} um is off the 5 nm grid")
     if value < t.MIN_WIDTH:
-        raise ValueError(f"{cell}: {name} = {value} um is below the kit minimum of {t.MIN_WIDTH} um (Act.a)")
+        raise ValueError(f"{cell}: {name} = {value} um is below the least contacted width of {t.MIN_WIDTH} um "
+                         "(Cnt.a with Cnt.c on both sides)")
     if value > largest:
         raise ValueError(f"{cell}: {name} = {value} um does not fit the template band (at most {largest} um)")
 
@@ -31,7 +32,9 @@ def pfal_buf(tree_width: float = 0.50, nmos_width: float = 0.30, pmos_width: flo
     largest_tree = round(INPUT_PAD_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3)
     check_width("pfal_buf", "tree_width", tree_width, largest_tree)
     check_width("pfal_buf", "nmos_width", nmos_width, largest_tree)
-    check_width("pfal_buf", "pmos_width", pmos_width, round(t.NWELL[1] - t.RULES["NW.c"] - t.PMOS_BOTTOM, 3))
+    # The PMOS drain strips keep M1.b below the PCK rail.
+    largest_pmos = t.PCK_RAIL[0] - t.RULES["M1.b"] + t.RULES["Cnt.c"] - M1_END - t.PMOS_BOTTOM
+    check_width("pfal_buf", "pmos_width", pmos_width, round(largest_pmos, 3))
 
     cell = RowCell("pfal_buf", sites=7)
     cell.frame()
@@ -138,11 +141,15 @@ def exclusive_or(name: str, tree_width: float, nmos_width: float, pmos_width: fl
     largest_tree = round(B_B_PAD_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3)
     largest_nmos = round(INPUT_PAD_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3)
     largest_pmos = round(top_strap[0] - t.RULES["Gat.b"] - t.RULES["Gat.c"] - t.PMOS_BOTTOM, 3)
+    if foot_width is not None:
+        largest_nmos = min(largest_nmos, round(FOOT_LINK_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3))
     check_width(name, "tree_width", tree_width, largest_tree)
     check_width(name, "nmos_width", nmos_width, largest_nmos)
     check_width(name, "pmos_width", pmos_width, largest_pmos)
+    # Keep the foot no wider than the latch NMOS, whose gates pass beside its Activ (Gat.d), and
+    # both under the FOOT link.
     if foot_width is not None:
-        check_width(name, "foot_width", foot_width, round(FOOT_LINK_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3))
+        check_width(name, "foot_width", foot_width, nmos_width)
 
     # The latch sits in the middle as in pfal_buf, and no Metal1 can cross it. So n1 keeps its three
     # devices on the left and n2 its three on the right, each latch gate has a poly branch that takes
@@ -286,4 +293,147 @@ def draw_foot(cell: RowCell, x: dict, contacts: dict, bottom: float, high) -> No
                 x["foot_right"] + M1_WIDTH / 2, FOOT_LINK_Y + M1_WIDTH / 2, "FOOT")
 
 
-GENERATORS = {"pfal_buf": pfal_buf, "pfal_xor2": pfal_xor2}
+# Heights of the majority. Each tree's inner PCK column reaches the rail through a poly leg whose
+# lower pad sits just above the widest tree, and the n1 link clears that pad.
+LEG_PAD_Y = 1.97
+N1_LINK_Y = 2.36
+
+
+def pfal_maj3(tree_width: float = 1.15, nmos_width: float = 0.30, pmos_width: float = 0.30) -> RowCell:
+    """Y = AB + BC + CA. The true tree C (A + B) + A B sits left of the latch, and the complement
+    tree, its mirror image on A_b, B_b and C_b, right of it."""
+    # With A low and B and C high, Y rises through B, n1 and C, and B also hangs n2 on Y. Y_b does
+    # the same with A high and B and C low. In signoff's logic check at ss that output lost to the
+    # residue on the other one with 1.00 um trees and a 0.30 um latch PMOS, and with 1.15 um trees
+    # and a 0.50 um one. So the latch PMOS keeps the least width that takes a contact, and the trees
+    # take the widest that the leg pad allows.
+    strap = t.RULES["Gat.b"] / 2
+    top_strap = (round(t.HEIGHT - strap - t.GATE_LENGTH, 3), round(t.HEIGHT - strap, 3))
+    bottom_strap = (strap, round(strap + t.GATE_LENGTH, 3))
+
+    # widths, with the latch NMOS held to pfal_buf's band and the PMOS drains clear of the PCK rail
+    largest_tree = round(LEG_PAD_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3)
+    largest_nmos = round(INPUT_PAD_Y - CONTACT / 2 - t.RULES["Cnt.e"] - t.NMOS_BOTTOM, 3)
+    largest_pmos = round(t.PCK_RAIL[0] - t.RULES["M1.b"] - M1_END + t.RULES["Cnt.c"] - t.PMOS_BOTTOM, 3)
+    check_width("pfal_maj3", "tree_width", tree_width, largest_tree)
+    check_width("pfal_maj3", "nmos_width", nmos_width, largest_nmos)
+    check_width("pfal_maj3", "pmos_width", pmos_width, largest_pmos)
+
+    # Each tree is one strip, PCK | A | n2 | B | Y | C | n1 | A | PCK | B | n1, so its inner PCK column
+    # lies under both the n1 link and the link to the latch's output column. The inner PCK column
+    # therefore reaches the rail through a poly leg, which both links cross in Metal1. The two A gates
+    # of a tree meet in a strap along the upper cell edge, the two B gates in one along the lower
+    # edge, and no input crosses the latch.
+
+    # columns of the left half, from its outer PCK column; the right half is its mirror image
+    x = {}
+    position = 0.0
+    for column, pitch in (("pck_outer", 0), ("a_outer", INPUT_PITCH), ("n2", BARE_PITCH), ("b_outer", BARE_PITCH),
+                          ("out_link", BARE_PITCH), ("c", BARE_PITCH), ("n1_outer", BARE_PITCH),
+                          ("a_inner", BARE_PITCH), ("pck_inner", BRANCH_PITCH), ("b_inner", BRANCH_PITCH),
+                          ("n1_inner", BARE_PITCH), ("out", BREAK_PITCH), ("latch_gate", LATCH_OUTER),
+                          ("rails", LATCH_INNER)):
+        position = round(position + pitch, 3)
+        x[column] = position
+
+    # Centre the columns in the cell, which is then its own mirror image.
+    edge = CONTACT / 2 + t.RULES["Cnt.c"]
+    cell = RowCell("pfal_maj3", sites=math.ceil((2 * x["rails"] + 4 * edge - 1e-9) / t.SITE_WIDTH))
+    cell.frame()
+    shift = snap(cell.width / 2 - x["rails"])
+    x = {column: round(value + shift, 3) for column, value in x.items()}
+
+    def left(column: str) -> float:
+        return x[column]
+
+    def right(column: str) -> float:
+        return round(2 * x["rails"] - x[column], 3)
+
+    def low(ys):
+        return min(ys) - CONTACT / 2 - M1_END
+
+    def high(ys):
+        return max(ys) + CONTACT / 2 + M1_END
+
+    bottom = t.NMOS_BOTTOM
+    poly_bottom = bottom - t.RULES["Gat.c"]
+    tree_end = bottom + tree_width + t.RULES["Gat.c"]
+    half = t.GATE_LENGTH / 2
+    reach = CONTACT / 2 + M1_END
+    leg_top = round(top_strap[1] - POLY_PAD / 2, 3)
+
+    # On a narrow tree n2's strip holds one contact, so it is drawn long enough for M1.d.
+    shortest = round(math.ceil(t.RULES["M1.d"] / M1_WIDTH / t.GRID - 1e-9) * t.GRID, 3)
+    pads = {}
+
+    # trees
+    for at, out, a, b, c, n1, n2 in ((left, "Y", "A", "B", "C", "n1", "n2"),
+                                     (right, "Y_b", "A_b", "B_b", "C_b", "n3", "n4")):
+        first, last = sorted((at("pck_outer"), at("n1_inner")))
+        cell.rect("Activ", first - edge, bottom, last + edge, bottom + tree_width)
+        contacts = {column: cell.contacts(at(column), bottom, bottom + tree_width)
+                    for column in ("pck_outer", "n2", "out_link", "n1_outer", "pck_inner", "n1_inner")}
+
+        # source and drain strips, and the links over the inner PCK column
+        cell.column(at("pck_outer"), low(contacts["pck_outer"]), t.PCK_RAIL[1], "PCK")
+        n2_top = max(high(contacts["n2"]), low(contacts["n2"]) + shortest)
+        cell.column(at("n2"), low(contacts["n2"]), n2_top, n2)
+        cell.column(at("out_link"), low(contacts["out_link"]), LINK_Y + M1_WIDTH / 2, out)
+        cell.column(at("pck_inner"), low(contacts["pck_inner"]), LEG_PAD_Y + reach, "PCK")
+        for column in ("n1_outer", "n1_inner"):
+            cell.column(at(column), low(contacts[column]), N1_LINK_Y + M1_WIDTH / 2, n1)
+        cell.metal1(at("n1_outer"), N1_LINK_Y - M1_WIDTH / 2, at("n1_inner"), N1_LINK_Y + M1_WIDTH / 2, n1)
+        cell.metal1(at("out_link"), LINK_Y - M1_WIDTH / 2, at("out"), LINK_Y + M1_WIDTH / 2, out)
+
+        # poly leg from the inner PCK column to a contact under the rail
+        cell.gate_contact(at("pck_inner"), LEG_PAD_Y, "PCK")
+        cell.gate_contact(at("pck_inner"), leg_top, "PCK")
+        cell.rect("GatPoly", at("pck_inner") - POLY_PAD / 2, LEG_PAD_Y, at("pck_inner") + POLY_PAD / 2, leg_top, "PCK")
+
+        # input gates and straps
+        for column, net, y0, y1 in (("a_outer", a, poly_bottom, top_strap[1]), ("a_inner", a, poly_bottom, top_strap[1]),
+                                    ("b_outer", b, bottom_strap[0], RAISED_PAD_Y), ("b_inner", b, bottom_strap[0], tree_end),
+                                    ("c", c, poly_bottom, RAISED_PAD_Y)):
+            cell.rect("GatPoly", at(column) - half, y0, at(column) + half, y1, net)
+        cell.rect("GatPoly", at("a_outer") - half, top_strap[0], at("a_inner") + half, top_strap[1], a)
+        cell.rect("GatPoly", at("b_outer") - half, bottom_strap[0], at("b_inner") + half, bottom_strap[1], b)
+        for column, net in (("a_outer", a), ("b_outer", b), ("c", c)):
+            cell.gate_contact(at(column), RAISED_PAD_Y, net)
+            pads[net] = at(column)
+
+    # latch NMOS strip: Y | Y_b | VSS | Y | Y_b
+    y, y_b, y_b_gate, y_gate = left("out"), right("out"), left("latch_gate"), right("latch_gate")
+    cell.rect("Activ", y - edge, bottom, y_b + edge, bottom + nmos_width)
+    nmos_contacts = {column: cell.contacts(column, bottom, bottom + nmos_width) for column in (y, x["rails"], y_b)}
+
+    # PMOS strip: Y | Y_b | PCK | Y | Y_b
+    pmos_bottom = t.PMOS_BOTTOM
+    pmos_top = pmos_bottom + pmos_width
+    cell.rect("Activ", y - edge, pmos_bottom, y_b + edge, pmos_top)
+    pmos_contacts = {column: cell.contacts(column, pmos_bottom, pmos_top) for column in (y, x["rails"], y_b)}
+    cell.rect("pSD", 0, pmos_bottom - t.RULES["pSD.i"], cell.width, pmos_top + t.RULES["pSD.i"])
+
+    # latch gates, each tied to the bar of its net
+    poly_top = pmos_top + t.RULES["Gat.c"]
+    for gate, net, bar_y in ((y_b_gate, "Y_b", Y_B_BAR_Y), (y_gate, "Y", Y_BAR_Y)):
+        cell.rect("GatPoly", gate - half, poly_bottom, gate + half, poly_top, net)
+        cell.gate_contact(gate, bar_y, net)
+
+    # latch source and drain strips
+    cell.column(y, low(nmos_contacts[y]), high(pmos_contacts[y]), "Y")
+    cell.column(y_b, low(nmos_contacts[y_b]), high(pmos_contacts[y_b]), "Y_b")
+    cell.column(x["rails"], t.VSS_RAIL[0], high(nmos_contacts[x["rails"]]), "VSS")
+    cell.column(x["rails"], low(pmos_contacts[x["rails"]]), t.PCK_RAIL[1], "PCK")
+
+    # input pins, in port order
+    for net in ("A", "A_b", "B", "B_b", "C", "C_b"):
+        cell.pin(net, "Metal1", pads[net] - PIN_WIDTH / 2, RAISED_PAD_Y - INPUT_PAD_HEIGHT / 2,
+                 pads[net] + PIN_WIDTH / 2, RAISED_PAD_Y + INPUT_PAD_HEIGHT / 2, "INPUT")
+
+    # cross-coupling bars, which are also the output pins
+    cell.pin("Y", "Metal1", y - M1_WIDTH / 2, Y_BAR_Y - BAR_HEIGHT / 2, y_gate + reach, Y_BAR_Y + BAR_HEIGHT / 2, "OUTPUT")
+    cell.pin("Y_b", "Metal1", y_b_gate - reach, Y_B_BAR_Y - BAR_HEIGHT / 2, y_b + M1_WIDTH / 2, Y_B_BAR_Y + BAR_HEIGHT / 2, "OUTPUT")
+    return cell
+
+
+GENERATORS = {"pfal_buf": pfal_buf, "pfal_xor2": pfal_xor2, "pfal_maj3": pfal_maj3}

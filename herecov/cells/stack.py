@@ -14,11 +14,11 @@ from herecov.cells.draw import Box, RowCell
 # Cells of each row from left to right, True for a cell mirrored about its vertical axis. The rows
 # are offset so that taps, buffers and both of them face each other across the joint.
 LOWER_ROW = [("pfal_tap", False), ("pfal_buf", False), ("pfal_tap", False), ("pfal_xor2", False),
-             ("dcdb_xor2", True), ("pfal_tap", False)]
+             ("dcdb_xor2", True), ("pfal_tap", False), ("pfal_maj3", False)]
 UPPER_ROW = [("pfal_tap", False), ("dcdb_xor2", False), ("pfal_buf", True), ("pfal_tap", False),
-             ("pfal_xor2", True), ("pfal_buf", False)]
+             ("pfal_xor2", True), ("pfal_buf", False), ("pfal_maj3", True), ("pfal_tap", False)]
 ROW_CELLS = {"pfal_tap": tap.pfal_tap, "pfal_buf": pfal.pfal_buf, "pfal_xor2": pfal.pfal_xor2,
-             "dcdb_xor2": dcdb.dcdb_xor2}
+             "pfal_maj3": pfal.pfal_maj3, "dcdb_xor2": dcdb.dcdb_xor2}
 SHARED = ("VSS", "VDC")
 
 

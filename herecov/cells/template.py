@@ -80,7 +80,10 @@ RULES = {
 
 # device limits of sg13_lv_nmos and sg13_lv_pmos as the generators draw them
 GATE_LENGTH = 0.13
-MIN_WIDTH = RULES["Act.a"]
+
+# Every source and drain column carries a contact, so a device is at least as wide as a Cont
+# with its Activ enclosure, which is more than the kit's Act.a.
+MIN_WIDTH = round(RULES["Cnt.a"] + 2 * RULES["Cnt.c"], 3)
 
 
 def on_grid(value: float) -> bool:

@@ -1,0 +1,40 @@
+// pfal_maj3: dual-rail PFAL majority (carry), Y = AB + BC + CA and Y_b its complement, evaluated on the rise of its power clock.
+`timescale 1ns / 1ps
+
+module pfal_maj3 (A, A_b, B, B_b, C, C_b, PCK, Y, Y_b);
+  input A, A_b, B, B_b, C, C_b, PCK;
+  output reg Y, Y_b;
+
+  // Least time in ns that an input must stay after the rise of PCK. It stands in for the
+  // characterised hold time until the specify block carries it.
+  parameter real HOLD = 0.1;
+
+  realtime rise = -1.0e9;
+  reg [1:0] a_seen = 2'bxx, b_seen = 2'bxx, c_seen = 2'bxx;
+
+  initial {Y, Y_b} = 2'bxx;
+
+  // evaluate
+  always @(posedge PCK) begin
+    rise = $realtime;
+    a_seen = {A, A_b};
+    b_seen = {B, B_b};
+    c_seen = {C, C_b};
+    if ((a_seen === 2'b10 || a_seen === 2'b01) && (b_seen === 2'b10 || b_seen === 2'b01) &&
+        (c_seen === 2'b10 || c_seen === 2'b01))
+      {Y, Y_b} = (A & B | B & C | C & A) ? 2'b10 : 2'b01;
+    else
+      {Y, Y_b} = 2'bxx;
+  end
+
+  // recover to null
+  always @(negedge PCK) {Y, Y_b} = 2'b00;
+
+  // While PCK is high, each input pair may only return to null, and not within HOLD of the rise.
+  always @(A or A_b or B or B_b or C or C_b)
+    if (PCK === 1'b1 && ($realtime - rise < HOLD ||
+        {A, A_b} !== 2'b00 && {A, A_b} !== a_seen ||
+        {B, B_b} !== 2'b00 && {B, B_b} !== b_seen ||
+        {C, C_b} !== 2'b00 && {C, C_b} !== c_seen))
+      {Y, Y_b} = 2'bxx;
+endmodule

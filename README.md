@@ -8,6 +8,7 @@ This release holds the row template and these cells. Everything else the library
 | --- | --- | --- |
 | pfal_buf | Y = A, dual rail (BUF, and INV by taking Y_b) | |
 | pfal_xor2 | Y = A ^ B | first tree level shared between Y and Y_b |
+| pfal_maj3 | Y = AB + BC + CA (carry) | |
 | dcdb_xor2 | Y = A ^ B | reduced swing, stated in `doc/dcdb_xor2_swing.rst` |
 | pfal_tap | n-well tie to PCK and substrate tie to VSS | at most every 36 um of row |
 
