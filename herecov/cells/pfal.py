@@ -120,6 +120,9 @@ RAISED_PAD_Y = 3.185
 
 def pfal_xor2(tree_width: float = 1.05, nmos_width: float = 0.30, pmos_width: float = 0.50) -> RowCell:
     """Y = A ^ B, with the first tree level shared: A feeds n1 and A_b feeds n2 from PCK."""
+    # The tree is 1.05 um wide because, with two devices in series, 0.90 um lost a data change in
+    # signoff's logic check at ss, where n1 or n2, still charged from the cycle before, lifts the
+    # output that has to go low.
     return exclusive_or("pfal_xor2", tree_width, nmos_width, pmos_width)
 
 
@@ -127,10 +130,6 @@ def exclusive_or(name: str, tree_width: float, nmos_width: float, pmos_width: fl
                  foot_width: float | None = None) -> RowCell:
     """The exclusive OR of pfal_xor2, or with foot_width the DCDB one, whose latch NMOS pair
     returns to VDC through two diode-connected fingers MD."""
-    # The tree is 1.05 um wide because, with two devices in series, 0.90 um lost a data change in
-    # signoff's logic check at ss, where n1 or n2, still charged from the cycle before, lifts the
-    # output that has to go low.
-
     # Keep the poly straps half of Gat.b inside the upper and lower cell edges, so that they clear the
     # straps of the rows above and below.
     strap = t.RULES["Gat.b"] / 2
