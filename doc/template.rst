@@ -28,7 +28,7 @@ Rails lie wholly inside the cell, 0.09 from its lower and upper edges. Rows are 
 
 The n-well of one row ends at the cell's upper edge and the n-well of the next row starts 2.40 above it. That p-well gap is more than the 1.80 that NW.b1 asks between n-wells on different nets, which matters because adjacent rows can run on different PCK phases. The NMOS band starts 0.60 above the lower edge, and so keeps NW.d from the well of the row below.
 
-VDC runs on Metal2 at the same height in every cell, so abutted cells make one VDC line along the row. Only DCDB cells connect to it, each with one Via1 on the source column of its diode-connected foot. The Metal1 pad under that Via1 starts at y 0.515, which keeps M1.b from the VSS rail. A Via1 centred on the VSS rail has a Metal2 pad that ends 0.21 below VDC, which is Mn.b, so VSS straps can come down from upper metal. The Metal1 track at y 1.05 takes only a Via1 with its Metal2 end caps running sideways. Signal pins sit higher, at or above y 1.47, where a Via1 with end caps in any direction keeps Mn.b to VDC. Metal2 is the kit's vertical routing layer, so the VDC rail stops vertical Metal2 at its height in every row, and a net that has to cross rows climbs to Metal3 and Metal4.
+VDC runs on Metal2 at the same height in every cell, so abutted cells make one VDC line along the row. Only DCDB cells connect to it, each with one Via1 on the source column of its diode-connected foot. The Metal1 pad under that Via1 starts at y 0.515, which keeps M1.b from the VSS rail. A Via1 centred on the VSS rail has a Metal2 pad that ends 0.21 below VDC, which is Mn.b, so VSS straps can come down from upper metal. The Metal1 track at y 1.05 takes only a Via1 with its Metal2 end caps running sideways. Signal pins sit higher, from about y 1.45 up, where a Via1 with end caps in any direction keeps Mn.b to VDC. Metal2 is the kit's vertical routing layer, so the VDC rail stops vertical Metal2 at its height in every row, and a net that has to cross rows climbs to Metal3 and Metal4.
 
 Signal pins
 -----------
@@ -40,7 +40,7 @@ Tap policy
 
 pfal_tap is two sites wide. Its n-well tie is N+ Activ with one contact under a Metal1 strap to the PCK rail, drawn without nBuLay, and it keeps NW.e inside the well. Its substrate tie is P+ Activ under pSD with one contact to the VSS rail. It starts NW.f above the cell's lower edge, because the n-well of the row below ends at that edge. Without nBuLay, taps at the same x in adjacent rows of different phases raise no NBL.c conflict, so they need no stagger.
 
-Every device must lie within 20 of a tie of its own well (LU.a and LU.b). With a pfal_tap at most every 36 of row, no device is more than 18 from a tap. The block script gives OpenROAD's tapcell an 18 checkerboard distance, because adjacent rows are different wells here.
+Every device must lie within 20 of a tie of its own well (LU.a and LU.b). With a pfal_tap at most every 36 of row, no device is more than 18 from a tap. The block, which is not built yet, is to give OpenROAD's tapcell an 18 checkerboard distance, because adjacent rows are different wells here.
 
 Checks
 ------
