@@ -98,7 +98,7 @@ Second review
    * - 5.3
      - The flip-flop model keeps a PCK1 output until the next PCK1 rise, so a gate on PCK3 or PCK4 fed straight from PCK1 samples a valid bit in Verilog and loses it in silicon.
      - The Verilog model returns its outputs to null on the fall of PCK, and gives x when an input leaves null and its sampled value while PCK is high, or changes within a hold window after the rise. We tried x from the fall of PCK, as the case suggested, but then the next stage of a correct chain took that x for a fighting input and lost its data. The hold window is 0.1 ns until the specify block carries the characterised hold time.
-     - Fixed in ``verilog/pfal_buf.v``. ``tests/test_verilog_models.py`` shows that a gate fed straight from PCK1 on PCK3 or PCK4, a flipped input and both rails high give x, that a correct chain over all four phases keeps its data, and that the phase-error case catches a model without the hold window or without recovery on the fall. An x on a characterised setup or hold violation comes with the specify block, which is not built yet.
+     - Fixed in ``verilog/pfal_buf.v`` and the models of the other gates. ``tests/test_gate_models.py`` puts pfal_xor2, pfal_maj3 and dcdb_xor2 through every vector, a flipped input, a change on either side of the hold window and both rails high. ``tests/test_verilog_models.py`` shows that a gate fed straight from PCK1 on PCK3 or PCK4, a flipped input and both rails high give x, that a correct chain over all four phases keeps its data, and that the phase-error case catches a model without the hold window or without recovery on the fall. An x on a characterised setup or hold violation comes with the specify block, which is not built yet.
    * - 5.4
      - The tester can flip a data pad while the first stage's PCK is high, which makes its tree fight the latch.
      - Each data input is retimed by a kit flip-flop whose outputs change only in the first stage's wait quarter, and one pad-to-pad path is simulated at tt and ss.
