@@ -1,10 +1,12 @@
 // Drives one dual-rail gate through every input vector in four-phase order and prints its
-// outputs in hold and in wait. ERROR names one fault to plant in vector 1.
+// outputs in hold and in wait. ERROR names one fault to plant in vector 1 on input pair PAIR
+// (0 is A, 1 is B, 2 is C).
 `timescale 1ns / 1ps
 
 module gate_tb;
   parameter ERROR = "none";
   parameter INPUTS = 2;
+  parameter PAIR = 0;
 
   reg pck = 0;
   reg [2:0] rail = 0, rail_b = 0;
@@ -21,17 +23,23 @@ module gate_tb;
 `endif
 
   initial begin
+    // Stop on a fault we do not know or a pair the gate lacks, which would otherwise plant nothing.
+    if (ERROR != "none" && ERROR != "flip" && ERROR != "early" && ERROR != "late" && ERROR != "both" &&
+        ERROR != "null" || PAIR < 0 || PAIR >= INPUTS)
+      $fatal(1, "no error %0s on pair %0d of %0d", ERROR, PAIR, INPUTS);
+
     for (vector = 0; vector < (1 << INPUTS); vector = vector + 1) begin
       // inputs while PCK is low
       rail = vector;
       rail_b = ~vector & ((1 << INPUTS) - 1);
-      if (vector == 1 && ERROR == "both") rail_b[0] = 1;
+      if (vector == 1 && ERROR == "both") {rail[PAIR], rail_b[PAIR]} = 2'b11;
+      if (vector == 1 && ERROR == "null") {rail[PAIR], rail_b[PAIR]} = 2'b00;
       #5 pck = 1;
 
       // hold
-      if (vector == 1 && ERROR == "early") #0.09 {rail, rail_b} = 0;
-      if (vector == 1 && ERROR == "late") #0.11 {rail, rail_b} = 0;
-      if (vector == 1 && ERROR == "flip") #1 {rail[0], rail_b[0]} = {rail_b[0], rail[0]};
+      if (vector == 1 && ERROR == "early") #0.09 {rail[PAIR], rail_b[PAIR]} = 2'b00;
+      if (vector == 1 && ERROR == "late") #0.11 {rail[PAIR], rail_b[PAIR]} = 2'b00;
+      if (vector == 1 && ERROR == "flip") #1 {rail[PAIR], rail_b[PAIR]} = {rail_b[PAIR], rail[PAIR]};
       #2 $display("hold %0d %b %b", vector, y, y_b);
       {rail, rail_b} = 0;
       #3 $display("held %0d %b %b", vector, y, y_b);
