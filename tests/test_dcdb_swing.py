@@ -9,8 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "doc" / "dcdb_xor2_swing.rst"
 NETLIST = ROOT / "build" / "extracted" / "dcdb_xor2.spice"
 
-# A rerun may move a level by a few millivolts with the solver's time steps.
+# A rerun may move a level by a few millivolts with the solver's time steps, so the stated levels
+# keep twice that from every level measured.
 RERUN_TOLERANCE = 0.005
+MARGIN = 2 * RERUN_TOLERANCE
 
 
 def stated_levels():
@@ -27,8 +29,9 @@ def corner_parameters():
 @pytest.fixture(scope="module")
 def rerun(tmp_path_factory):
     assert NETLIST.is_file(), f"no extracted netlist {NETLIST}; make extracted writes it"
-    swing.BUILD = tmp_path_factory.mktemp("swing")
-    return {corner: swing.simulate("dcdb_xor2", NETLIST, corner) for corner in swing.CORNERS}
+    build, swing.BUILD = swing.BUILD, tmp_path_factory.mktemp("swing")
+    yield {corner: swing.simulate("dcdb_xor2", NETLIST, corner) for corner in swing.CORNERS}
+    swing.BUILD = build
 
 
 def test_report_matches_a_fresh_run(rerun):
@@ -44,9 +47,16 @@ def test_every_hold_tells_0_from_1(rerun, corner):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_stated_levels_hold_the_reported_swing(corner):
+def test_stated_levels_hold_the_fresh_run_with_margin(rerun, corner):
     vdd, vdc = corner_parameters()[corner]
-    reported = swing.read_report(REPORT)[corner]
     assert vdc == swing.VDC
     for pin, levels in stated_levels().items():
-        assert swing.covers(levels, reported, vdd, vdc), f"{pin} at {corner}"
+        assert swing.covers(levels, rerun[corner], vdd, vdc, margin=MARGIN), f"{pin} at {corner}: {rerun[corner]}"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_stated_levels_hold_the_reported_swing_with_margin(corner):
+    vdd, vdc = corner_parameters()[corner]
+    reported = swing.read_report(REPORT)[corner]
+    for pin, levels in stated_levels().items():
+        assert swing.covers(levels, reported, vdd, vdc, margin=MARGIN), f"{pin} at {corner}: {reported}"

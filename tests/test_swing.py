@@ -54,26 +54,106 @@ def test_stated_levels_must_cover_the_swing(levels, holds):
     assert swing.covers(levels, MEASURED, vdd=1.2, vdc=0.25) is holds
 
 
+@pytest.mark.parametrize(
+    "levels, holds",
+    [
+        (["0.622", "1.170"], True),
+        (["0.6219", "1.170"], False),
+        (["0.622", "1.1701"], False),
+    ],
+    ids=["margin at both limits", "highest 0 inside the margin", "lowest 1 inside the margin"],
+)
+def test_stated_levels_keep_their_margin(levels, holds):
+    assert swing.covers(levels, MEASURED, vdd=1.2, vdc=0.25, margin=0.01) is holds
+
+
+def test_negative_margin_fails():
+    with pytest.raises(ValueError, match="negative"):
+        swing.covers(["0.7", "1.1"], MEASURED, vdd=1.2, vdc=0.25, margin=-0.001)
+
+
 @pytest.mark.parametrize("text", ["vdd * 0.9", "vcc - 0.1", "", "vdd -"])
 def test_garbled_level_fails(text):
     with pytest.raises(ValueError):
         swing.evaluate(text, 1.2, 0.25)
 
 
-def test_the_worst_hold_is_kept_in_either_order():
-    period = 10e-9
-    time = np.linspace(0, 10 * period, 20001)
-    base = {"time": time, "v(pck)": np.zeros_like(time)}
-    for levels in ((0.2, 0.7), (0.7, 0.2)):
-        low = np.where(time < 3 * period, levels[0], levels[1])
-        sequence = swing.SEQUENCES["dcdb_xor2"]
-        truth = np.array([swing.FUNCTIONS["dcdb_xor2"](*vector) for vector in sequence])
-        cycle = np.minimum((time // period).astype(int), len(sequence) - 1)
-        y = np.where(truth[cycle] == 1, 1.2, low)
-        y_b = np.where(truth[cycle] == 1, low, 1.2)
-        result = swing.measure("dcdb_xor2", base | {"v(y)": y, "v(y_b)": y_b}, 1.2, period, "tt")
-        assert result.highest_low == pytest.approx(0.7)
-        assert result.lowest_high == pytest.approx(1.2)
+PERIOD = 10e-9
+
+
+def hold_data(highs, lows, dip=None):
+    """Rails that follow dcdb_xor2's sequence, with each cycle's high and low level given.
+
+    dip = (cycle, rail, level) sets that rail to level for a tenth of the cycle's judged window,
+    in its middle, while the window's ends keep the cycle's own level.
+    """
+    sequence = swing.SEQUENCES["dcdb_xor2"]
+    time = np.linspace(0, (len(sequence) + 1) * PERIOD, 40001)
+    cycle = np.minimum((time // PERIOD).astype(int), len(sequence) - 1)
+    truth = np.array([swing.FUNCTIONS["dcdb_xor2"](*vector) for vector in sequence])[cycle]
+    high = np.asarray(highs, dtype=float)[cycle]
+    low = np.asarray(lows, dtype=float)[cycle]
+    rails = {"high": high, "low": low}
+    if dip is not None:
+        dipped, rail, level = dip
+        start, stop = swing.judged_window(dipped, PERIOD)
+        middle, width = (start + stop) / 2, (stop - start) / 20
+        rails[rail] = np.where(np.abs(time - middle) < width, level, rails[rail])
+    y = np.where(truth == 1, rails["high"], rails["low"])
+    y_b = np.where(truth == 1, rails["low"], rails["high"])
+    return {"time": time, "v(pck)": np.zeros_like(time), "v(y)": y, "v(y_b)": y_b}
+
+
+def measured(data):
+    return swing.measure("dcdb_xor2", data, 1.2, PERIOD, "tt")
+
+
+CYCLES = len(swing.SEQUENCES["dcdb_xor2"])
+
+
+@pytest.mark.parametrize("worse_first", [True, False], ids=["worse hold first", "worse hold last"])
+def test_the_least_high_is_kept_in_either_order(worse_first):
+    highs = np.full(CYCLES, 1.15)
+    highs[3 if worse_first else CYCLES - 2] = 0.95
+    highs[CYCLES - 1 if worse_first else 3] = 1.10
+    result = measured(hold_data(highs, np.full(CYCLES, 0.3)))
+    assert result.lowest_high == pytest.approx(0.95)
+    assert result.highest_low == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("worse_first", [True, False], ids=["worse hold first", "worse hold last"])
+def test_the_greatest_low_is_kept_in_either_order(worse_first):
+    lows = np.full(CYCLES, 0.3)
+    lows[3 if worse_first else CYCLES - 2] = 0.7
+    lows[CYCLES - 1 if worse_first else 3] = 0.4
+    result = measured(hold_data(np.full(CYCLES, 1.15), lows))
+    assert result.highest_low == pytest.approx(0.7)
+    assert result.lowest_high == pytest.approx(1.15)
+
+
+@pytest.mark.parametrize("rail, level, figure", [("high", 0.9, "lowest_high"), ("low", 0.8, "highest_low")])
+def test_a_dip_inside_one_window_counts(rail, level, figure):
+    data = hold_data(np.full(CYCLES, 1.15), np.full(CYCLES, 0.3), dip=(4, rail, level))
+    assert getattr(measured(data), figure) == pytest.approx(level)
+
+
+def test_settling_cycles_are_not_judged():
+    lows = np.full(CYCLES, 0.3)
+    lows[swing.SETTLING_CYCLES - 1] = 0.9
+    result = measured(hold_data(np.full(CYCLES, 1.15), lows))
+    assert result.highest_low == pytest.approx(0.3)
+    assert result.holds == CYCLES - swing.SETTLING_CYCLES
+
+
+def test_a_wrong_value_in_hold_closes_the_swing():
+    # Swap the rails of one cycle, so that the rail that should be low is high.
+    data = hold_data(np.full(CYCLES, 1.15), np.full(CYCLES, 0.3))
+    start, stop = 5 * PERIOD, 6 * PERIOD
+    inside = (data["time"] >= start) & (data["time"] < stop)
+    data["v(y)"][inside], data["v(y_b)"][inside] = data["v(y_b)"][inside].copy(), data["v(y)"][inside].copy()
+    result = measured(data)
+    assert result.highest_low == pytest.approx(1.15)
+    assert result.lowest_high == pytest.approx(0.3)
 
 
 # cross-check with ngspice's own measures

@@ -33,6 +33,9 @@ SETTLING_CYCLES = 2
 # Judge the second half of each hold quarter, as the sizing study does.
 JUDGED_FROM = 0.5
 
+# A good run takes about 20,000 time steps. End a run that goes astray at twenty times that.
+STEP_LIMIT = 400_000
+
 # Ports of the extracted netlist, in the schematic's order.
 PORTS = {
     "dcdb_xor2": ["A", "A_b", "B", "B_b", "Y", "Y_b", "PCK", "VSS", "VDC"],
@@ -97,6 +100,7 @@ def deck(cell, netlist, corner):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
+        f"stop after {STEP_LIMIT}",
         f"tran {period / 2000:.6g} {stop:.6g}",
         "wrdata swing.txt v(pck) v(y) v(y_b)",
     ]
@@ -244,10 +248,17 @@ def read_report(path):
     return found
 
 
-def covers(levels, swing, vdd, vdc):
-    """True when stated levels [highest 0, lowest 1] hold the measured swing with room to spare."""
+# Compare levels to a tenth of a microvolt, so that a sum of decimals that ties is not lost to rounding.
+ROUNDING_V = 1e-7
+
+
+def covers(levels, swing, vdd, vdc, margin=0.0):
+    """True when stated levels [highest 0, lowest 1] hold the measured swing with at least margin volts to spare."""
+    if margin < 0:
+        raise ValueError(f"margin {margin} V is negative")
     highest_zero, lowest_one = (evaluate(text, vdd, vdc) for text in levels)
-    return swing.highest_low <= highest_zero and swing.lowest_high >= lowest_one
+    return (swing.highest_low + margin <= highest_zero + ROUNDING_V
+            and swing.lowest_high - margin >= lowest_one - ROUNDING_V)
 
 
 def evaluate(text, vdd, vdc):

@@ -48,6 +48,8 @@ Vc8b c8_b 0 {vdd}
 
 .control
 set num_threads=1
+* End a run that goes astray by its step count, not by wall time.
+stop after 100000
 tran 10p 24n
 
 * PCK1 high and PCK2 still low at 10 ns, both high at 22 ns

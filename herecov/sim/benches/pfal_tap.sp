@@ -6,6 +6,8 @@ Vvdc vdc 0 {vdc}
 
 .control
 set num_threads=1
+* End a run that goes astray by its step count, not by wall time.
+stop after 400000
 tran 1p 20n
 meas tran ramp_current avg i(Vpck) from=1.2n to=1.8n
 meas tran ramp_start find v(pck) at=1.2n
