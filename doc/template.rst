@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every Herecov cell sits on one row template, held once in ``herecov/cells/template.py``. A cell is a whole number of 0.48 um sites wide and 4.20 um tall. Its VSS and PCK rails run along the bottom and top on Metal1, a VDC rail runs on Metal2 near the bottom, and the PMOS devices sit in an n-well tied to PCK. Cells are tapless, so pfal_tap ties the n-well to PCK and the substrate to VSS. All numbers are in micrometres on the 5 nm grid, and ``violations()`` in the template module checks them against the kit rules named below.
+Every Herecov cell sits on one row template, held once in ``herecov/cells/template.py``. A cell is a whole number of 0.48 um sites wide and 4.20 um tall. Its VSS and PCK rails run along the bottom and top on Metal1, a VDC rail runs on Metal2 near the bottom, and the PMOS devices sit in an n-well tied to PCK. Cells are tapless, so pfal_tap ties the n-well to PCK and the substrate to VSS. Every number lies on the 5 nm grid, and ``violations()`` in the template module checks the numbers against the kit rules named below.
 
 The template
 ------------
@@ -9,40 +9,69 @@ The template
 ==========================  ==========================================  ==================================
 item                        value                                       kit rule it meets
 ==========================  ==========================================  ==================================
-site                        herecov_site, 0.48 wide, CLASS CORE,        Metal2 pitch of the kit's
+site                        herecov_site, 0.48 um wide, CLASS CORE,     Metal2 pitch of the kit's
                             SYMMETRY Y                                  technology LEF
-height                      10 tracks of 0.42, so 4.20                  Metal1 pitch of the kit's
+height                      10 tracks of 0.42 um, so 4.20 um            Metal1 pitch of the kit's
                                                                         technology LEF
-VSS rail                    Metal1, y 0.09 to 0.33                      M1.a, and M1.b across rows
-PCK rail                    Metal1, y 3.87 to 4.11                      M1.a, and M1.b across rows
-VDC rail                    Metal2, y 0.52 to 0.72, in every cell       Mn.a, Mn.b to a VSS strap via
-n-well                      y 2.40 to the top edge, full width          NW.a, NW.b1 across rows
-PMOS band                   Activ from y 2.71, under pSD                NW.c
-NMOS band                   Activ from y 0.60                           NW.d, M1.b to the VSS rail
-signal pins                 Metal1, with room for a Via1 on each        V1.c, V1.c1
-narrow Via1 track           y 1.05                                      Mn.b to VDC
-tap distance                a pfal_tap at most every 36 of row          LU.a, LU.b
+VSS rail                    Metal1, y 0.09 um to 0.33 um                M1.a, and M1.b across rows
+PCK rail                    Metal1, y 3.87 um to 4.11 um                M1.a, and M1.b across rows
+VDC rail                    Metal2, y 0.52 um to 0.72 um, in every      Mn.a, Mn.b to a VSS strap via
+                            cell
+n-well                      y 2.40 um to the upper cell edge, full      NW.a, NW.b1 across rows
+                            width
+PMOS band                   Activ from y 2.71 um, under pSD             NW.c
+NMOS band                   Activ from y 0.60 um                        NW.d, M1.b to the VSS rail
+pin tracks                  Metal1, y 1.47 um to 3.15 um                Mn.b to VDC
+narrow Via1 track           Metal1, y 1.05 um                           Mn.b to VDC
+tap distance                a pfal_tap at most every 36 um of row       LU.a, LU.b
 ==========================  ==========================================  ==================================
 
-Rails lie wholly inside the cell, 0.09 from its lower and upper edges. Rows are never flipped, so when two rows abut the PCK rail of the lower row faces the VSS rail of the upper one across 0.18, which is M1.b. No rail is shared between rows.
+Rails lie wholly inside the cell, 0.09 um from its lower and upper edges. Rows are never flipped, so when two rows abut, the PCK rail of the lower row faces the VSS rail of the upper one across 0.18 um, which is M1.b. No rail is shared between rows.
 
-The n-well of one row ends at the cell's upper edge and the n-well of the next row starts 2.40 above it. That p-well gap is more than the 1.80 that NW.b1 asks between n-wells on different nets, which matters because adjacent rows can run on different PCK phases. The NMOS band starts 0.60 above the lower edge, and so keeps NW.d from the well of the row below.
+The n-well of one row ends at the cell's upper edge and the n-well of the next row starts 2.40 um above it. That p-well gap is wider than NW.b1 asks between n-wells on different nets, which matters because adjacent rows can run on different PCK phases. The NMOS band starts far enough above the lower edge to keep NW.d from the well of the row below.
 
-VDC runs on Metal2 at the same height in every cell, so abutted cells make one VDC line along the row. Only DCDB cells connect to it, each with one Via1 on the source column of its diode-connected foot. The Metal1 pad under that Via1 starts at y 0.515, which keeps M1.b from the VSS rail. A Via1 centred on the VSS rail has a Metal2 pad that ends 0.21 below VDC, which is Mn.b, so VSS straps can come down from upper metal. The Metal1 track at y 1.05 takes only a Via1 with its Metal2 end caps running sideways. Signal pins sit higher, from about y 1.45 up, where a Via1 with end caps in any direction keeps Mn.b to VDC. Metal2 is the kit's vertical routing layer, so the VDC rail stops vertical Metal2 at its height in every row, and a net that has to cross rows climbs to Metal3 and Metal4.
+VDC runs on Metal2 at the same height in every cell, so abutted cells make one VDC line along the row. Only DCDB cells connect to it, each with one Via1 on the source column of its diode-connected foot. The Metal1 pad under that Via1 starts at y 0.515 um, which keeps M1.b from the VSS rail. A Via1 centred on the VSS rail has a Metal2 pad that ends 0.21 um below VDC, which is Mn.b, so VSS straps can come down from upper metal. The Metal1 track at y 1.05 um takes only a Via1 with its Metal2 end caps running sideways. From the lowest pin track at y 1.47 um up, a Via1 with end caps in any direction keeps Mn.b to VDC. Metal2 is the kit's vertical routing layer, so the VDC rail stops vertical Metal2 at its height in every row, and a net that has to cross rows climbs to Metal3 and Metal4.
 
 Signal pins
 -----------
 
-Pins are Metal1 shapes at least 0.21 wide, which is a Via1 with V1.c on each side, and a router reaches them from the vertical Metal2 tracks at x = 0.24 + 0.48 k. An input pin is a pad on the gate contact of its tree device. An output pin is the bar that cross-couples the latch, which crosses several Metal2 tracks.
+Pins are Metal1 shapes at least 0.21 um wide, which is a Via1 with V1.c on each side. An input pin is a pad 0.21 um wide and 0.45 um tall on the gate contact of its tree device. An output pin is the bar that cross-couples the latch, 0.22 um tall, which crosses several vertical Metal2 tracks.
+
+The pads are not centred on the pin tracks. The lowest are the A and A_b pads of pfal_buf, and its A pad runs from y 1.455 um to 1.905 um, so it starts below the lowest pin track. A Via1 anywhere on these pads still keeps its Metal2 pad more than 0.7 um above VDC.
+
+A router reaches a pin from the vertical Metal2 tracks at x = 0.24 um + k 0.48 um. We count a pin as on a track when a Via1 centred on the track fits in the pin shape with V1.c on two opposite sides and V1.c1 on the other two. Every output bar holds such a via. No input pad does, because a pad as wide as the via with its V1.c takes one only when it is centred on a track, and none is. The table gives the distance from each pad's centre to the nearest track.
+
+==========  =====  =============
+cell        pin    offset (um)
+==========  =====  =============
+pfal_buf    A      0.055
+pfal_buf    A_b    0.045
+pfal_xor2   A      0.055
+pfal_xor2   A_b    0.025
+pfal_xor2   B      0.025
+pfal_xor2   B_b    0.165
+pfal_maj3   A      0.110
+pfal_maj3   A_b    0.110
+pfal_maj3   B      0.140
+pfal_maj3   B_b    0.140
+pfal_maj3   C      0.170
+pfal_maj3   C_b    0.170
+dcdb_xor2   A      0.055
+dcdb_xor2   A_b    0.085
+dcdb_xor2   B      0.025
+dcdb_xor2   B_b    0.225
+==========  =====  =============
+
+The routing probe of the plan gave every pin of these cells an access point and routed with zero violations. It reported ten of these pads as off the tracks, all but A, A_b and B of pfal_xor2 and dcdb_xor2, and reached each of the ten through a stacked Via1 and Via2 with a Metal3 jog. The probe did not report how it reached the other six.
 
 Tap policy
 ----------
 
 pfal_tap is two sites wide. Its n-well tie is N+ Activ with one contact under a Metal1 strap to the PCK rail, drawn without nBuLay, and it keeps NW.e inside the well. Its substrate tie is P+ Activ under pSD with one contact to the VSS rail. It starts NW.f above the cell's lower edge, because the n-well of the row below ends at that edge. Without nBuLay, taps at the same x in adjacent rows of different phases raise no NBL.c conflict, so they need no stagger.
 
-Every device must lie within 20 of a tie of its own well (LU.a and LU.b). With a pfal_tap at most every 36 of row, no device is more than 18 from a tap. The block, which is not built yet, is to give OpenROAD's tapcell an 18 checkerboard distance, because adjacent rows are different wells here.
+Every device must lie within 20 um of a tie of its own well (LU.a and LU.b). With a pfal_tap at most every 36 um of row, no device is more than 18 um from a tap. The block, which is not built yet, is to give OpenROAD's tapcell an 18 um checkerboard distance, because adjacent rows are different wells here.
 
 Checks
 ------
 
-``tests/test_template.py`` runs ``violations()`` on the template and on copies moved just past each rule, and compares the site with ``lef/herecov_site.lef`` and the track pitches with the kit's technology LEF. The kit's own DRC deck runs through ``signoff`` on every cell alone, between taps and side by side in rows that share rails. The joint where two R0 rows meet is covered by the herecov_stack slice, two rows on PCK1 and PCK2 that hold every row cell, which passes the same deck. Its bench shows that each row's buffers run from their own phase and stay low while it is low.
+``tests/test_template.py`` runs ``violations()`` on the template and on copies moved just past each check and exactly to its limit. Just past a limit, that check is the only one to fire, except when the NMOS band moves down and brings its contacts too close to the VSS rail as well. At each limit the template is clean. It also compares the site with ``lef/herecov_site.lef`` and the track pitches with the kit's technology LEF. ``test_pins_against_the_vertical_tracks`` in ``tests/test_generators.py`` draws every row cell and fails when a signal pin is off the tracks and not in the table above, when a listed pin holds a via on a track after all, or when a listed offset has changed. The kit's own DRC deck runs through ``signoff`` on every cell alone, between taps and side by side in rows that share rails. The joint where two R0 rows meet is in the herecov_stack slice, two rows on PCK1 and PCK2 that hold every row cell, which passes the same deck. Its bench shows that each row's buffers run from their own phase and stay low while it is low.

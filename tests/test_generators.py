@@ -5,6 +5,7 @@ import pytest
 
 from herecov.cells import build, dcdb, pfal, stack
 from herecov.cells import template as t
+from herecov.cells.draw import Box, RowCell
 
 
 def run_build(tmp_path, *cells):
@@ -100,3 +101,106 @@ def test_stack_holds_every_row_cell_on_two_phases():
         assert {placed.cell.name for placed in slice_.placed if placed.y == y} == set(stack.ROW_CELLS)
     assert {"PCK1", "PCK2"} <= set(slice_.pins) and "PCK" not in slice_.pins
 
+
+# Signal pins that hold no Via1 on a vertical Metal2 track, with the distance in um from the pin's
+# centre to the nearest track.
+OFF_TRACK = {
+    ("pfal_buf", "A"): 0.055,
+    ("pfal_buf", "A_b"): 0.045,
+    ("pfal_xor2", "A"): 0.055,
+    ("pfal_xor2", "A_b"): 0.025,
+    ("pfal_xor2", "B"): 0.025,
+    ("pfal_xor2", "B_b"): 0.165,
+    ("pfal_maj3", "A"): 0.11,
+    ("pfal_maj3", "A_b"): 0.11,
+    ("pfal_maj3", "B"): 0.14,
+    ("pfal_maj3", "B_b"): 0.14,
+    ("pfal_maj3", "C"): 0.17,
+    ("pfal_maj3", "C_b"): 0.17,
+    ("dcdb_xor2", "A"): 0.055,
+    ("dcdb_xor2", "A_b"): 0.085,
+    ("dcdb_xor2", "B"): 0.025,
+    ("dcdb_xor2", "B_b"): 0.225,
+}
+SUPPLIES = ("PCK", "VSS", "VDC")
+
+
+def via_fits(box, x: int) -> bool:
+    """True when a Via1 centred on x fits in the box with V1.c on two opposite sides and V1.c1 on the others."""
+    via, side, end = (round(t.RULES[rule] * 1000) for rule in ("V1.a", "V1.c", "V1.c1"))
+    across = min(x - via / 2 - box.x0, box.x1 - x - via / 2)
+    along = (box.height - via) / 2
+    return (across >= side and along >= end) or (across >= end and along >= side)
+
+
+def pin_problems(cell, listed: dict[str, float]) -> list[str]:
+    """Each signal pin whose place against the vertical Metal2 tracks differs from the listed offsets."""
+    tracks = [round(x * 1000) for x in t.vertical_tracks(cell.width)]
+    shapes = cell.net_boxes("Metal1.pin")
+    problems = [f"{cell.name} {net}: listed, but not a pin of the cell" for net in listed if net not in cell.pins]
+    for net in cell.pins:
+        if net in SUPPLIES:
+            continue
+        boxes = shapes.get(net)
+        if not boxes:
+            problems.append(f"{cell.name} {net}: no Metal1 pin shape")
+            continue
+        on_track = any(via_fits(box, x) for box in boxes for x in tracks)
+        offset = min(abs((box.x0 + box.x1) / 2 - x) for box in boxes for x in tracks) / 1000
+        if on_track and net in listed:
+            problems.append(f"{cell.name} {net}: listed as off the tracks, but holds a via on one")
+        elif not on_track and net not in listed:
+            problems.append(f"{cell.name} {net}: {offset:.3f} um off the tracks and not listed")
+        elif not on_track and abs(listed[net] - offset) > 1e-9:
+            problems.append(f"{cell.name} {net}: {offset:.3f} um off the tracks, listed as {listed[net]:.3f} um")
+    return problems
+
+
+@pytest.mark.parametrize("name", sorted(stack.ROW_CELLS))
+def test_pins_against_the_vertical_tracks(name):
+    listed = {net: offset for (cell, net), offset in OFF_TRACK.items() if cell == name}
+    assert pin_problems(stack.ROW_CELLS[name](), listed) == []
+
+
+def test_off_track_table_names_row_cells():
+    assert {cell for cell, _ in OFF_TRACK} <= set(stack.ROW_CELLS)
+
+
+# pads of 0.21 um by 0.45 um, on the first track, 5 nm right of the second and 5 nm left of the third
+def probe_cell():
+    cell = RowCell("pin_probe", sites=3)
+    for net, x in (("A", 0.24), ("B", 0.725), ("C", 1.195)):
+        cell.pin(net, "Metal1", x - 0.105, 1.455, x + 0.105, 1.905, "INPUT")
+    return cell
+
+
+@pytest.mark.parametrize("listed, problems", [
+    ({}, ["pin_probe B: 0.005 um off the tracks and not listed", "pin_probe C: 0.005 um off the tracks and not listed"]),
+    ({"B": 0.005, "C": 0.005}, []),
+    ({"A": 0.0, "B": 0.005, "C": 0.005}, ["pin_probe A: listed as off the tracks, but holds a via on one"]),
+    ({"B": 0.01, "C": 0.005}, ["pin_probe B: 0.005 um off the tracks, listed as 0.010 um"]),
+    ({"B": 0.005, "C": 0.005, "D": 0.1}, ["pin_probe D: listed, but not a pin of the cell"]),
+])
+def test_pin_check_finds_each_difference_from_the_table(listed, problems):
+    assert pin_problems(probe_cell(), listed) == problems
+
+
+def test_pin_check_fails_a_pin_without_a_shape():
+    cell = probe_cell()
+    cell.pins["D"] = "INPUT"
+    assert pin_problems(cell, {"B": 0.005, "C": 0.005}) == ["pin_probe D: no Metal1 pin shape"]
+
+
+# boxes in nm around a track at x = 240: pads with V1.c across, bars with V1.c1 across
+@pytest.mark.parametrize("x0, y0, x1, y1, fits", [
+    (135, 1455, 345, 1905, True),
+    (140, 1455, 350, 1905, False),
+    (130, 1455, 340, 1905, False),
+    (135, 1455, 345, 1745, True),
+    (135, 1455, 345, 1740, False),
+    (95, 2200, 600, 2410, True),
+    (100, 2200, 600, 2410, False),
+    (95, 2200, 600, 2405, False),
+])
+def test_via_fits_just_to_its_limits(x0, y0, x1, y1, fits):
+    assert via_fits(Box("Metal1.pin", x0, y0, x1, y1, "A"), 240) is fits

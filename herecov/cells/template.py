@@ -126,13 +126,26 @@ def values() -> dict:
     }
 
 
+def checked(changes: dict) -> dict:
+    """The changes to the template, refused when a name is unknown or a span is not a pair."""
+    unknown = sorted(set(changes) - set(values()))
+    if unknown:
+        raise KeyError(f"unknown template values: {', '.join(unknown)}")
+    for key in ("VSS_RAIL", "PCK_RAIL", "VDC_RAIL", "NWELL"):
+        if key in changes and len(changes[key]) != 2:
+            raise ValueError(f"{key} needs a lower and an upper edge, got {changes[key]}")
+    if "PIN_TRACKS" in changes and not changes["PIN_TRACKS"]:
+        raise ValueError("PIN_TRACKS is empty")
+    return changes
+
+
 def violations(v: dict | None = None) -> list[str]:
     """Each kit rule that the template breaks, as one line; empty when it is clean.
 
     Rows are stacked in R0, so the PCK rail and n-well of one row meet the VSS rail and NMOS band
     of the row above at the cell's upper edge.
     """
-    v = values() | (v or {})
+    v = values() | checked(v or {})
     found = []
 
     def need(rule: str, got: float, least: float, what: str) -> None:
@@ -159,7 +172,7 @@ def violations(v: dict | None = None) -> list[str]:
     strap_pad_top = (vss[0] + vss[1]) / 2 + RULES["V1.a"] / 2 + RULES["Mn.c"]
     need("Mn.b", vdc[0] - strap_pad_top, RULES["Mn.b"], "Metal2 pad of a Via1 on the VSS rail to VDC")
     narrow_pad_bottom = v["NARROW_VIA_TRACK"] - RULES["V1.a"] / 2 - RULES["Mn.c"]
-    need("Mn.b", narrow_pad_bottom - vdc[1], RULES["Mn.b"], "narrow Via1 pad on the 1.05 track to VDC")
+    need("Mn.b", narrow_pad_bottom - vdc[1], RULES["Mn.b"], f"narrow Via1 pad on the {v['NARROW_VIA_TRACK']:.3f} um track to VDC")
     pin_pad_bottom = min(v["PIN_TRACKS"]) - RULES["V1.a"] / 2 - RULES["Mn.c1"]
     need("Mn.b", pin_pad_bottom - vdc[1], RULES["Mn.b"], "Via1 pad on the lowest pin track to VDC")
     for y in v["PIN_TRACKS"] + (v["NARROW_VIA_TRACK"],):
