@@ -85,15 +85,27 @@ From the repository root::
 
     python -m herecov.sim.sizing
 
-The script reads each run through ``herecov/sim/runs.py``, so a run whose log
-shows an aborted transient, a failed measure or an ngspice error, or whose
-data stop short, fails there. Runs go six at a time, with one ngspice thread
-each, and the whole grid took about 70 s. Every figure on this page came from
-one run of that command, and each row's run folder is named
-after its point, as in ``build/sizing/ss_500MHz_tree0.50_latn0.30_latp0.50``.
-The script writes the same tables to ``build/sizing/results.rst`` and the
-per-hold misses and both sets of stage 3 figures to
-``build/sizing/results.json``. No run failed in the reader.
+The script reads each run through ``herecov/sim/runs.py``. Before ngspice
+starts, that module refuses a deck whose transient has no ``stop after`` step
+limit, and a run fails there when its log shows an aborted transient, a failed
+measure or an ngspice error, when ngspice exits non-zero, or when its data
+stop short. Runs go six at a time, with one ngspice thread each, and the whole
+grid took about 70 s. Every figure on this page came from one run of that
+command, and each row's run folder is named after its point, as in
+``build/sizing/ss_500MHz_tree0.50_latn0.30_latp0.50``. The script writes the
+same tables to ``build/sizing/results.rst`` and the per-hold misses and both
+sets of stage 3 figures to ``build/sizing/results.json``. No run failed in the
+reader.
+
+A failed run counts as neither a pass nor a miss. When a width set has a
+failed run above its highest passing frequency at a corner, or no passing
+frequency and a failed run, its highest frequency reads "unknown" with the
+failed frequency named. The script writes its tables all the same and then
+exits with status 1.
+
+``tests/test_sizing.py`` reruns the recommended widths at tt and 100 MHz,
+which takes about 15 s, and compares the result with that row of the table
+below within the rounding of its two decimals.
 
 Results
 -------

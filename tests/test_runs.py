@@ -130,12 +130,7 @@ def test_missing_data_file_fails(tmp_path):
         runs.read_wrdata(tmp_path / "chain.txt", COLUMNS, stop=2e-9, period=PERIOD, cycles=2)
 
 
-# ngspice
-
-needs_ngspice = pytest.mark.skipif(
-    shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-    reason="needs ngspice and PDK_ROOT",
-)
+# step limit
 
 RC_DECK = """\
 rc step
@@ -147,11 +142,90 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
+stop after 100000
 tran 1p 2n
 wrdata rc.txt v(a) v(b)
 .endc
 .end
 """
+
+
+def deck_without(line):
+    assert line in RC_DECK
+    return RC_DECK.replace(line, "")
+
+
+def test_step_limit_before_tran_is_read():
+    assert runs.check_step_limit(RC_DECK, "rc") == 100000
+
+
+def test_step_limit_in_capitals_is_read():
+    assert runs.check_step_limit(RC_DECK.replace("stop after", "STOP AFTER").replace("tran", "TRAN"), "rc") == 100000
+
+
+def test_lower_of_two_step_limits_is_read():
+    deck = RC_DECK.replace("stop after 100000", "stop after 100000\nstop after 5000")
+    assert runs.check_step_limit(deck, "rc") == 5000
+
+
+@pytest.mark.parametrize(
+    "deck",
+    [
+        deck_without("stop after 100000\n"),
+        RC_DECK.replace("stop after 100000\ntran 1p 2n", "tran 1p 2n\nstop after 100000"),
+        RC_DECK.replace("stop after 100000", "* stop after 100000"),
+        RC_DECK.replace("stop after 100000", "stop when time > 2n"),
+        RC_DECK.replace("stop after 100000", "stop after 1e5"),
+        RC_DECK.replace("stop after 100000", "stop after 0"),
+        RC_DECK.replace("stop after 100000", "stop after 100000\ndelete all"),
+    ],
+    ids=["none", "after tran", "commented out", "in seconds", "not a whole count", "zero", "deleted"],
+)
+def test_transient_without_step_limit_is_refused(deck):
+    with pytest.raises(runs.RunError, match="no 'stop after N' step limit in .control before 'tran 1p 2n'"):
+        runs.check_step_limit(deck, "rc")
+
+
+def test_tran_card_without_control_block_is_refused():
+    deck = RC_DECK[: RC_DECK.index(".control")] + ".tran 1p 2n\n.end\n"
+    with pytest.raises(runs.RunError, match="a .tran card and no .control block"):
+        runs.check_step_limit(deck, "rc")
+
+
+def test_tran_card_run_needs_step_limit():
+    deck = RC_DECK.replace("C1 b 0 10f", "C1 b 0 10f\n.tran 1p 2n").replace("tran 1p 2n\nwrdata", "run\nwrdata")
+    assert runs.check_step_limit(deck, "rc") == 100000
+    with pytest.raises(runs.RunError, match="step limit in .control before 'run'"):
+        runs.check_step_limit(deck.replace("stop after 100000\n", ""), "rc")
+
+
+@pytest.mark.parametrize("analysis", ["op", "dc V1 0 1 0.1"])
+def test_deck_without_transient_needs_no_step_limit(analysis):
+    deck = deck_without("stop after 100000\n").replace("tran 1p 2n", analysis)
+    assert runs.check_step_limit(deck, "rc") is None
+
+
+def test_run_refuses_a_deck_without_step_limit_before_ngspice(tmp_path, monkeypatch):
+    started = []
+    monkeypatch.setattr(runs.subprocess, "run", lambda *args, **kwargs: started.append(args))
+    with pytest.raises(runs.RunError, match="no 'stop after N' step limit") as failure:
+        runs.run(deck_without("stop after 100000\n"), tmp_path / "rc")
+    assert failure.value.folder == tmp_path / "rc"
+    assert started == []
+    assert not (tmp_path / "rc").exists()
+
+
+# ngspice
+
+@pytest.fixture
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+
+
+needs_ngspice = pytest.mark.usefixtures("ngspice")
 
 
 @needs_ngspice
@@ -160,6 +234,22 @@ def test_run_good_deck(tmp_path):
     assert (folder / ".spiceinit").is_file()
     data = runs.read_wrdata(folder / "rc.txt", ["v(a)", "v(b)"], stop=2e-9, period=PERIOD, cycles=2)
     assert np.max(data["v(b)"]) > 0.9
+
+
+@needs_ngspice
+def test_run_of_operating_point_without_step_limit(tmp_path):
+    deck = deck_without("stop after 100000\n").replace("tran 1p 2n\nwrdata rc.txt v(a) v(b)", "op\nprint v(b)")
+    folder = runs.run(deck, tmp_path / "rc")
+    assert "v(b) = 0" in (folder / runs.LOG_NAME).read_text()
+
+
+@needs_ngspice
+def test_run_with_clean_log_and_nonzero_exit_fails(tmp_path):
+    deck = RC_DECK.replace("wrdata rc.txt v(a) v(b)", "wrdata rc.txt v(a) v(b)\nquit 3")
+    with pytest.raises(runs.RunError, match="ngspice exited with 3") as failure:
+        runs.run(deck, tmp_path / "rc")
+    assert failure.value.folder == tmp_path / "rc"
+    runs.check_log(tmp_path / "rc" / runs.LOG_NAME)
 
 
 @needs_ngspice
@@ -172,7 +262,7 @@ def test_run_failed_measure_fails(tmp_path):
 
 @needs_ngspice
 def test_run_stopped_by_step_limit_fails(tmp_path):
-    deck = RC_DECK.replace("tran 1p 2n", "stop after 100\ntran 1p 2n")
+    deck = RC_DECK.replace("stop after 100000", "stop after 100")
     with pytest.raises(runs.RunError, match="step limit"):
         runs.run(deck, tmp_path / "rc")
 
@@ -189,3 +279,11 @@ def test_run_refuses_a_folder_in_use(tmp_path):
     with pytest.raises(runs.RunError, match="not a run folder"):
         runs.run(RC_DECK, tmp_path)
     assert (tmp_path / "notes.txt").is_file()
+
+
+BENCHES = sorted((Path(__file__).parents[1] / "herecov" / "sim" / "benches").glob("*.sp"))
+
+
+@pytest.mark.parametrize("deck", BENCHES, ids=[deck.name for deck in BENCHES])
+def test_every_committed_bench_bounds_its_transient(deck):
+    assert runs.check_step_limit(deck.read_text(), deck.parent) is not None

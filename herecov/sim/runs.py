@@ -2,7 +2,8 @@
 
 ngspice exits 0 after an aborted transient and still writes the data it has,
 so a run counts as good only when its log is clean and its data reach the
-stop time with the number of cycles asked for.
+stop time with the number of cycles asked for. A transient must be bounded
+by a step count, so that a run that goes astray ends instead of holding CI.
 """
 
 import math
@@ -29,6 +30,8 @@ LOG_FAILURES = [
 # Allow for rounding in the printed time column.
 TIME_TOLERANCE = 1e-9
 
+STEP_LIMIT = re.compile(r"stop\s+after\s+([1-9]\d*)", re.I)
+
 
 class RunError(Exception):
     """A run that must not be used, with the folder that holds it."""
@@ -46,9 +49,58 @@ def spiceinit_path():
     return Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 
+def check_step_limit(deck_text, folder):
+    """Raise RunError unless every transient of the deck is bounded by a step count.
+
+    The bound is a ``stop after N`` line in .control before the first ``tran``,
+    or before the first ``run`` when the deck has a .tran card. ngspice keeps
+    that breakpoint for every later transient of the run. A deck without any
+    transient needs no bound. Returns N, or None for such a deck.
+    """
+    control = []
+    has_control = False
+    tran_card = False
+    inside = False
+    for line in deck_text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0].lower()
+        if first == ".control":
+            inside = has_control = True
+        elif first == ".endc":
+            inside = False
+        elif inside:
+            control.append(line.strip())
+        elif first == ".tran":
+            tran_card = True
+
+    # In batch mode a .tran card without a .control block runs by itself.
+    if tran_card and not has_control:
+        raise RunError(folder, "deck has a .tran card and no .control block for its step limit")
+
+    limit = None
+    for line in control:
+        command = line.split()[0].lower()
+        match = STEP_LIMIT.fullmatch(line)
+        if match:
+            limit = int(match.group(1)) if limit is None else min(limit, int(match.group(1)))
+
+        # delete drops every breakpoint, the step limit among them.
+        if command == "delete":
+            limit = None
+
+        if command == "tran" or (command == "run" and tran_card):
+            if limit is None:
+                raise RunError(folder, f"deck has no 'stop after N' step limit in .control before '{line}'")
+            return limit
+    return None
+
+
 def run(deck_text, folder):
     """Write the deck into a fresh run folder, run ngspice there and check its log."""
     folder = Path(folder)
+    check_step_limit(deck_text, folder)
     if folder.exists():
         if any(folder.iterdir()) and not (folder / DECK_NAME).exists():
             raise RunError(folder, "folder is in use and is not a run folder")

@@ -4,6 +4,7 @@ import itertools
 import json
 import math
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -56,6 +57,14 @@ RESIDUE_ALLOWANCE = 0.10
 # also has to overcome the old rail's residue, so it gets the first half of
 # hold to settle. A stage that settles too late makes the next stage miss.
 JUDGED_FROM = 0.5
+
+POINT_HEADER = [
+    "widths (um)", "corner", "f (MHz)", "follows", "high / low judged (V)",
+    "high / low at hold start (V)", "delivered (fJ)", "recovered (fJ)", "net (fJ)",
+]
+
+# The document gives volts and femtojoules to two decimals.
+TWO_DECIMALS = r"-?\d+\.\d\d"
 
 
 @dataclass(frozen=True)
@@ -256,7 +265,8 @@ def simulate(point):
     folder = BUILD / point.name
     vdd = CORNERS[point.corner]["vdd"]
     period = 1 / point.frequency
-    result = {"point": asdict(point), "name": point.name, "folder": str(folder.relative_to(ROOT))}
+    shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    result = {"point": asdict(point), "name": point.name, "folder": str(shown)}
     try:
         runs.run(deck(point), folder)
         data = runs.read_wrdata(folder / DATA_NAME, columns(), stop=CYCLES * period, period=period, cycles=CYCLES)
@@ -303,8 +313,6 @@ def rst_table(header, rows):
 
 
 def point_table(results):
-    header = ["widths (um)", "corner", "f (MHz)", "follows", "high / low judged (V)",
-              "high / low at hold start (V)", "delivered (fJ)", "recovered (fJ)", "net (fJ)"]
     rows = []
     for result in results:
         point = Point(**result["point"])
@@ -322,7 +330,7 @@ def point_table(results):
         else:
             missed = f"no, {len(result['misses'])} of {result['holds']}"
             rows.append(row + [missed] + levels + ["miss", "", ""])
-    return rst_table(header, rows)
+    return rst_table(POINT_HEADER, rows)
 
 
 def highest_table(results):
@@ -331,14 +339,111 @@ def highest_table(results):
     def key(result):
         return Point(**result["point"]).widths, result["point"]["corner"]
 
+    def frequency(result):
+        return result["point"]["frequency"]
+
     for (widths, corner), group in itertools.groupby(sorted(results, key=key), key=key):
+        group = sorted(group, key=frequency)
         passing = [result for result in group if follows(result)]
-        if passing:
-            best = max(passing, key=lambda result: result["point"]["frequency"])
-            rows.append([widths, corner, f"{best['point']['frequency'] / 1e6:.0f}", femtojoules(best["net"])])
+        best = passing[-1] if passing else None
+
+        # A failed run above the highest pass could have passed too.
+        failed = [
+            f"{frequency(result) / 1e6:.0f}"
+            for result in group
+            if "error" in result and (best is None or frequency(result) > frequency(best))
+        ]
+        if failed:
+            rows.append([widths, corner, f"unknown, {', '.join(failed)} failed", ""])
+        elif best is not None:
+            rows.append([widths, corner, f"{frequency(best) / 1e6:.0f}", femtojoules(best["net"])])
         else:
             rows.append([widths, corner, "none", ""])
     return rst_table(header, rows)
+
+
+def table_columns(rule):
+    return [(match.start(), match.end()) for match in re.finditer(r"=+", rule)]
+
+
+def table_cells(line, columns):
+    """Split a row of a simple reST table at the columns of its rule, refusing text between columns."""
+    cells = []
+    for index, (start, end) in enumerate(columns):
+        if index + 1 == len(columns):
+            cells.append(line[start:].strip())
+            break
+        following = columns[index + 1][0]
+        if line[end:following].strip():
+            raise ValueError(f"text between columns in {line.strip()!r}")
+        cells.append(line[start:end].strip())
+    return cells
+
+
+def point_rows(lines):
+    """Body rows of the point table, the simple table whose header is POINT_HEADER."""
+    tables = []
+    for index in range(len(lines) - 2):
+        rule = lines[index]
+        if not re.fullmatch(r"=+( +=+)*", rule) or lines[index + 2] != rule:
+            continue
+        columns = table_columns(rule)
+        if len(columns) != len(POINT_HEADER) or table_cells(lines[index + 1], columns) != POINT_HEADER:
+            continue
+        body = []
+        for line in lines[index + 3:]:
+            if line == rule:
+                break
+            body.append(table_cells(line, columns))
+        else:
+            raise ValueError("point table has no closing rule")
+        tables.append(body)
+    if len(tables) != 1:
+        raise ValueError(f"found {len(tables)} point tables, expected one")
+    return tables[0]
+
+
+def read_point(path, widths, corner, frequency):
+    """Read one row of the point table in the sizing document.
+
+    Returns follows, the judged lowest_high and highest_low in V, and the
+    delivered, recovered and net energy in J, which are None where the row
+    is a miss. Raises ValueError on a missing row or a garbled cell.
+    """
+    lines = Path(path).read_text().splitlines()
+    rows = [
+        row for row in point_rows(lines)
+        if row[0] == widths and row[1] == corner and re.fullmatch(r"\d+", row[2])
+        and math.isclose(int(row[2]) * 1e6, frequency, rel_tol=1e-9)
+    ]
+    where = f"{widths} at {corner} and {frequency / 1e6:g} MHz"
+    if len(rows) != 1:
+        raise ValueError(f"{path}: {len(rows)} rows for {where}, expected one")
+    row = rows[0]
+
+    if row[3] == "yes":
+        follows = True
+    elif re.fullmatch(r"no, \d+ of \d+", row[3]):
+        follows = False
+    else:
+        raise ValueError(f"{path}: follows of {where} reads {row[3]!r}")
+
+    levels = re.fullmatch(rf"({TWO_DECIMALS}) / ({TWO_DECIMALS})", row[4])
+    if not levels:
+        raise ValueError(f"{path}: judged levels of {where} read {row[4]!r}")
+    point = {"follows": follows, "lowest_high": float(levels.group(1)), "highest_low": float(levels.group(2))}
+
+    energies = row[6:]
+    if follows:
+        for kind, cell in zip(ENERGY_KINDS, energies):
+            if not re.fullmatch(TWO_DECIMALS, cell):
+                raise ValueError(f"{path}: {kind} energy of {where} reads {cell!r}")
+            point[kind] = float(cell) * 1e-15
+    elif energies == ["miss", "", ""]:
+        point.update(dict.fromkeys(ENERGY_KINDS))
+    else:
+        raise ValueError(f"{path}: {where} misses but gives energy {energies}")
+    return point
 
 
 def main():
@@ -371,6 +476,11 @@ def main():
     text = "\n".join(report) + "\n"
     (BUILD / "results.rst").write_text(text)
     print(text, end="")
+
+    failed = [result for result in results if "error" in result]
+    if failed:
+        print(f"{len(failed)} of {len(results)} runs failed", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
