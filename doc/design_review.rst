@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had two reviews before any design work. The first found twelve faults, numbered as in the plan's design review record. The second added four cases, numbered 5.1 to 5.4 after the issue that brought them. This table keeps each one with what the library does about it and what covers it today. "Not built yet" means the part that would carry the fix has not landed, and ``signoff/pending`` lists it.
+The plan had two reviews before any design work and one after the first cells landed. The first found twelve faults, numbered as in the plan's design review record. The second added four cases, numbered 5.1 to 5.4 after the issue that brought them. The third found four more, numbered 13 to 16 as in the plan's record. These tables keep each one with what the library does about it and what covers it today. "Not built yet" means the part that would carry the fix has not landed, and ``signoff/pending`` lists it.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - serious
      - A pfal_buf chain at ss and 1 GHz loses a 0 after a 1, because the old high rail keeps a residue of about abs(Vtp) through the wait quarter.
      - Benches drive data that changes after runs of the opposite value and check every stage. Each family states its highest working frequency per corner. Points above it are listed misses.
-     - The schematic sizing run of ``doc/sizing.rst``, whose data change after runs of one to three, found no width set that follows the data at ss and 1 GHz. The pipeline bench on extracted netlists is not built yet.
+     - The schematic sizing run of ``doc/sizing.rst``, whose data change after runs of one to three, found no width set that follows the data at ss and 1 GHz. ``tests/test_sizing.py`` reruns its recommended point at tt and 100 MHz against the document, and gives the stage checker data whose bit changes every cycle, with a dip inside one judged window and worse holds first and last. ``tests/test_hand_checks.py`` compares that point's delivered energy with a hand estimate. The pipeline bench on extracted netlists is not built yet.
    * - 2
      - serious
      - A DCDB chain loses data changes at 500 MHz and 1 GHz, because its low rail sits at VDC plus the diode threshold.
      - The same frequency statement per VDC and corner, with dcdb_buf drivers and toggling data. DCDB cells state their output swing per corner.
-     - dcdb_xor2 states its swing in ``signoff/herecov.toml`` from the four-phase run of ``doc/dcdb_xor2_swing.rst`` at 100 MHz with VDC at 0.25 V, and ``tests/test_dcdb_swing.py`` reruns it at tt and ss. At ss that run leaves about 50 mV between the highest 0 and the lowest 1. The run has ideal full-swing inputs, and the pipeline bench with dcdb_buf drivers, other VDC values and higher frequencies is not built yet.
+     - dcdb_xor2 states its swing in ``signoff/herecov.toml`` from the four-phase run of ``doc/dcdb_xor2_swing.rst`` at 100 MHz with VDC at 0.25 V. ``tests/test_dcdb_swing.py`` reruns that run at tt and ss and checks that every hold tells 0 from 1 and that the stated levels keep 10 mV from the fresh levels. ``tests/test_swing.py`` checks that the swing reader keeps the worst hold, and ``tests/test_hand_checks.py`` compares the highest 0 with VDC plus the foot's threshold. At ss the run leaves 51 mV between the highest 0 and the lowest 1, which ``signoff/pending`` lists as unmet. The run has ideal full-swing inputs, and the pipeline bench with dcdb_buf drivers, other VDC values and higher frequencies is not built yet.
    * - 3
      - serious
      - A DCDB low level is above the input threshold of a kit latch.
@@ -32,8 +32,8 @@ First review
      - Not built yet.
    * - 4
      - serious
-     - A Via1 on the VSS rail put its Metal2 pad 0.17 from the VDC rail.
-     - VDC is 0.20 wide at y 0.52 to 0.72, the 1.05 track takes only the narrow Via1, and signal pins start at 1.47.
+     - A Via1 on the VSS rail put its Metal2 pad 0.17 um from the VDC rail.
+     - VDC is 0.20 um wide at y 0.52 um to 0.72 um, and the track at y 1.05 um takes only the narrow Via1. The lowest signal pin pads, pfal_buf's A and A_b, start at y 1.455 um, just under the lowest pin track at 1.47 um.
      - ``violations()`` in the template, with a case just past Mn.b in ``tests/test_template.py``, and ``signoff`` drc on every cell. The routed block with VSS straps is not built yet.
    * - 5
      - serious
@@ -69,7 +69,7 @@ First review
      - moderate
      - ngspice exits 0 after an aborted transient, so a check on truncated data can pass. A relative tolerance divides by about zero on small figures.
      - Run readers fail on an aborted transient, a failed measure, an ngspice error, a short stop time or a wrong cycle count. Energy figures agree within 1% of each figure, or both stay below 0.01% of the delivered PCK energy.
-     - ``herecov/sim/runs.py`` with ``tests/test_runs.py``, which has an aborted log, a failed measure, a waveform cut one step short, a garbled number and a missing column. The sizing study compares its numpy energies with ngspice's own integration. The missing VDC vector and the step-halving test come with the energy study, which is not built yet.
+     - ``herecov/sim/runs.py`` with ``tests/test_runs.py``, which has an aborted log, a failed measure, a waveform cut one step short, a garbled number, a missing column and a non-zero exit with a clean log. ``runs.run`` refuses a transient that no ``stop after`` step count bounds, and every committed bench carries one. The sizing study compares its numpy energies with ngspice's own integration. The missing VDC vector and the step-halving test come with the energy study, which is not built yet.
    * - 12
      - moderate
      - With vector lists, ``signoff`` does not simulate setup and hold, so a wrong constraint passes.
@@ -103,3 +103,33 @@ Second review
      - The tester can flip a data pad while the first stage's PCK is high, which makes its tree fight the latch.
      - Each data input is retimed by a kit flip-flop whose outputs change only in the first stage's wait quarter, and one pad-to-pad path is simulated at tt and ss.
      - Not built yet. The rule stands in the top's pending row.
+
+Review of the revised plan
+--------------------------
+
+The plan was reviewed once more after the first cells landed, on their extracted netlists and in OpenROAD. Its findings keep the plan's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - no.
+     - failing case
+     - what we do
+     - status
+   * - 13
+     - Setup of a PFAL input is negative. pfal_buf still takes a new value 9 ps (tt, 150 ps slew) to 275 ps (ss, 1.5 ns slew) after PCK crosses 50%, so a setup fault written as a factor of 0.7 moves setup the safe way, and a bench that demands failure at 0.7 of the setup fails a correct library.
+     - The characteriser keeps the signs of setup and hold as the cell has them, states the level at which the losing rail sits while an input fights the latch in hold, and the planted setup fault makes the library optimistic, allowing data later than the cell takes it.
+     - Not built yet. The characteriser, the constraint bench and the fault stand in their pending rows.
+   * - 14
+     - With no vector list, ``legal`` keeps the inputs out of the null state, so ``signoff`` never shows the reduced DCDB swing that null inputs cause, and a DCDB cell whose four-phase levels no longer separate would pass.
+     - Four-phase timing and the DCDB levels are judged by our own four-phase runs. dcdb_xor2 keeps its vector list in the four-phase order, with ``step_ns = 20`` so that ``signoff`` drives PCK with an edge of about 170 ps instead of about 80 ps.
+     - ``tests/test_dcdb_swing.py`` reruns the four-phase swing of dcdb_xor2 at tt and ss, and checks that every hold tells 0 from 1 and that the stated levels keep 10 mV from the fresh run. The pipeline bench with binding ``[[spec]]`` rows for every logic cell is not built yet.
+   * - 15
+     - ``tapcell -distance 18`` in R0 rows places no tap at the row end, so the last stretch of a row can exceed the 20 um of LU.a and LU.b.
+     - The block gets end taps, and its flow checks the largest distance from any device to a tap of its own row from the DEF before DRC.
+     - Not built yet. The block stands in its pending row.
+   * - 16
+     - One VDC pad serving both DCDB structures of the top shows only the sum of their VDC energy.
+     - Each DCDB structure of the top gets its own VDC pad, able to sink current.
+     - Not built yet. The rule stands in the top's pending row, beside cases 5.1 and 5.4.
