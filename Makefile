@@ -4,7 +4,7 @@ PYTHON312 := $(shell PYENV_VERSION=3.12.1 python3.12 -c 'import sys; print(sys.e
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 UV := $(PYTHON312) -m uv
-CELLS := pfal_tap pfal_buf pfal_xor2 pfal_maj3 dcdb_xor2 herecov_stack
+CELLS := pfal_tap pfal_fill pfal_buf pfal_xor2 pfal_maj3 dcdb_xor2 herecov_stack
 
 .PHONY: all venv cells lef extracted test pytest signoff sizing swing clean
 

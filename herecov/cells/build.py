@@ -8,9 +8,9 @@ import inspect
 import pathlib
 import sys
 
-from herecov.cells import dcdb, lef, pfal, stack, tap
+from herecov.cells import dcdb, fill, lef, pfal, stack, tap
 
-GENERATORS = {**pfal.GENERATORS, **dcdb.GENERATORS, **tap.GENERATORS, **stack.GENERATORS}
+GENERATORS = {**pfal.GENERATORS, **dcdb.GENERATORS, **tap.GENERATORS, **fill.GENERATORS, **stack.GENERATORS}
 
 
 def request(text: str):

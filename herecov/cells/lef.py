@@ -48,7 +48,8 @@ def macro(cell: RowCell) -> str:
         f"  FOREIGN {cell.name} 0 0 ;",
         f"  SIZE {cell.width:.2f} BY {cell.height:.2f} ;",
     ]
-    if cell.lef_class == "CORE":
+    # A filler (CORE SPACER) stands on the site like any other row cell.
+    if cell.lef_class.split()[0] == "CORE":
         lines += ["  SYMMETRY Y ;", f"  SITE {t.SITE_NAME} ;"]
     # Ports are the drawn pin shapes. The rest of the metal, of pin nets too, goes under OBS, so
     # that a router reaches a net only where the cell means it to.

@@ -11,6 +11,7 @@ This release holds the row template and these cells. Everything else the library
 | pfal_maj3 | Y = AB + BC + CA (carry) | |
 | dcdb_xor2 | Y = A ^ B | reduced swing, stated in `doc/dcdb_xor2_swing.rst` |
 | pfal_tap | n-well tie to PCK and substrate tie to VSS | at most every 36 um of row |
+| pfal_fill | rails, n-well and VDC rail only, one site wide | fills gaps in a placed row |
 
 herecov_stack is a verification slice of two rows on different phases, not a library cell.
 
