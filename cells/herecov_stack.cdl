@@ -12,12 +12,15 @@ XT0 PCK1 VSS VDC pfal_tap
 XG0 A0 A0_b Y0 Y0_b PCK1 VSS VDC pfal_buf
 XT1 PCK1 VSS VDC pfal_tap
 XG1 A1 A1_b B1 B1_b Y1 Y1_b PCK1 VSS VDC pfal_xor2
+XF0 PCK1 VSS VDC pfal_fill
 XG2 A2 A2_b B2 B2_b Y2 Y2_b PCK1 VSS VDC dcdb_xor2
 XT2 PCK1 VSS VDC pfal_tap
 XG3 A3 A3_b B3 B3_b C3 C3_b Y3 Y3_b PCK1 VSS VDC pfal_maj3
+XF1 PCK1 VSS VDC pfal_fill
 * upper row
 XT3 PCK2 VSS VDC pfal_tap
 XG4 A4 A4_b B4 B4_b Y4 Y4_b PCK2 VSS VDC dcdb_xor2
+XF2 PCK2 VSS VDC pfal_fill
 XG5 A5 A5_b Y5 Y5_b PCK2 VSS VDC pfal_buf
 XT4 PCK2 VSS VDC pfal_tap
 XG6 A6 A6_b B6 B6_b Y6 Y6_b PCK2 VSS VDC pfal_xor2

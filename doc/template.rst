@@ -71,6 +71,11 @@ pfal_tap is two sites wide. Its n-well tie is N+ Activ with one contact under a 
 
 Every device must lie within 20 um of a tie of its own well (LU.a and LU.b). With a pfal_tap at most every 36 um of row, no device is more than 18 um from a tap. The block, which is not built yet, is to give OpenROAD's tapcell an 18 um checkerboard distance, because adjacent rows are different wells here.
 
+Filler
+------
+
+pfal_fill is one site wide and draws nothing but the template's frame, which is the boundary, the VSS and PCK rails, the VDC rail and an n-well labelled PCK as in every tapless cell. In a placed row it fills each gap between cells, so that the n-well, both Metal1 rails and the VDC line run on unbroken. In a scratch row of pfal_tap, pfal_buf and pfal_xor2, a one-site gap before the xor2 gave one NW.b1 error in the kit's deck, and a pfal_fill in that gap cleared it. Its LEF class is CORE SPACER, on herecov_site like every other row cell. herecov_stack has a filler between two gates in each row and one at the end of the lower row, each under or over a gate of the other row.
+
 Checks
 ------
 

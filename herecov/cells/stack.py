@@ -7,19 +7,26 @@ rails never show.
 
 from dataclasses import dataclass, field
 
-from herecov.cells import dcdb, pfal, tap
+from herecov.cells import dcdb, fill, pfal, tap
 from herecov.cells import template as t
 from herecov.cells.draw import Box, RowCell
 
 # Cells of each row from left to right, True for a cell mirrored about its vertical axis. The rows
-# are offset so that taps, buffers and both of them face each other across the joint.
+# are offset so that taps, buffers and both of them face each other across the joint. Each row
+# has a filler between two gates, and the lower row ends in one, so that every filler stands
+# beside a gate in its own row and under or over a gate of the other.
 LOWER_ROW = [("pfal_tap", False), ("pfal_buf", False), ("pfal_tap", False), ("pfal_xor2", False),
-             ("dcdb_xor2", True), ("pfal_tap", False), ("pfal_maj3", False)]
-UPPER_ROW = [("pfal_tap", False), ("dcdb_xor2", False), ("pfal_buf", True), ("pfal_tap", False),
-             ("pfal_xor2", True), ("pfal_buf", False), ("pfal_maj3", True), ("pfal_tap", False)]
-ROW_CELLS = {"pfal_tap": tap.pfal_tap, "pfal_buf": pfal.pfal_buf, "pfal_xor2": pfal.pfal_xor2,
-             "pfal_maj3": pfal.pfal_maj3, "dcdb_xor2": dcdb.dcdb_xor2}
+             ("pfal_fill", False), ("dcdb_xor2", True), ("pfal_tap", False), ("pfal_maj3", False),
+             ("pfal_fill", False)]
+UPPER_ROW = [("pfal_tap", False), ("dcdb_xor2", False), ("pfal_fill", False), ("pfal_buf", True),
+             ("pfal_tap", False), ("pfal_xor2", True), ("pfal_buf", False), ("pfal_maj3", True),
+             ("pfal_tap", False)]
+ROW_CELLS = {"pfal_tap": tap.pfal_tap, "pfal_fill": fill.pfal_fill, "pfal_buf": pfal.pfal_buf,
+             "pfal_xor2": pfal.pfal_xor2, "pfal_maj3": pfal.pfal_maj3, "dcdb_xor2": dcdb.dcdb_xor2}
 SHARED = ("VSS", "VDC")
+
+# cells with no signal pins, which take no number
+UNNUMBERED = ("pfal_tap", "pfal_fill")
 
 
 @dataclass
@@ -93,8 +100,8 @@ def herecov_stack() -> Slice:
         for name, mirrored in row:
             placed = Placed(drawn[name], x, y, mirrored)
             stack.placed.append(placed)
-            suffix = None if name == "pfal_tap" else str(gates)
-            gates += name != "pfal_tap"
+            suffix = None if name in UNNUMBERED else str(gates)
+            gates += name not in UNNUMBERED
             for box in placed.cell.boxes:
                 if box.layer.startswith(("Metal1", "Metal2")):
                     stack.boxes.append(placed.moved(box, rename(box.net, clock, suffix)))
