@@ -1,9 +1,11 @@
+import pathlib
 import subprocess
 import sys
+from collections import Counter
 
 import pytest
 
-from herecov.cells import build, dcdb, pfal, stack
+from herecov.cells import build, dcdb, fill, lef, pfal, stack, tap
 from herecov.cells import template as t
 from herecov.cells.draw import Box, RowCell
 
@@ -79,6 +81,36 @@ def test_every_row_cell_is_on_the_template():
         assert all(0 <= box.y0 and box.y1 <= t.HEIGHT * 1000 + 1e-6 for box in inside)
 
 
+DEVICE_LAYERS = {"Activ", "GatPoly", "Cont", "pSD"}
+
+
+def test_filler_has_no_device_layers():
+    assert not {box.layer for box in fill.pfal_fill().boxes} & DEVICE_LAYERS
+
+
+def test_filler_is_the_frame_alone():
+    cell = fill.pfal_fill()
+    frame = RowCell("pfal_fill", sites=1)
+    frame.frame()
+    assert cell.sites == 1
+    assert Counter(cell.boxes) == Counter(frame.boxes)
+    assert cell.labels == frame.labels
+    assert cell.pins == {"VSS": "GROUND", "PCK": "POWER", "VDC": "POWER"}
+
+
+@pytest.mark.parametrize("generator, kind", [(fill.pfal_fill, "CORE SPACER"), (tap.pfal_tap, "CORE")])
+def test_row_cells_stand_on_the_site_in_lef(generator, kind):
+    lines = lef.macro(generator()).splitlines()
+    assert f"  CLASS {kind} ;" in lines
+    assert "  SYMMETRY Y ;" in lines and f"  SITE {t.SITE_NAME} ;" in lines
+
+
+def test_slice_lef_is_a_block_off_the_site():
+    text = lef.macro(stack.herecov_stack())
+    assert "  CLASS BLOCK ;" in text.splitlines()
+    assert "SITE" not in text and "SYMMETRY" not in text
+
+
 @pytest.mark.parametrize("generator, signals", [
     (pfal.pfal_buf, {"A", "A_b", "Y", "Y_b"}),
     (pfal.pfal_xor2, {"A", "A_b", "B", "B_b", "Y", "Y_b"}),
@@ -100,6 +132,65 @@ def test_stack_holds_every_row_cell_on_two_phases():
     for y in rows:
         assert {placed.cell.name for placed in slice_.placed if placed.y == y} == set(stack.ROW_CELLS)
     assert {"PCK1", "PCK2"} <= set(slice_.pins) and "PCK" not in slice_.pins
+
+
+def schematic_ports(path) -> list[str]:
+    """Ports of the .SUBCKT line in a CDL file, with its continuation lines."""
+    text = path.read_text().replace("\n+", " ")
+    header = next((line.split() for line in text.splitlines() if line.upper().startswith(".SUBCKT")), None)
+    assert header, f"no .SUBCKT line in {path}"
+    return header[2:]
+
+
+def test_stack_ports_match_its_schematic():
+    path = pathlib.Path(__file__).parents[1] / "cells" / "herecov_stack.cdl"
+    assert sorted(stack.herecov_stack().pins) == sorted(schematic_ports(path))
+
+
+def has_devices(cell) -> bool:
+    return any(box.layer in DEVICE_LAYERS for box in cell.boxes)
+
+
+def stack_rows(slice_):
+    """The placed cells of each row from left to right, the lower row first."""
+    return [sorted((p for p in slice_.placed if p.y == y), key=lambda p: p.x) for y in sorted({p.y for p in slice_.placed})]
+
+
+def filler_problems(slice_) -> list[str]:
+    """Each way in which the slice's fillers miss a cell with devices beside them, across the joint or at a row end."""
+    problems = []
+    rows = stack_rows(slice_)
+    for number, (row, other) in enumerate(zip(rows, rows[::-1])):
+        between = [k for k in range(1, len(row) - 1) if row[k].cell.name == "pfal_fill"
+                   and has_devices(row[k - 1].cell) and has_devices(row[k + 1].cell)]
+        if not between:
+            problems.append(f"row {number}: no filler between two cells with devices")
+        for placed in row:
+            if placed.cell.name != "pfal_fill":
+                continue
+            right = placed.x + round(placed.cell.width * 1000)
+            facing = [p for p in other if has_devices(p.cell) and p.x < right and placed.x < p.x + round(p.cell.width * 1000)]
+            if not facing:
+                problems.append(f"row {number}: the filler at x = {placed.x} nm faces no cell with devices across the joint")
+    if not any(row[-1].cell.name == "pfal_fill" for row in rows):
+        problems.append("no row ends in a filler")
+    return problems
+
+
+def test_stack_puts_fillers_beside_cells_with_devices():
+    assert filler_problems(stack.herecov_stack()) == []
+
+
+@pytest.mark.parametrize("lower, upper, problem", [
+    (stack.LOWER_ROW, [cell for cell in stack.UPPER_ROW if cell[0] != "pfal_fill"] + [("pfal_fill", False)],
+     "row 1: no filler between two cells with devices"),
+    (stack.LOWER_ROW[:-1], stack.UPPER_ROW, "no row ends in a filler"),
+    (stack.LOWER_ROW, stack.UPPER_ROW[:-2], "row 0: the filler at x = 30720 nm faces no cell with devices across the joint"),
+])
+def test_filler_check_finds_each_missing_neighbour(monkeypatch, lower, upper, problem):
+    monkeypatch.setattr(stack, "LOWER_ROW", lower)
+    monkeypatch.setattr(stack, "UPPER_ROW", upper)
+    assert problem in filler_problems(stack.herecov_stack())
 
 
 # Signal pins that hold no Via1 on a vertical Metal2 track, with the distance in um from the pin's

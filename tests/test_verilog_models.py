@@ -115,3 +115,21 @@ def test_phase_error_bench_catches_a_wrong_model(tmp_path, pattern):
     wrong = tmp_path / "pfal_buf.v"
     wrong.write_text(source)
     assert simulate(tmp_path, "13", model=wrong).hold(2) == DATA
+
+
+# a cell with no logic
+
+def ports_of(folder, path, *defines):
+    program = folder / "ports.vvp"
+    run("iverilog", *defines, "-s", path.stem, "-o", program, path)
+    scope = re.search(rf'\.scope module, "{path.stem}" "{path.stem}".*?(?=\.scope|\Z)', program.read_text(), re.S)
+    assert scope, f"no module {path.stem} in {path.name}"
+    return re.findall(r'\.port_info \d+ /(\w+) (\d+) "(\w+)"', scope[0])
+
+
+@pytest.mark.parametrize("defines, ports", [
+    ((), []),
+    (("-DUSE_POWER_PINS",), [("INOUT", "1", "PCK"), ("INOUT", "1", "VSS"), ("INOUT", "1", "VDC")]),
+], ids=["plain", "power pins"])
+def test_filler_has_power_pins_only_under_the_define(tmp_path, defines, ports):
+    assert ports_of(tmp_path, ROOT / "verilog" / "pfal_fill.v", *defines) == ports
