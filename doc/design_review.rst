@@ -44,7 +44,7 @@ First review
      - serious
      - ``signoff`` abuts cells only in rows that share rails, so the R0-on-R0 joint had no DRC before the block.
      - The herecov_stack slice of two R0 rows on different PCK nets.
-     - ``signoff`` drc and lvs on herecov_stack, which holds every row cell built so far (pfal_tap, pfal_buf, pfal_xor2, pfal_maj3 and dcdb_xor2), with its bench showing that each row runs from its own phase.
+     - ``signoff`` drc and lvs on herecov_stack, which holds every row cell built so far (pfal_tap, pfal_fill, pfal_buf, pfal_xor2, pfal_maj3 and dcdb_xor2), with its bench showing that each row runs from its own phase.
    * - 7
      - serious
      - PCK table indices written as full ramps make ``signoff`` simulate slower edges than meant.
