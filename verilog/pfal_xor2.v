@@ -1,9 +1,16 @@
 // pfal_xor2: dual-rail PFAL exclusive OR, Y = A ^ B and Y_b its complement, evaluated on the rise of its power clock.
 `timescale 1ns / 1ps
 
-module pfal_xor2 (A, A_b, B, B_b, PCK, Y, Y_b);
+module pfal_xor2 (A, A_b, B, B_b, PCK, Y, Y_b
+`ifdef USE_POWER_PINS
+  , VSS, VDC
+`endif
+);
   input A, A_b, B, B_b, PCK;
   output reg Y, Y_b;
+`ifdef USE_POWER_PINS
+  inout VSS, VDC;
+`endif
 
   // Least time in ns that an input must stay after the rise of PCK. It stands in for the
   // characterised hold time until the specify block carries it.
