@@ -6,9 +6,13 @@ PYTHON := $(VENV)/bin/python
 UV := $(PYTHON312) -m uv
 CELLS := pfal_tap pfal_fill pfal_buf pfal_xor2 pfal_maj3 dcdb_xor2 herecov_stack
 
-.PHONY: all venv cells lef extracted test pytest signoff sizing swing clean
+BLOCK := build/block
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+ROW_CELLS := $(filter-out herecov_stack,$(CELLS))
 
-all: cells
+.PHONY: all venv cells lef extracted block block-report test pytest signoff sizing swing clean
+
+all: cells block
 
 venv: $(VENV)/installed
 
@@ -25,6 +29,23 @@ $(VENV)/installed: requirements.txt
 cells: venv
 	$(call STEP,$(PYTHON) -m herecov.cells.build --gds build/gds --lef build/lef $(CELLS))
 
+# Place and route the block on the committed LEF views, check its taps from the DEF before DRC,
+# and stream it to GDS with the drawn cells.
+block: cells
+	$(call STEP,mkdir -p $(BLOCK) \
+	  && $(PYTHON) -m block.netlist $(BLOCK)/herecov_block.v \
+	  && { BLOCK_NETLIST=$(BLOCK)/herecov_block.v BLOCK_LEF=lef BLOCK_OUT=$(BLOCK) \
+	       openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
+	       || { tail -40 $(BLOCK)/flow.log; false; }; } \
+	  && $(PYTHON) -m block.taps $(BLOCK)/6_final.def lef/herecov_site.lef $(ROW_CELLS:%=lef/%.lef) \
+	  && $(PYTHON) -m block.stream $(BLOCK)/6_final.def $(BLOCK)/6_final.gds \
+	       --lef $(TECH_LEF) lef/herecov_site.lef $(ROW_CELLS:%=lef/%.lef) --cells $(ROW_CELLS:%=build/gds/%.gds))
+
+# Write the block's figures into doc/block_figures.rst from the last `make block`.
+block-report:
+	$(PYTHON) -m block.report $(BLOCK)/flow.log $(BLOCK)/6_final.def lef/herecov_site.lef \
+	  $(ROW_CELLS:%=lef/%.lef) --write doc/block_figures.rst
+
 # Copy the LEF views that `make cells` wrote over the committed ones.
 lef: cells
 	cp build/lef/*.lef lef/
@@ -38,10 +59,10 @@ test: pytest signoff
 extracted: cells
 	$(call STEP,signoff extract signoff/herecov.toml dcdb_xor2)
 
-pytest: cells extracted
+pytest: cells extracted block
 	$(call STEP,$(PYTHON) -m pytest -q)
 
-signoff: cells
+signoff: cells block
 	$(call STEP,signoff run signoff/herecov.toml)
 
 sizing: venv

@@ -34,17 +34,17 @@ First review
      - serious
      - A Via1 on the VSS rail put its Metal2 pad 0.17 um from the VDC rail.
      - VDC is 0.20 um wide at y 0.52 um to 0.72 um, and the track at y 1.05 um takes only the narrow Via1. The lowest signal pin pads, pfal_buf's A and A_b, start at y 1.455 um, just under the lowest pin track at 1.47 um.
-     - ``violations()`` in the template, with a case just past Mn.b in ``tests/test_template.py``, and ``signoff`` drc on every cell. The routed block with VSS straps is not built yet.
+     - ``violations()`` in the template, with a case just past Mn.b in ``tests/test_template.py``, and ``signoff`` drc on every cell and on the routed block of ``doc/block.rst``, whose VSS straps land a Via1 on every VSS rail.
    * - 5
      - serious
      - The kit's ntap1 draws nBuLay, and taps of adjacent rows on different phases would break NBL.c.
      - pfal_tap draws its n-well tie without nBuLay.
-     - ``signoff`` drc and lvs on pfal_tap, and drc on herecov_stack, where taps of two phases stand at the same x in adjacent rows. The tie's connection to the well is judged only in a routed block, which is not built yet.
+     - ``signoff`` drc and lvs on pfal_tap, and drc on herecov_stack, where taps of two phases stand at the same x in adjacent rows. ``signoff`` routed compares every transistor's body in the routed block of ``doc/block.rst``, where pfal_tap is the only tie of each well.
    * - 6
      - serious
      - ``signoff`` abuts cells only in rows that share rails, so the R0-on-R0 joint had no DRC before the block.
      - The herecov_stack slice of two R0 rows on different PCK nets.
-     - ``signoff`` drc and lvs on herecov_stack, which holds every row cell built so far (pfal_tap, pfal_fill, pfal_buf, pfal_xor2, pfal_maj3 and dcdb_xor2), with its bench showing that each row runs from its own phase.
+     - ``signoff`` drc and lvs on herecov_stack, which holds every row cell built so far (pfal_tap, pfal_fill, pfal_buf, pfal_xor2, pfal_maj3 and dcdb_xor2), with its bench showing that each row runs from its own phase. The routed block of ``doc/block.rst`` stacks eight R0 rows on four phases and passes the kit's DRC and LVS.
    * - 7
      - serious
      - PCK table indices written as full ramps make ``signoff`` simulate slower edges than meant.
@@ -128,7 +128,7 @@ The plan was reviewed once more after the first cells landed, on their extracted
    * - 15
      - ``tapcell -distance 18`` in R0 rows places no tap at the row end, so the last stretch of a row can exceed the 20 um of LU.a and LU.b.
      - The block gets end taps, and its flow checks the largest distance from any device to a tap of its own row from the DEF before DRC.
-     - Not built yet. The block stands in its pending row.
+     - ``tapcell`` in ``block/flow.tcl`` puts pfal_tap at both ends of every row, and ``block/taps.py`` checks the placed DEF of the routed block before DRC. ``tests/test_taps.py`` fails a device 20.005 um from its nearest tap and passes one at 20 um.
    * - 16
      - One VDC pad serving both DCDB structures of the top shows only the sum of their VDC energy.
      - Each DCDB structure of the top gets its own VDC pad, able to sink current.

@@ -3,9 +3,10 @@
 
 module pfal_fill (
 `ifdef USE_POWER_PINS
-    inout PCK,
-    inout VSS,
-    inout VDC
+  PCK, VSS, VDC
 `endif
 );
+`ifdef USE_POWER_PINS
+  inout PCK, VSS, VDC;
+`endif
 endmodule

@@ -19,10 +19,10 @@ herecov_stack is a verification slice of two rows on different phases, not a lib
 
 On a fresh machine of the project's kind, from the repository root:
 
-    make        # builds the Python environment, every cell's GDS and its LEF
+    make        # builds the Python environment, every cell's GDS and LEF, and the routed block
     make test   # builds, then runs pytest and `signoff run signoff/herecov.toml`
 
-`make lef` copies freshly built LEF views over the committed ones. `make sizing` reruns the transistor sizing study of `doc/sizing.rst`, and `make swing` reruns the DCDB swing report.
+`make lef` copies freshly built LEF views over the committed ones. `make block` places and routes the test block of `doc/block.rst` on the committed LEF views, and `make block-report` writes its figures into that document. `make sizing` reruns the transistor sizing study of `doc/sizing.rst`, and `make swing` reruns the DCDB swing report.
 
 ## Sign-off
 
@@ -30,11 +30,11 @@ The project needs the `signoff` command on the PATH. It judges the drawn cells (
 
 ## Tools and packages
 
-The kit is ihp-sg13g2 under `$PDK_ROOT`. Magic, Netgen, KLayout, ngspice 45 and Icarus Verilog come from the machine. The Python side needs Python 3.12.1 from pyenv and these packages, which `make` installs into `.venv` with uv:
+The kit is ihp-sg13g2 under `$PDK_ROOT`. Magic, Netgen, KLayout, OpenROAD, ngspice 45 and Icarus Verilog come from the machine, and the block's GDS takes the kit's stream layer map from the OpenROAD platform under `$FLOW_HOME`. The Python side needs Python 3.12.1 from pyenv and these packages, which `make` installs into `.venv` with uv:
 
 | package | what we use it for |
 | --- | --- |
-| klayout | writing the GDS and merging shapes for the LEF |
+| klayout | writing the GDS, merging shapes for the LEF and streaming the block |
 | ihp-gdsfactory 2.0.1 (installed with --no-deps) | its layer map, which our layer table is tested against |
 | gdsfactory | required by ihp-gdsfactory |
 | klayout-pex | the second-opinion extraction of the energy study (not used yet) |
@@ -48,9 +48,10 @@ The generators draw with klayout.db on a layer table of our own, which a test ch
 | folder | holds |
 | --- | --- |
 | herecov/cells | the row template and one generator module per cell family |
-| herecov/sim | ngspice benches, the run reader and the sizing study |
+| herecov/sim | ngspice benches, the run reader, the sizing study and the hand checks |
+| block | the OpenROAD flow of the test block, its netlist generator, tap check, stream and report |
 | cells | CDL schematics, written apart from the layout |
 | lef, verilog | committed views |
 | signoff | `herecov.toml`, the locked `herecov.limits.toml` and `pending` |
-| tests | pytest tests, with `tests/cases` for inputs we write |
-| doc | the template, the design review and the sizing study |
+| tests | pytest tests, with `tests/cases` for inputs we write and `tests/faults` for planted faults |
+| doc | the template, the design review, the sizing study, the hand checks and the block |
