@@ -1,5 +1,3 @@
-import os
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -216,14 +214,6 @@ def test_run_refuses_a_deck_without_step_limit_before_ngspice(tmp_path, monkeypa
 
 
 # ngspice
-
-@pytest.fixture
-def ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-
 
 needs_ngspice = pytest.mark.usefixtures("ngspice")
 

@@ -1,5 +1,3 @@
-import os
-import shutil
 from dataclasses import asdict
 from pathlib import Path
 
@@ -465,14 +463,6 @@ DOC = ROOT / "doc" / "sizing.rst"
 
 # The document gives volts and femtojoules to two decimals.
 ROUNDING = 0.005
-
-
-@pytest.fixture
-def ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
 
 
 @pytest.mark.usefixtures("ngspice")
