@@ -1,0 +1,438 @@
+"""Four-phase pipeline bench on the extracted cells.
+
+A gate sits on phase 2 between driver stages on phase 1 and load stages on phase 3, with ideal
+dual-rail data on phase 0. In chain mode a run of the same cell, used as a buffer, follows the
+data through the phases. Every judged output is compared in every hold quarter with what the
+cell's Verilog model gives for the same inputs.
+"""
+
+import itertools
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from herecov.sim import runs, swing
+
+ROOT = Path(__file__).resolve().parents[2]
+EXTRACTED = ROOT / "build" / "extracted"
+VERILOG = ROOT / "verilog"
+CONFIG = ROOT / "signoff" / "herecov.toml"
+
+CORNERS = swing.CORNERS
+SETTLING_CYCLES = 2
+STEPS_PER_PERIOD = 400
+
+# Every stage output carries this much wire beside the next stage's inputs.
+WIRE_LOAD = 1e-15
+
+# Judge the second half of each hold quarter, as the sizing study and the swing run do.
+JUDGED_FROM = 0.5
+
+# A full-swing output must reach 90% of the PCK peak, and its low rail may keep the residue
+# allowance of the sizing study above 10% of the peak.
+HIGH_FRACTION = 0.90
+LOW_FRACTION = 0.10
+RESIDUE_ALLOWANCE = 0.10
+
+# A good run takes one time step per 400th of a period. End one that goes astray at
+# twenty times that.
+STEP_MARGIN = 20
+
+
+@dataclass(frozen=True)
+class Cell:
+    inputs: tuple
+    family: str
+    function: object
+
+    @property
+    def dcdb(self):
+        return self.family == "dcdb"
+
+
+CELLS = {
+    "pfal_buf": Cell(("A",), "pfal", lambda a: a),
+    "pfal_xor2": Cell(("A", "B"), "pfal", lambda a, b: a ^ b),
+    "pfal_maj3": Cell(("A", "B", "C"), "pfal", lambda a, b, c: a & b | b & c | c & a),
+    "dcdb_xor2": Cell(("A", "B"), "dcdb", lambda a, b: a ^ b),
+}
+
+# The buffer of each family. A DCDB buffer is not drawn yet, so dcdb_xor2 with B at 0 stands in.
+BUFFERS = {"pfal": ("pfal_buf", {}), "dcdb": ("dcdb_xor2", {"B": 0})}
+
+
+@dataclass
+class Point:
+    cell: str
+    corner: str
+    frequency: float
+    vdc: float = swing.VDC
+    mode: str = "gate"
+    stages: int = 6
+    load: str | None = None
+    step_fraction: float = 1.0
+
+    # A file with the models and temperature of the corner, as signoff writes one for its benches
+    header: str | None = None
+
+    @property
+    def name(self):
+        parts = [self.cell, self.mode, self.corner, f"{self.frequency / 1e6:g}MHz"]
+        if CELLS[self.cell].dcdb:
+            parts.append(f"vdc{self.vdc:g}")
+        if self.load:
+            parts.append(f"into_{self.load}")
+        if self.step_fraction != 1.0:
+            parts.append(f"step{self.step_fraction:g}")
+        return "_".join(parts)
+
+
+@dataclass
+class Result:
+    point: Point
+    holds: int = 0
+    misses: list = field(default_factory=list)
+
+    # lowest 1 and highest 0 of each judged cell
+    levels: dict = field(default_factory=dict)
+    error: str | None = None
+
+    @property
+    def follows(self):
+        return self.error is None and not self.misses
+
+    @property
+    def lowest_high(self):
+        return self.levels.get(self.point.cell, (np.inf, -np.inf))[0]
+
+    @property
+    def highest_low(self):
+        return self.levels.get(self.point.cell, (np.inf, -np.inf))[1]
+
+
+# stimulus
+
+def sequence(cell):
+    """Input vectors in which every vector comes right after two cycles of the opposite output.
+
+    Each vector of the truth table is a target once. The two vectors before it are taken in turn
+    from those with the opposite output, so that every target meets more than one of them.
+    """
+    spec = CELLS[cell]
+    vectors = list(itertools.product((0, 1), repeat=len(spec.inputs)))
+    order = []
+    for index, target in enumerate(vectors):
+        opposite = [vector for vector in vectors if spec.function(*vector) != spec.function(*target)]
+        order += [opposite[index % len(opposite)], opposite[(index + 1) % len(opposite)], target]
+    return order
+
+
+def settle(order):
+    """The sequence with its last two vectors repeated in front, for the settling cycles."""
+    return order[-SETTLING_CYCLES:] + order
+
+
+# expected values from the Verilog model
+
+def model_outputs(cell, vectors, folder, model=None):
+    """Y of the cell's Verilog model in the hold quarter of each vector, in four-phase order."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise runs.RunError(ROOT, f"{tool} is not on the PATH")
+    model = Path(model) if model else VERILOG / f"{cell}.v"
+    if not model.is_file():
+        raise runs.RunError(ROOT, f"no Verilog model {model}")
+    inputs = CELLS[cell].inputs
+    rails = [name for pin in inputs for name in (pin, f"{pin}_b")]
+    lines = [
+        "`timescale 1ns / 1ps",
+        "module pipeline_tb;",
+        f"  reg PCK = 0, {', '.join(f'{name} = 0' for name in rails)};",
+        "  wire Y, Y_b;",
+        f"  {cell} dut ({', '.join(f'.{name}({name})' for name in rails)}, .PCK(PCK), .Y(Y), .Y_b(Y_b));",
+        "  initial begin",
+    ]
+    for vector in vectors:
+        values = ", ".join(f"{pin} = {bit}, {pin}_b = {1 - bit}" for pin, bit in zip(inputs, vector))
+        lines += [
+            f"    {values.replace(', ', '; ')};",
+            "    #1 PCK = 1;",
+            "    #1 $display(\"hold %b %b\", Y, Y_b);",
+            f"    {'; '.join(f'{name} = 0' for name in rails)};",
+            "    #1 PCK = 0;",
+            "    #1;",
+        ]
+    lines += ["    $finish;", "  end", "endmodule", ""]
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.v").write_text("\n".join(lines))
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "bench.vvp"), str(folder / "bench.v"), str(model)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise runs.RunError(folder, f"iverilog failed: {compiled.stderr.strip()}")
+    ran = subprocess.run(["vvp", "-n", str(folder / "bench.vvp")], capture_output=True, text=True)
+    if ran.returncode != 0:
+        raise runs.RunError(folder, f"vvp failed: {ran.stderr.strip()}")
+
+    values = []
+    for line in ran.stdout.splitlines():
+        match = re.fullmatch(r"hold (\S) (\S)", line.strip())
+        if not match:
+            continue
+        pair = match[1] + match[2]
+        if pair not in ("10", "01"):
+            raise runs.RunError(folder, f"the model gives Y, Y_b = {pair} for vector {vectors[len(values)]}")
+        values.append(int(pair == "10"))
+    if len(values) != len(vectors):
+        raise runs.RunError(folder, f"the model gave {len(values)} holds for {len(vectors)} vectors")
+    return values
+
+
+# decks
+
+BUILD = ROOT / "build" / "pipeline"
+
+
+def runs_folder(*parts):
+    return BUILD.joinpath(*parts)
+
+
+def ports(cell, netlist):
+    """Port order of the cell's subcircuit in its extracted netlist."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, flags=re.M | re.I)
+    if not match:
+        raise runs.RunError(Path(netlist).parent, f"{Path(netlist).name} has no subcircuit {cell}")
+    return match[1].split()
+
+
+class Deck:
+    """An ngspice deck of stages on trapezoid power clocks, one source per stage's phase."""
+
+    def __init__(self, point, period, vdd, netlists, cycles):
+        self.point = point
+        self.cycles = cycles
+        self.period = period
+        self.vdd = vdd
+        self.netlists = netlists
+        self.lines = []
+        self.clocks = {}
+        self.loads = []
+
+    def clock(self, phase):
+        """Node of a PCK on this phase, with its own source."""
+        name = f"pck{phase}"
+        if name not in self.clocks:
+            bits = [1] * (self.cycles + 1)
+            self.clocks[name] = f"V{name} {name} 0 pwl({swing.trapezoid(bits, self.vdd, self.period, phase * self.period / 4)})"
+        return name
+
+    def stage(self, name, cell, phase, inputs, output):
+        """A stage whose input pairs come from the nodes in inputs, by pin; a number is a constant rail pair."""
+        pins = {}
+        for pin, source in inputs.items():
+            if isinstance(source, int):
+                pins[pin], pins[f"{pin}_b"] = self.constant(name, pin, source, phase - 1)
+            else:
+                pins[pin], pins[f"{pin}_b"] = source, f"{source}_b"
+        pins |= {"Y": output, "Y_b": f"{output}_b", "PCK": self.clock(phase), "VSS": "vss", "VDC": "vdc"}
+        order = ports(cell, self.netlists[cell])
+        self.lines.append(f"X{name} {' '.join(pins[port] for port in order)} {cell}")
+        self.loads += [output, f"{output}_b"]
+
+    def constant(self, name, pin, bit, phase):
+        """A constant input pair: the rail of the value follows the phase before, the other stays at 0."""
+        high, low = f"{name}_{pin.lower()}_{bit}", f"{name}_{pin.lower()}_{1 - bit}"
+        bits = [1] * (self.cycles + 1)
+        self.lines.append(f"V{high} {high} 0 pwl({swing.trapezoid(bits, self.vdd, self.period, phase * self.period / 4)})")
+        self.lines.append(f"V{low} {low} 0 0")
+        return (high, low) if bit else (low, high)
+
+    def data(self, name, bits):
+        """An ideal dual-rail source on phase 0."""
+        self.lines.append(f"V{name} {name} 0 pwl({swing.trapezoid(bits, self.vdd, self.period, 0.0)})")
+        self.lines.append(f"V{name}_b {name}_b 0 pwl({swing.trapezoid([1 - bit for bit in bits], self.vdd, self.period, 0.0)})")
+
+    def text(self, corner, probes, stop):
+        settings = CORNERS[corner]
+        step = self.period / STEPS_PER_PERIOD * self.point.step_fraction
+        limit = int(STEP_MARGIN * stop / step)
+        head = [
+            f"* {self.point.name}",
+            *([f".include {self.point.header}"] if self.point.header else
+              [f".lib cornerMOSlv.lib {settings['library']}", f".temp {settings['temperature']}"]),
+            *[f".include {path}" for path in sorted(set(map(str, self.netlists.values())))],
+            "Vvss vss 0 0",
+            f"Vvdc vdc 0 {self.point.vdc}",
+            *self.clocks.values(),
+            *self.lines,
+            *[f"Cwire_{node} {node} 0 {WIRE_LOAD:g}" for node in self.loads],
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=8",
+            f"stop after {limit}",
+            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+            f"wrdata pipeline.txt {' '.join(f'v({node})' for node in probes)}",
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(head) + "\n"
+
+
+@dataclass(frozen=True)
+class Judged:
+    """A stage whose output is judged: its output node, phase, cell and the stage it follows."""
+
+    output: str
+    phase: int
+    cell: str
+    label: str
+    source: str | None
+
+
+def build(point, vectors, netlists, vdd):
+    """The deck of a point, the stages to judge, the stop time, the period and the whole cycles."""
+    period = 1 / point.frequency
+    cycles = len(vectors) + 1
+    deck = Deck(point, period, vdd, netlists, cycles)
+    spec = CELLS[point.cell]
+    judged = []
+
+    if point.mode == "gate":
+        buffer, constants = BUFFERS[spec.family]
+        for index, pin in enumerate(spec.inputs):
+            source = f"d{pin.lower()}"
+            deck.data(source, [vector[index] for vector in vectors])
+            deck.stage(f"drive_{pin.lower()}", buffer, 1, {"A": source, **constants}, f"x{pin.lower()}")
+        deck.stage("dut", point.cell, 2, {pin: f"x{pin.lower()}" for pin in spec.inputs}, "y")
+        judged.append(Judged("y", 2, point.cell, point.cell, None))
+        load = point.load or buffer
+        deck.stage("load", load, 3, {"A": "y", **BUFFERS[CELLS[load].family][1]}, "z")
+        if point.load:
+            judged.append(Judged("z", 3, load, f"{load} after {point.cell}", "y"))
+    elif point.mode == "chain":
+        constants = BUFFERS[spec.family][1]
+        deck.data("d", [vector[0] for vector in vectors])
+        previous = None
+        for index in range(1, point.stages + 1):
+            output = f"s{index}"
+            deck.stage(f"stage{index}", point.cell, index, {"A": previous or "d", **constants}, output)
+            judged.append(Judged(output, index, point.cell, f"stage {index}", previous))
+            previous = output
+    else:
+        raise ValueError(f"unknown mode {point.mode}")
+
+    last_phase = max(stage.phase for stage in judged) + 1
+    stop = cycles * period + last_phase * period / 4
+    probes = [node for stage in judged for node in (stage.output, f"{stage.output}_b")]
+    return deck.text(point.corner, probes, stop), judged, stop, period, cycles + last_phase // 4
+
+
+# judging
+
+def hold_window(cycle, phase, period):
+    """The judged part of the hold quarter in which a stage on this phase holds vector cycle."""
+    quarter = period / 4
+    start = cycle * period + (phase + 2) * quarter
+    return start + JUDGED_FROM * quarter, start + quarter
+
+
+def thresholds(cell, vdd, vdc):
+    """Highest 0 and lowest 1 that an output of the cell may show in hold."""
+    if CELLS[cell].dcdb:
+        levels = stated_levels(cell)
+        return swing.evaluate(levels[0], vdd, vdc), swing.evaluate(levels[1], vdd, vdc)
+    return LOW_FRACTION * vdd + RESIDUE_ALLOWANCE, HIGH_FRACTION * vdd
+
+
+def stated_levels(cell, config=CONFIG):
+    """The cell's [highest 0, lowest 1] from signoff/herecov.toml, the same for Y and Y_b."""
+    entries = [entry for entry in tomllib.loads(Path(config).read_text()).get("cell", []) if entry.get("name") == cell]
+    if len(entries) != 1 or "levels" not in entries[0]:
+        raise ValueError(f"{Path(config).name} states no levels for {cell}")
+    levels = entries[0]["levels"]
+    if levels.get("Y") != levels.get("Y_b"):
+        raise ValueError(f"{cell} states different levels for Y and Y_b")
+    return levels["Y"]
+
+
+def judge(result, data, judged, expected, period, vdd):
+    """Compare every judged output in the judged part of every hold quarter with the model."""
+    time = data["time"]
+    for stage in judged:
+        highest_zero, lowest_one = thresholds(stage.cell, vdd, result.point.vdc)
+        for cycle, bit in enumerate(expected[stage.output]):
+            if cycle < SETTLING_CYCLES:
+                continue
+            start, stop = hold_window(cycle, stage.phase, period)
+            inside = (time >= start) & (time <= stop)
+            if inside.sum() < 2:
+                raise runs.RunError(BUILD, f"{stage.label} cycle {cycle}: fewer than two time points in hold")
+            high_node, low_node = (stage.output, f"{stage.output}_b") if bit else (f"{stage.output}_b", stage.output)
+            high = data[f"v({high_node})"][inside]
+            low = data[f"v({low_node})"][inside]
+            lowest_high, highest_low = result.levels.get(stage.cell, (np.inf, -np.inf))
+            result.levels[stage.cell] = (min(lowest_high, float(high.min())), max(highest_low, float(low.max())))
+            result.holds += 1
+            if high.min() < lowest_one or low.max() > highest_zero:
+                result.misses.append(f"{stage.label} cycle {cycle} should hold {bit}: high rail down to "
+                                     f"{high.min():.3f} V, low rail up to {low.max():.3f} V")
+    return result
+
+
+def expected_values(point, vectors, judged, folder, model=None):
+    """The value each judged output should hold in each cycle, from the cells' Verilog models.
+
+    model replaces the Verilog model of the point's own cell, for the planted wrong model.
+    """
+    def model_of(cell):
+        return model if cell == point.cell else None
+
+    expected = {}
+    for stage in judged:
+        if stage.source is None and point.mode == "gate":
+            expected[stage.output] = model_outputs(stage.cell, vectors, folder / stage.output, model_of(stage.cell))
+            continue
+
+        # A stage used as a buffer: its model's answer to a 0 and a 1, applied to what it follows.
+        constants = tuple(BUFFERS[CELLS[stage.cell].family][1].values())
+        answers = model_outputs(stage.cell, [(0, *constants), (1, *constants)], folder / stage.output, model_of(stage.cell))
+        before = expected[stage.source] if stage.source else [vector[0] for vector in vectors]
+        expected[stage.output] = [answers[bit] for bit in before]
+    return expected
+
+
+def chain_sequence():
+    """Data bits for a chain, with every bit right after two of the opposite value."""
+    return [(bit,) for bit in (0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 0, 1)]
+
+
+def simulate(point, netlists=None, model=None):
+    """Run one point and judge it. A run that cannot be judged is an error, never a pass."""
+    result = Result(point)
+    vdd = CORNERS[point.corner]["vdd"]
+    netlists = netlists or {name: EXTRACTED / f"{name}.spice" for name in CELLS}
+    missing = [str(path) for path in netlists.values() if not Path(path).is_file()]
+    if missing:
+        result.error = f"no extracted netlist {', '.join(missing)}; run make extracted"
+        return result
+    folder = runs_folder(point.name)
+    try:
+        vectors = settle(sequence(point.cell) if point.mode == "gate" else chain_sequence())
+        text, judged, stop, period, cycles = build(point, vectors, netlists, vdd)
+        runs.run(text, folder)
+        expected = expected_values(point, vectors, judged, folder / "model", model)
+        columns = [f"v({node})" for stage in judged for node in (stage.output, f"{stage.output}_b")]
+        data = runs.read_wrdata(folder / "pipeline.txt", columns, stop=stop, period=period, cycles=cycles)
+        judge(result, data, judged, expected, period, vdd)
+    except (runs.RunError, ValueError) as error:
+        result.error = str(error)
+    return result
