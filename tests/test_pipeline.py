@@ -1,5 +1,7 @@
+import os
 import re
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -10,6 +12,7 @@ from herecov.sim import pipeline, runs, swing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "pipeline"
+XNOR_MODEL = Path(__file__).parent / "faults" / "pfal_xor2_xnor_model.patch"
 
 PERIOD = 10e-9
 QUARTER = PERIOD / 4
@@ -481,3 +484,70 @@ def test_chains_of_different_length_run_in_their_own_folders():
     six = pipeline.Point("pfal_buf", "tt", 100e6, mode="chain", stages=6)
     eight = pipeline.Point("pfal_buf", "tt", 100e6, mode="chain", stages=8)
     assert pipeline.runs_folder(six.name) != pipeline.runs_folder(eight.name)
+
+
+# the planted wrong model
+
+def xnor_model(folder):
+    assert XNOR_MODEL.read_text().startswith("Deliberate test bug")
+    original = ROOT / "verilog" / "pfal_xor2.v"
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "pfal_xor2.v"
+    shutil.copy(original, copy)
+    applied = subprocess.run(["patch", "--fuzz=0", "--batch", "--no-backup-if-mismatch", str(copy), str(XNOR_MODEL)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, f"the planted fault did not apply:\n{applied.stdout}{applied.stderr}"
+    assert copy.read_text() != original.read_text()
+    return copy
+
+
+def test_planted_model_is_an_xnor(tmp_path):
+    table = TRUTH_TABLES["pfal_xor2"]
+    outputs = pipeline.model_outputs("pfal_xor2", list(table), tmp_path / "run", xnor_model(tmp_path / "model"))
+    assert outputs == [1 - bit for bit in table.values()]
+
+
+# real runs on the extracted netlists
+
+def simulated(folder, point, model=None):
+    """simulate with its run folders under folder. It fails, never skips, without ngspice, the kit or the netlists."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    missing = [cell for cell in pipeline.CELLS if not (pipeline.EXTRACTED / f"{cell}.spice").is_file()]
+    if missing:
+        pytest.fail(f"no extracted netlist of {', '.join(missing)}; make extracted writes them")
+    build, pipeline.BUILD = pipeline.BUILD, folder
+    try:
+        return pipeline.simulate(point, model=model)
+    finally:
+        pipeline.BUILD = build
+
+
+@pytest.fixture(scope="module")
+def gate_run(tmp_path_factory):
+    return simulated(tmp_path_factory.mktemp("gate"), POINT)
+
+
+def test_gate_follows(gate_run):
+    assert gate_run.error is None
+    assert gate_run.follows
+    assert gate_run.holds == len(pipeline.sequence(POINT.cell))
+    assert list(gate_run.levels) == [POINT.cell]
+
+
+def test_chain_follows(tmp_path):
+    point = pipeline.Point("pfal_buf", "tt", 100e6, mode="chain")
+    result = simulated(tmp_path, point)
+    assert result.error is None
+    assert result.follows
+    assert result.holds == point.stages * len(pipeline.chain_sequence())
+
+
+def test_planted_model_misses_every_hold(tmp_path, gate_run):
+    result = simulated(tmp_path / "runs", POINT, model=xnor_model(tmp_path / "model"))
+    assert result.error is None
+    assert result.holds == len(pipeline.sequence(POINT.cell))
+    assert len(result.misses) == result.holds
+    assert gate_run.follows
