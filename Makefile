@@ -10,7 +10,7 @@ BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 ROW_CELLS := $(filter-out herecov_stack,$(CELLS))
 
-.PHONY: all venv cells lef extracted block block-report test pytest signoff sizing swing clean
+.PHONY: all venv cells lef extracted bench block block-report test pytest signoff sizing swing clean
 
 all: cells block
 
@@ -55,14 +55,19 @@ STEP = @start=$$(date +%s); echo "=== $@"; $(1); code=$$?; echo "=== $@: $$(( $$
 
 test: pytest signoff
 
-# The DCDB swing test simulates the netlist that signoff extracts.
+# The swing test and the pipeline bench simulate the netlists that signoff extracts.
 extracted: cells
-	$(call STEP,signoff extract signoff/herecov.toml dcdb_xor2)
+	$(call STEP,signoff extract signoff/herecov.toml pfal_buf pfal_xor2 pfal_maj3 dcdb_xor2)
+
+# The operating range of every logic cell in the pipeline bench, written to
+# doc/operating_range_table.rst.
+bench: extracted
+	$(call STEP,$(PYTHON) -m herecov.sim.operating_range)
 
 pytest: cells extracted block
 	$(call STEP,$(PYTHON) -m pytest -q)
 
-signoff: cells block
+signoff: cells extracted block
 	$(call STEP,signoff run signoff/herecov.toml)
 
 sizing: venv

@@ -19,17 +19,17 @@ First review
      - serious
      - A pfal_buf chain at ss and 1 GHz loses a 0 after a 1, because the old high rail keeps a residue of about abs(Vtp) through the wait quarter.
      - Benches drive data that changes after runs of the opposite value and check every stage. Each family states its highest working frequency per corner. Points above it are listed misses.
-     - The schematic sizing run of ``doc/sizing.rst``, whose data change after runs of one to three, found no width set that follows the data at ss and 1 GHz. ``tests/test_sizing.py`` reruns its recommended point at tt and 100 MHz against the document, and gives the stage checker data whose bit changes every cycle, with a dip inside one judged window and worse holds first and last. ``tests/test_hand_checks.py`` compares that point's delivered energy with a hand estimate. The pipeline bench on extracted netlists is not built yet.
+     - The schematic sizing run of ``doc/sizing.rst``, whose data change after runs of one to three, found no width set that follows the data at ss and 1 GHz. ``tests/test_sizing.py`` reruns its recommended point at tt and 100 MHz against the document, and gives the stage checker data whose bit changes every cycle, with a dip inside one judged window and worse holds first and last. ``tests/test_hand_checks.py`` compares that point's delivered energy with a hand estimate. The pipeline bench of ``doc/operating_range.rst`` runs every central cell on its extracted netlist with data that changes after runs of the opposite value, judges every hold and states each cell's highest working frequency per corner. In ``signoff run`` the rows pipeline_pfal_buf_mismatches, pipeline_pfal_xor2_mismatches and pipeline_pfal_maj3_mismatches demand no miss at each cell's stated frequency at tt and ss.
    * - 2
      - serious
      - A DCDB chain loses data changes at 500 MHz and 1 GHz, because its low rail sits at VDC plus the diode threshold.
      - The same frequency statement per VDC and corner, with dcdb_buf drivers and toggling data. DCDB cells state their output swing per corner.
-     - dcdb_xor2 states its swing in ``signoff/herecov.toml`` from the four-phase run of ``doc/dcdb_xor2_swing.rst`` at 100 MHz with VDC at 0.25 V. ``tests/test_dcdb_swing.py`` reruns that run at tt and ss and checks that every hold tells 0 from 1 and that the stated levels keep 10 mV from the fresh levels. ``tests/test_swing.py`` checks that the swing reader keeps the worst hold, and ``tests/test_hand_checks.py`` compares the highest 0 with VDC plus the foot's threshold. At ss the run leaves 51 mV between the highest 0 and the lowest 1, which ``signoff/pending`` lists as unmet. The run has ideal full-swing inputs, and the pipeline bench with dcdb_buf drivers, other VDC values and higher frequencies is not built yet.
+     - dcdb_xor2 states its swing in ``signoff/herecov.toml`` from the four-phase run of ``doc/dcdb_xor2_swing.rst`` at 100 MHz with VDC at 0.25 V. ``tests/test_dcdb_swing.py`` reruns that run at tt and ss and checks that every hold tells 0 from 1 and that the stated levels keep 10 mV from the fresh levels. ``tests/test_swing.py`` checks that the swing reader keeps the worst hold, and ``tests/test_hand_checks.py`` compares the highest 0 with VDC plus the foot's threshold. At ss the run leaves 51 mV between the highest 0 and the lowest 1, which ``signoff/pending`` lists as unmet. The pipeline bench of ``doc/operating_range.rst`` states dcdb_xor2's highest working frequency per corner and VDC, as a gate between DCDB drivers, as a six-stage cascade and into a pfal_buf, and ``doc/dcdb_study.rst`` gives the sizes tried. In ``signoff run`` the rows pipeline_dcdb_xor2_mismatches, pipeline_dcdb_xor2_highest_zero and pipeline_dcdb_xor2_lowest_one judge it at 100 MHz, and the first two stand unmet in ``signoff/pending``, because the cascade loses data at ss. The drivers are dcdb_xor2 stages with B at 0, since dcdb_buf is not drawn yet.
    * - 3
      - serious
      - A DCDB low level is above the input threshold of a kit latch.
      - Every DCDB path ends in a pfal_buf before any static kit cell.
-     - Not built yet.
+     - The pipeline bench runs dcdb_xor2 into a pfal_buf at ss over the frequencies of ``doc/operating_range.rst``, and the routed block ends both of its DCDB paths in a pfal_buf. The top is not built yet.
    * - 4
      - serious
      - A Via1 on the VSS rail put its Metal2 pad 0.17 um from the VDC rail.
@@ -94,7 +94,7 @@ Second review
    * - 5.2
      - A vector order in which every change comes from the strongest vectors lets a cell pass at a frequency where its weaker vectors lose data, and a frequency found per family can overstate a cell's.
      - Every vector follows at least two cycles of the opposite value at each judged output, and the highest frequency is stated per cell as the lowest over its vectors.
-     - pfal_buf's ``signoff`` vectors already follow that order. The pipeline bench, and the cells with more than one vector per output value, are not built yet.
+     - The pipeline bench puts every vector of each cell right after two cycles of the opposite output, which ``tests/test_pipeline.py`` checks for every cell, and states each cell's highest working frequency as the highest at which all its vectors hold (``doc/operating_range.rst``). The ``signoff`` vector lists follow the same order.
    * - 5.3
      - The flip-flop model keeps a PCK1 output until the next PCK1 rise, so a gate on PCK3 or PCK4 fed straight from PCK1 samples a valid bit in Verilog and loses it in silicon.
      - The Verilog model returns its outputs to null on the fall of PCK, and gives x when an input leaves null and its sampled value while PCK is high, or changes within a hold window after the rise. We tried x from the fall of PCK, as the case suggested, but then the next stage of a correct chain took that x for a fighting input and lost its data. The hold window is 0.1 ns until the specify block carries the characterised hold time.
@@ -124,7 +124,7 @@ The plan was reviewed once more after the first cells landed, on their extracted
    * - 14
      - With no vector list, ``legal`` keeps the inputs out of the null state, so ``signoff`` never shows the reduced DCDB swing that null inputs cause, and a DCDB cell whose four-phase levels no longer separate would pass.
      - Four-phase timing and the DCDB levels are judged by our own four-phase runs. dcdb_xor2 keeps its vector list in the four-phase order, with ``step_ns = 20`` so that ``signoff`` drives PCK with an edge of about 170 ps instead of about 80 ps.
-     - ``tests/test_dcdb_swing.py`` reruns the four-phase swing of dcdb_xor2 at tt and ss, and checks that every hold tells 0 from 1 and that the stated levels keep 10 mV from the fresh run. The pipeline bench with binding ``[[spec]]`` rows for every logic cell is not built yet.
+     - The pipeline bench runs in ``signoff run`` as one [[bench]] per logic cell, with null inputs, four-phase timing and the order of case 5.2. Its binding rows pipeline_CELL_mismatches demand no miss at the cell's stated frequency at tt and ss, and pipeline_dcdb_xor2_highest_zero and pipeline_dcdb_xor2_lowest_one hold dcdb_xor2's levels to the stated ones. ``tests/test_dcdb_swing.py`` still reruns the swing of dcdb_xor2 with ideal inputs.
    * - 15
      - ``tapcell -distance 18`` in R0 rows places no tap at the row end, so the last stretch of a row can exceed the 20 um of LU.a and LU.b.
      - The block gets end taps, and its flow checks the largest distance from any device to a tap of its own row from the DEF before DRC.

@@ -217,9 +217,6 @@ def test_settling_cycles_are_not_judged():
     assert (result.lowest_high, result.highest_low) == pytest.approx(GOOD["pfal_xor2"])
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="judge raises nothing when no hold comes after the settling cycles, "
-                          "so the Result follows with 0 holds")
 def test_no_judged_hold_fails():
     bits = BITS[:pipeline.SETTLING_CYCLES]
     with pytest.raises(runs.RunError):
@@ -249,9 +246,8 @@ def thresholds_from(monkeypatch, name):
     return pipeline.thresholds("dcdb_xor2", VDD, swing.VDC)
 
 
-def bad_levels(name, message=None, **xfail):
-    marks = [pytest.mark.xfail(strict=True, **xfail)] if xfail else []
-    return pytest.param(name, message, id=name.removesuffix(".toml"), marks=marks)
+def bad_levels(name, message=None):
+    return pytest.param(name, message, id=name.removesuffix(".toml"))
 
 
 @pytest.mark.parametrize(
@@ -263,17 +259,10 @@ def bad_levels(name, message=None, **xfail):
         bad_levels("unequal.toml", "different levels for Y and Y_b"),
         bad_levels("garbled_level.toml", "not a sum of vdd, vdc and numbers"),
         bad_levels("garbled_toml.toml"),
-        bad_levels("one_level.toml", raises=IndexError,
-                   reason="stated_levels takes a list of one level, and thresholds then fails with IndexError, "
-                          "which simulate lets through instead of setting its Result's error"),
-        bad_levels("three_levels.toml", raises=pytest.fail.Exception,
-                   reason="stated_levels takes a list of three levels, and thresholds uses the first two"),
-        bad_levels("lowercase_pins.toml", raises=KeyError,
-                   reason="with neither Y nor Y_b in the levels table stated_levels fails with KeyError, "
-                          "which simulate lets through instead of setting its Result's error"),
-        bad_levels("crossed.toml", raises=pytest.fail.Exception,
-                   reason="thresholds takes a highest 0 above the lowest 1, so a hold with both rails "
-                          "between them follows"),
+        bad_levels("one_level.toml", "not a highest 0 and a lowest 1"),
+        bad_levels("three_levels.toml", "not a highest 0 and a lowest 1"),
+        bad_levels("lowercase_pins.toml", "not for Y and Y_b"),
+        bad_levels("crossed.toml", "not below its lowest 1"),
     ],
 )
 def test_bad_levels_entry_fails(monkeypatch, name, message):
@@ -478,8 +467,6 @@ def test_simulate_without_netlists_is_an_error(tmp_path):
     assert not result.follows
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="Point.name leaves out the stage count, so chains of different length share a run folder")
 def test_chains_of_different_length_run_in_their_own_folders():
     six = pipeline.Point("pfal_buf", "tt", 100e6, mode="chain", stages=6)
     eight = pipeline.Point("pfal_buf", "tt", 100e6, mode="chain", stages=8)

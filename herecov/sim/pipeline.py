@@ -6,10 +6,13 @@ data through the phases. Every judged output is compared in every hold quarter w
 cell's Verilog model gives for the same inputs.
 """
 
+import argparse
 import itertools
+import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -82,7 +85,8 @@ class Point:
 
     @property
     def name(self):
-        parts = [self.cell, self.mode, self.corner, f"{self.frequency / 1e6:g}MHz"]
+        mode = f"chain{self.stages}" if self.mode == "chain" else self.mode
+        parts = [self.cell, mode, self.corner, f"{self.frequency / 1e6:g}MHz"]
         if CELLS[self.cell].dcdb:
             parts.append(f"vdc{self.vdc:g}")
         if self.load:
@@ -277,9 +281,9 @@ class Deck:
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
-            "option numdgt=8",
+            "option numdgt=15",
             f"stop after {limit}",
-            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+            f"tran {step:.12g} {stop:.12g} 0 {step:.12g}",
             f"wrdata pipeline.txt {' '.join(f'v({node})' for node in probes)}",
             ".endc",
             ".end",
@@ -320,6 +324,8 @@ def build(point, vectors, netlists, vdd):
             judged.append(Judged("z", 3, load, f"{load} after {point.cell}", "y"))
     elif point.mode == "chain":
         constants = BUFFERS[spec.family][1]
+        if set(spec.inputs) != {"A", *constants}:
+            raise ValueError(f"{point.cell} is no buffer of its family, so it cannot form a chain")
         deck.data("d", [vector[0] for vector in vectors])
         previous = None
         for index in range(1, point.stages + 1):
@@ -327,6 +333,9 @@ def build(point, vectors, netlists, vdd):
             deck.stage(f"stage{index}", point.cell, index, {"A": previous or "d", **constants}, output)
             judged.append(Judged(output, index, point.cell, f"stage {index}", previous))
             previous = output
+
+        # One more stage, not judged, so that the last judged stage has a real load too.
+        deck.stage("load", point.cell, point.stages + 1, {"A": previous, **constants}, "z")
     else:
         raise ValueError(f"unknown mode {point.mode}")
 
@@ -349,18 +358,29 @@ def thresholds(cell, vdd, vdc):
     """Highest 0 and lowest 1 that an output of the cell may show in hold."""
     if CELLS[cell].dcdb:
         levels = stated_levels(cell)
-        return swing.evaluate(levels[0], vdd, vdc), swing.evaluate(levels[1], vdd, vdc)
+        highest_zero, lowest_one = (swing.evaluate(level, vdd, vdc) for level in levels)
+        if not highest_zero < lowest_one:
+            raise ValueError(f"{cell} states a highest 0 of {highest_zero:.3f} V, not below its lowest 1 of {lowest_one:.3f} V")
+        return highest_zero, lowest_one
     return LOW_FRACTION * vdd + RESIDUE_ALLOWANCE, HIGH_FRACTION * vdd
 
 
-def stated_levels(cell, config=CONFIG):
+def stated_levels(cell, config=None):
     """The cell's [highest 0, lowest 1] from signoff/herecov.toml, the same for Y and Y_b."""
-    entries = [entry for entry in tomllib.loads(Path(config).read_text()).get("cell", []) if entry.get("name") == cell]
-    if len(entries) != 1 or "levels" not in entries[0]:
-        raise ValueError(f"{Path(config).name} states no levels for {cell}")
+    path = Path(config or CONFIG)
+    try:
+        entries = [entry for entry in tomllib.loads(path.read_text()).get("cell", []) if entry.get("name") == cell]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    if len(entries) != 1 or not isinstance(entries[0].get("levels"), dict):
+        raise ValueError(f"{path.name} states no levels for {cell}")
     levels = entries[0]["levels"]
-    if levels.get("Y") != levels.get("Y_b"):
+    if set(levels) != {"Y", "Y_b"}:
+        raise ValueError(f"{cell} states levels for {', '.join(sorted(levels))}, not for Y and Y_b")
+    if levels["Y"] != levels["Y_b"]:
         raise ValueError(f"{cell} states different levels for Y and Y_b")
+    if not isinstance(levels["Y"], list) or len(levels["Y"]) != 2:
+        raise ValueError(f"{cell} states {levels['Y']!r}, not a highest 0 and a lowest 1")
     return levels["Y"]
 
 
@@ -385,6 +405,8 @@ def judge(result, data, judged, expected, period, vdd):
             if high.min() < lowest_one or low.max() > highest_zero:
                 result.misses.append(f"{stage.label} cycle {cycle} should hold {bit}: high rail down to "
                                      f"{high.min():.3f} V, low rail up to {low.max():.3f} V")
+    if result.holds == 0:
+        raise runs.RunError(BUILD, "no hold was judged")
     return result
 
 
@@ -436,3 +458,91 @@ def simulate(point, netlists=None, model=None):
     except (runs.RunError, ValueError) as error:
         result.error = str(error)
     return result
+
+
+# signoff's [[bench]] of each logic cell
+
+# Each cell is judged at the highest of 100 MHz, 200 MHz, 500 MHz and 1 GHz at which all its points
+# work at tt and ss in doc/operating_range.rst, with VDC at the corner's value. The DCDB cascade
+# works at none of them at ss, so dcdb_xor2 is judged at the lowest (signoff/pending).
+STATED_FREQUENCY = {"pfal_buf": 500e6, "pfal_xor2": 200e6, "pfal_maj3": 200e6, "dcdb_xor2": 100e6}
+
+
+def stated_points(cell, corner, vdc, header=None):
+    frequency = STATED_FREQUENCY[cell]
+    points = [Point(cell, corner, frequency, vdc=vdc, header=header)]
+    if cell == BUFFERS[CELLS[cell].family][0]:
+        points.append(Point(cell, corner, frequency, vdc=vdc, mode="chain", header=header))
+    if CELLS[cell].dcdb:
+        points.append(Point(cell, corner, frequency, vdc=vdc, load="pfal_buf", header=header))
+    return points
+
+
+def signoff_figures(cell, results, vdd, vdc):
+    """The figures that signoff judges, as name and value."""
+    figures = {"mismatches": sum(len(result.misses) for result in results),
+               "holds": sum(result.holds for result in results)}
+    if CELLS[cell].dcdb:
+        highest_zero, lowest_one = thresholds(cell, vdd, vdc)
+        levels = [result.levels[cell] for result in results if cell in result.levels]
+        if not levels:
+            raise ValueError(f"no hold of {cell} was judged")
+        figures["highest_zero_margin"] = highest_zero - max(level[1] for level in levels)
+        figures["lowest_one_margin"] = min(level[0] for level in levels) - lowest_one
+    return figures
+
+
+def signoff_bench(cell, environment=os.environ):
+    """Run the cell's stated points at signoff's corner and print its figures."""
+    global BUILD
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDC", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        print(f"error: {', '.join(missing)} not set; this mode runs under signoff", file=sys.stderr)
+        return 2
+    corner, vdd, vdc = environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VDC"])
+    if corner not in CORNERS or abs(CORNERS[corner]["vdd"] - vdd) > 1e-9:
+        print(f"error: corner {corner} at {vdd} V is not one the bench knows", file=sys.stderr)
+        return 2
+    BUILD = Path(environment["SIGNOFF_DIR"])
+    netlists = {name: EXTRACTED / f"{name}.spice" for name in CELLS} | {cell: Path(environment["SIGNOFF_NETLIST"])}
+    results = [simulate(point, netlists) for point in stated_points(cell, corner, vdc, environment["SIGNOFF_HEADER"])]
+    failed = [result for result in results if result.error is not None]
+    for result in failed:
+        print(f"error: {result.point.name}: {result.error}", file=sys.stderr)
+    if failed:
+        return 1
+    for result in results:
+        for miss in result.misses:
+            print(f"{result.point.name}: {miss}")
+    for name, value in signoff_figures(cell, results, vdd, vdc).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m herecov.sim.pipeline")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("point", help="run one point and print what it gave")
+    one.add_argument("cell", choices=sorted(CELLS))
+    one.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    one.add_argument("--frequency", type=float, default=100e6)
+    one.add_argument("--vdc", type=float, default=swing.VDC)
+    one.add_argument("--mode", choices=["gate", "chain"], default="gate")
+    one.add_argument("--load", choices=sorted(CELLS))
+    bench = commands.add_parser("signoff", help="the cell's [[bench]] under signoff run")
+    bench.add_argument("cell", choices=sorted(CELLS))
+    args = parser.parse_args(argv)
+
+    if args.command == "signoff":
+        return signoff_bench(args.cell)
+    result = simulate(Point(args.cell, args.corner, args.frequency, vdc=args.vdc, mode=args.mode, load=args.load))
+    print(f"{result.point.name}: {'run failed, ' + result.error if result.error else ('follows' if result.follows else 'loses data')}")
+    print(f"holds {result.holds}, misses {len(result.misses)}, levels {result.levels}")
+    for miss in result.misses:
+        print(f"  {miss}")
+    return 0 if result.follows else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,22 @@
+Operating range
+===============
+
+This page gives the highest power-clock frequency at which each central cell still follows its data in four-phase operation, per corner and, for the DCDB cell, per VDC. The figures come from the extracted netlists that ``signoff extract`` writes.
+
+The bench
+---------
+
+``herecov/sim/pipeline.py`` puts the cell under test on phase 2 of a four-phase pipeline. Each of its input pairs comes from a driver stage on phase 1, which takes ideal dual-rail trapezoids on phase 0, and its output pair drives a load stage on phase 3. The drivers and the load are pfal_buf for a PFAL cell. A DCDB buffer is not drawn yet, so for dcdb_xor2 they are dcdb_xor2 stages with B held at 0, whose B_b rail follows the phase before them. Every stage output carries 1 fF of wire beside the next stage's inputs. PCK of each phase is an ideal trapezoid whose ramps take a quarter of the period, at the corner's supply.
+
+The data put every input vector of the cell right after two cycles of the opposite output (design review case 5.2). The expected value of every hold comes from the cell's Verilog model, which Icarus runs on the same vectors in four-phase order, so a wrong model shows up as a miss. In chain mode six stages of the same cell, used as buffers, follow data that changes after runs of up to three equal bits, and every stage is judged.
+
+We judge the second half of every hold quarter after two settling cycles, as the sizing study does. A full-swing output must keep its high rail at 90% of the PCK peak or more and its low rail at 10% of the peak plus 0.10 V or less. A DCDB output must stay within the levels that ``signoff/herecov.toml`` states for it. A hold that breaks its limit is a miss, and a run that cannot be judged, such as an aborted transient, a short waveform or a model that gives x, is a failed run and never a pass. The highest working frequency of a series is the highest frequency below its first miss. Each run has its own folder under ``build/pipeline`` and one ngspice thread, and the runs share the machine's cores.
+
+Results
+-------
+
+The sweep ran at 100 MHz, 200 MHz, 500 MHz and 1 GHz, with three more points between the last frequency that works and the first that fails, at tt (1.2 V, 25 C) and ss (1.08 V, 125 C), and for dcdb_xor2 at VDC 0.1, 0.2, 0.25 and 0.3 V. The tables come from ``make bench``, which runs ``python -m herecov.sim.operating_range`` and writes them to ``doc/operating_range_table.rst``. Every point at which a cell loses data stands in ``signoff/pending``.
+
+.. include:: operating_range_table.rst
+
+In ``signoff run``, the [[bench]] of each logic cell runs its stated points at tt and ss, and binding [[spec]] rows demand no miss, and for dcdb_xor2 levels within the stated ones.
