@@ -10,7 +10,7 @@ BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 ROW_CELLS := $(filter-out herecov_stack,$(CELLS))
 
-.PHONY: all venv cells lef extracted block block-report test pytest signoff sizing swing clean
+.PHONY: all venv cells lef extracted block block-report test pytest signoff sizing swing dcdb-study clean
 
 all: cells block
 
@@ -70,6 +70,10 @@ sizing: venv
 
 swing: extracted
 	$(PYTHON) -m herecov.sim.swing dcdb_xor2
+
+# The study draws and extracts each size of dcdb_xor2 itself.
+dcdb-study: venv
+	$(PYTHON) -m herecov.sim.dcdb_study
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ This release holds the row template and these cells. Everything else the library
 | pfal_buf | Y = A, dual rail (BUF, and INV by taking Y_b) | |
 | pfal_xor2 | Y = A ^ B | first tree level shared between Y and Y_b |
 | pfal_maj3 | Y = AB + BC + CA (carry) | |
-| dcdb_xor2 | Y = A ^ B | reduced swing, stated in `doc/dcdb_xor2_swing.rst` |
+| dcdb_xor2 | Y = A ^ B | reduced swing and a highest frequency, stated in `doc/dcdb_study.rst` |
 | pfal_tap | n-well tie to PCK and substrate tie to VSS | at most every 36 um of row |
 | pfal_fill | rails, n-well and VDC rail only, one site wide | fills gaps in a placed row |
 
@@ -22,7 +22,7 @@ On a fresh machine of the project's kind, from the repository root:
     make        # builds the Python environment, every cell's GDS and LEF, and the routed block
     make test   # builds, then runs pytest and `signoff run signoff/herecov.toml`
 
-`make lef` copies freshly built LEF views over the committed ones. `make block` places and routes the test block of `doc/block.rst` on the committed LEF views, and `make block-report` writes its figures into that document. `make sizing` reruns the transistor sizing study of `doc/sizing.rst`, and `make swing` reruns the DCDB swing report.
+`make lef` copies freshly built LEF views over the committed ones. `make block` places and routes the test block of `doc/block.rst` on the committed LEF views, and `make block-report` writes its figures into that document. `make sizing` reruns the transistor sizing study of `doc/sizing.rst`, `make swing` reruns the DCDB swing report, and `make dcdb-study` reruns the study of dcdb_xor2's sizes and VDC in `doc/dcdb_study.rst`.
 
 ## Sign-off
 
@@ -48,10 +48,10 @@ The generators draw with klayout.db on a layer table of our own, which a test ch
 | folder | holds |
 | --- | --- |
 | herecov/cells | the row template and one generator module per cell family |
-| herecov/sim | ngspice benches, the run reader, the sizing study and the hand checks |
+| herecov/sim | ngspice benches, the run reader, the sizing study, the DCDB study and the hand checks |
 | block | the OpenROAD flow of the test block, its netlist generator, tap check, stream and report |
 | cells | CDL schematics, written apart from the layout |
 | lef, verilog | committed views |
 | signoff | `herecov.toml`, the locked `herecov.limits.toml` and `pending` |
 | tests | pytest tests, with `tests/cases` for inputs we write and `tests/faults` for planted faults |
-| doc | the template, the design review, the sizing study, the hand checks and the block |
+| doc | the template, the design review, the sizing study, the DCDB study, the hand checks and the block |
