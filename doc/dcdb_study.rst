@@ -77,8 +77,9 @@ Results
 
 At the library's VDC of 0.25 V no size holds at tt. With the drawn size the
 gate holds in every case we ran, but the chain holds only at VDC 0.1 V and tt.
-At ss every chain keeps its levels apart at 100 MHz, and none holds at any
-VDC, because its high rails come up too slowly (see below).
+At ss the chains of the drawn size and the wide foot keep their levels apart
+at 100 MHz, but neither holds at any VDC, because the low rails of their odd
+stages stay above PCK/2.
 
 VDC is what moves the tt levels. Going from 0.3 V to 0.1 V lowers the chain's
 highest 0 by 0.10 V, and at 0.1 V the wide foot holds with a lower highest 0
@@ -99,7 +100,7 @@ We read the traced run, the drawn size's chain at tt, 100 MHz and VDC 0.25 V,
 in ``build/dcdb_study/tree1.05_nmos0.3_foot0.3_pmos0.5/trace``. Its nodes are
 the data pair d and d_b, the stage outputs s1, s1_b, s2, s2_b, s3 and s3_b,
 and xstage1.foot to xstage3.foot, the FOOT nodes of the first three stages.
-The last table above gives the low rails and FOOT in two cycles.
+The last table above gives their low rails, and FOOT, in two cycles.
 
 A stage's low level is set by where its low rail starts the evaluate quarter.
 During the wait quarter the stage's PCK is at 0 V while its inputs evaluate.
@@ -114,10 +115,10 @@ rails are dumped to 0 V.
 During evaluate the low rail is lifted by 0.2 V to 0.45 V, whatever level it
 starts from. In hold stage 1's low rail rises by a further 0.05 V, which we put
 down to the next stage's evaluate coupling in through the gate of that stage's
-tree. The foot takes back little of the lift. In hold FOOT follows the low rail through the
-latch NMOS on that side. In stage 1 it ends 0.36 V to 0.39 V above VDC, where
-MD carries a small subthreshold current, and in stage 2 less than 0.2 V above
-VDC, where MD carries almost none. Stage 1 therefore ends its hold near 0.6 V,
+tree. The foot takes back little of the lift. In hold FOOT follows the low
+rail through the latch NMOS on that side. In stage 1 it ends 0.36 V to 0.39 V
+above VDC, where MD carries a small subthreshold current, and in stage 2 less
+than 0.2 V above VDC, where MD carries almost none. Stage 1 therefore ends its hold near 0.6 V,
 and stage 2 near 0.4 V. A low rail near 0.4 V hardly turns on the next tree,
 so stage 3 starts like stage 1, and the pattern repeats down the chain.
 
@@ -173,10 +174,10 @@ with VDC at the library's 0.25 V, so dcdb_xor2 keeps its drawn size. At VDC
 The VDC of the library's corners is set in the locked
 ``signoff/herecov.limits.toml``.
 
-The DCDB cells are therefore reduced-swing cells. In every hold a DCDB output
-carries its 1 above its 0, but the 0 may lie above PCK/2, and at ss the 1 may
-lie below it, so only another DCDB stage or a pfal_buf may read it, as the
-plan's section 1.3 already asks. dcdb_xor2's swing and its highest working
+The DCDB cells are therefore reduced-swing cells. At 100 MHz every hold of the
+drawn size carries its 1 above its 0, but the 0 lies above PCK/2 at tt from
+VDC 0.2 V up and at ss at every VDC, so only another DCDB stage or a pfal_buf
+may read it, as the plan's section 1.3 already asks. dcdb_xor2's swing and its highest working
 frequency are those of the drawn size in the swing table above.
 
 What was not run
