@@ -1,8 +1,8 @@
 dcdb_xor2 sizes and VDC
-=======================
+-----------------------
 
 The cell
---------
+~~~~~~~~
 
 dcdb_xor2 is pfal_xor2 with the sources of its latch NMOS pair on a node FOOT,
 which a diode-connected foot MD in two fingers ties to the DC bias VDC, as in
@@ -31,7 +31,7 @@ The generator keeps the foot no wider than the latch NMOS, so a wider foot
 needs a wider latch NMOS.
 
 How we ran it
--------------
+~~~~~~~~~~~~~
 
 ``python -m herecov.sim.dcdb_study`` draws each size with the generator's
 parameters and writes its schematic from ``cells/dcdb_xor2.cdl`` with the
@@ -71,7 +71,7 @@ ran at a time. The command took 7 minutes and wrote the tables below into
 ``doc/dcdb_study_table.rst``.
 
 Results
--------
+~~~~~~~
 
 .. include:: dcdb_study_table.rst
 
@@ -94,7 +94,7 @@ to 100 MHz at ss, at every VDC, and lose it at 200 MHz and 150 MHz. None of
 the runs above 100 MHz holds.
 
 Why the levels alternate
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 We read the traced run, the drawn size's chain at tt, 100 MHz and VDC 0.25 V,
 in ``build/dcdb_study/tree1.05_nmos0.3_foot0.3_pmos0.5/trace``. Its nodes are
@@ -143,7 +143,7 @@ wait quarter before, the latch PMOS on Y had taken 1.73 fC from Y into PCK,
 and in stage 2's wait quarter 1.80 fC left Y through its tree and n1 into PCK.
 
 How the earlier figures differ
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gate in gate mode is driven by buffers that see ideal data. Those buffers
 behave like chain stage 1 and give the gate input low rails near 0.6 V, so the
@@ -166,7 +166,7 @@ even stages and the gate mode, whose low rails stay near 0.5 V or lower, reach
 the peak.
 
 Decision
---------
+~~~~~~~~
 
 No size holds every DCDB stage on the right side of PCK/2 at tt and 100 MHz
 with VDC at the library's 0.25 V, so dcdb_xor2 keeps its drawn size. At VDC
@@ -181,7 +181,7 @@ may read it, as the plan's section 1.3 already asks. dcdb_xor2's swing and its h
 frequency are those of the drawn size in the swing table above.
 
 What was not run
-----------------
+~~~~~~~~~~~~~~~~
 
 * Latch PMOS widths other than 0.50 um, trees wider than 1.05 um (the
   generator allows up to 1.095 um in this cell), and feet between 0.30 um and

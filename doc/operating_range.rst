@@ -10,7 +10,7 @@ The bench
 
 The data put every input vector of the cell right after two cycles of the opposite output (design review case 5.2). The expected value of every hold comes from the cell's Verilog model, which Icarus runs on the same vectors in four-phase order, so a wrong model shows up as a miss. In chain mode six stages of the same cell, used as buffers, follow data that changes after runs of up to three equal bits, and every stage is judged.
 
-We judge the second half of every hold quarter after two settling cycles, as the sizing study does. A full-swing output must keep its high rail at 90% of the PCK peak or more and its low rail at 10% of the peak plus 0.10 V or less. A DCDB output must stay within the levels that ``signoff/herecov.toml`` states for it. A hold that breaks its limit is a miss, and a run that cannot be judged, such as an aborted transient, a short waveform or a model that gives x, is a failed run and never a pass. The highest working frequency of a series is the highest frequency below its first miss. Each run has its own folder under ``build/pipeline`` and one ngspice thread, and the runs share the machine's cores.
+We judge the second half of every hold quarter after two settling cycles, as the sizing study does. A full-swing output must keep its high rail at 90% of the PCK peak or more and its low rail at 10% of the peak plus 0.10 V or less. A DCDB output must stay within the levels that ``signoff/herecov.toml`` states for it, evaluated at the run's VDC. At ss with VDC 0.3 V those levels cross, since VDC + 0.44 V lies above the supply less 0.386 V, so dcdb_xor2 has no stated swing there and every such point counts as a miss. A hold that breaks its limit is a miss, and a run that cannot be judged, such as an aborted transient, a short waveform or a model that gives x, is a failed run and never a pass. The highest working frequency of a series is the highest frequency below its first miss. Each run has its own folder under ``build/pipeline`` and one ngspice thread, and the runs share the machine's cores.
 
 Results
 -------
@@ -20,3 +20,5 @@ The sweep ran at 100 MHz, 200 MHz, 500 MHz and 1 GHz, with three more points bet
 .. include:: operating_range_table.rst
 
 In ``signoff run``, the [[bench]] of each logic cell runs its stated points at tt and ss, and binding [[spec]] rows demand no miss, and for dcdb_xor2 levels within the stated ones.
+
+.. include:: dcdb_study.rst

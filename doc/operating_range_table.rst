@@ -18,7 +18,7 @@ dcdb_xor2 gate                tt      0.3      275
 dcdb_xor2 gate                ss      0.1      125
 dcdb_xor2 gate                ss      0.2      150
 dcdb_xor2 gate                ss      0.25     150
-dcdb_xor2 gate                ss      0.3      175
+dcdb_xor2 gate                ss      0.3      none
 dcdb_xor2 chain               tt      0.1      none
 dcdb_xor2 chain               tt      0.2      none
 dcdb_xor2 chain               tt      0.25     125
@@ -26,7 +26,7 @@ dcdb_xor2 chain               tt      0.3      150
 dcdb_xor2 chain               ss      0.1      none
 dcdb_xor2 chain               ss      0.2      none
 dcdb_xor2 chain               ss      0.25     none
-dcdb_xor2 chain               ss      0.3      100
+dcdb_xor2 chain               ss      0.3      none
 dcdb_xor2 gate into pfal_buf  ss      0.25     150
 ============================  ======  =======  =======================
 
@@ -132,13 +132,10 @@ dcdb_xor2 gate                ss      0.25     175      loses data, 2 of 12   0.
 dcdb_xor2 gate                ss      0.25     200      loses data, 5 of 12   0.628         0.826
 dcdb_xor2 gate                ss      0.25     500      loses data, 6 of 12   0.395         1.101
 dcdb_xor2 gate                ss      0.25     1000     loses data, 6 of 12   0.352         1.086
-dcdb_xor2 gate                ss      0.3      100      follows               1.080         0.506
-dcdb_xor2 gate                ss      0.3      125      follows               1.077         0.555
-dcdb_xor2 gate                ss      0.3      150      follows               0.919         0.627
-dcdb_xor2 gate                ss      0.3      175      follows               0.696         0.734
-dcdb_xor2 gate                ss      0.3      200      loses data, 4 of 12   0.628         0.826
-dcdb_xor2 gate                ss      0.3      500      loses data, 6 of 12   0.395         1.101
-dcdb_xor2 gate                ss      0.3      1000     loses data, 6 of 12   0.352         1.086
+dcdb_xor2 gate                ss      0.3      100      loses data, 1 of 12   1.080         0.506
+dcdb_xor2 gate                ss      0.3      200      loses data, 1 of 12   0.628         0.826
+dcdb_xor2 gate                ss      0.3      500      loses data, 1 of 12   0.395         1.101
+dcdb_xor2 gate                ss      0.3      1000     loses data, 1 of 12   0.352         1.086
 dcdb_xor2 chain               tt      0.1      100      loses data, 18 of 72  1.200         0.571
 dcdb_xor2 chain               tt      0.1      200      loses data, 38 of 72  0.793         0.827
 dcdb_xor2 chain               tt      0.1      500      loses data, 50 of 72  0.384         1.207
@@ -173,13 +170,10 @@ dcdb_xor2 chain               ss      0.25     100      loses data, 6 of 72   0.
 dcdb_xor2 chain               ss      0.25     200      loses data, 37 of 72  0.364         1.087
 dcdb_xor2 chain               ss      0.25     500      loses data, 45 of 72  0.338         1.080
 dcdb_xor2 chain               ss      0.25     1000     loses data, 48 of 72  0.289         1.053
-dcdb_xor2 chain               ss      0.3      100      follows               0.777         0.702
-dcdb_xor2 chain               ss      0.3      125      loses data, 24 of 72  0.270         1.087
-dcdb_xor2 chain               ss      0.3      150      loses data, 28 of 72  0.331         1.087
-dcdb_xor2 chain               ss      0.3      175      loses data, 24 of 72  0.328         1.086
-dcdb_xor2 chain               ss      0.3      200      loses data, 36 of 72  0.365         1.087
-dcdb_xor2 chain               ss      0.3      500      loses data, 45 of 72  0.338         1.080
-dcdb_xor2 chain               ss      0.3      1000     loses data, 48 of 72  0.289         1.053
+dcdb_xor2 chain               ss      0.3      100      loses data, 6 of 72   0.777         0.702
+dcdb_xor2 chain               ss      0.3      200      loses data, 6 of 72   0.365         1.087
+dcdb_xor2 chain               ss      0.3      500      loses data, 6 of 72   0.338         1.080
+dcdb_xor2 chain               ss      0.3      1000     loses data, 6 of 72   0.289         1.053
 dcdb_xor2 gate into pfal_buf  ss      0.25     100      follows               1.078         0.496
 dcdb_xor2 gate into pfal_buf  ss      0.25     125      follows               1.073         0.532
 dcdb_xor2 gate into pfal_buf  ss      0.25     150      follows               0.888         0.605

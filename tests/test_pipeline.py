@@ -538,3 +538,25 @@ def test_planted_model_misses_every_hold(tmp_path, gate_run):
     assert result.holds == len(pipeline.sequence(POINT.cell))
     assert len(result.misses) == result.holds
     assert gate_run.follows
+
+
+# stated levels away from the library's VDC
+
+def test_levels_that_cross_at_another_vdc_are_a_miss_in_every_stage():
+    # At ss, vdc + 0.44 reaches vdd - 0.386 a little above VDC 0.25 V.
+    highest_zero, lowest_one = pipeline.thresholds("dcdb_xor2", 1.08, 0.3)
+    assert highest_zero > lowest_one
+    stage = pipeline.Judged("y", 2, "dcdb_xor2", "dcdb_xor2", None)
+    result = pipeline.Result(pipeline.Point("dcdb_xor2", "ss", 1 / PERIOD, vdc=0.3))
+    pipeline.judge(result, rails(BITS, 2, (1.08, 0.0)), [stage], {"y": BITS}, PERIOD, 1.08)
+    assert not result.follows
+    assert result.misses == ["dcdb_xor2: the stated levels cross at VDC 0.3 V, a highest 0 of 0.740 V "
+                             "against a lowest 1 of 0.694 V"]
+
+    # The levels are still measured in every hold, for the tables.
+    assert result.holds == JUDGED_HOLDS
+    assert (result.lowest_high, result.highest_low) == pytest.approx((1.08, 0.0))
+
+
+def test_levels_that_hold_at_another_vdc_are_judged():
+    assert pipeline.thresholds("dcdb_xor2", 1.2, 0.1) == pytest.approx((0.54, 0.814))

@@ -12,6 +12,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from herecov.sim import pipeline
+from herecov.sim.sizing import rst_table
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = ROOT / "doc" / "operating_range_table.rst"
@@ -106,15 +107,6 @@ def volts(value):
     return f"{round(value, 3) + 0.0:.3f}"
 
 
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(f"{cell:<{width}}" for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(f"{cell:<{width}}" for cell, width in zip(row, widths)).rstrip() for row in rows]
-    lines.append(rule)
-    return "\n".join(lines) + "\n"
-
-
 def vdc_text(series):
     return f"{series.vdc:g}" if pipeline.CELLS[series.cell].dcdb else ""
 
@@ -133,9 +125,9 @@ def report(by_series, half_step):
             points.append([series.label, series.corner, vdc_text(series), megahertz(result.point.frequency),
                            verdict(result), *levels])
     text = HEADER + "\n"
-    text += rst_table(["cell and mode", "corner", "VDC (V)", "highest working f (MHz)"], summary) + "\n"
+    text += rst_table(["cell and mode", "corner", "VDC (V)", "highest working f (MHz)"], summary) + "\n\n"
     text += rst_table(["cell and mode", "corner", "VDC (V)", "f (MHz)", "result", "lowest 1 (V)", "highest 0 (V)"],
-                      points) + "\n"
+                      points) + "\n\n"
     text += half_step + "\n"
     return text
 

@@ -358,10 +358,14 @@ def thresholds(cell, vdd, vdc):
     """Highest 0 and lowest 1 that an output of the cell may show in hold."""
     if CELLS[cell].dcdb:
         levels = stated_levels(cell)
-        highest_zero, lowest_one = (swing.evaluate(level, vdd, vdc) for level in levels)
+
+        # At the library's VDC levels that cross are a garbled statement. At another VDC the
+        # stated expressions may cross, and then the cell has no stated swing there.
+        highest_zero, lowest_one = (swing.evaluate(level, vdd, swing.VDC) for level in levels)
         if not highest_zero < lowest_one:
-            raise ValueError(f"{cell} states a highest 0 of {highest_zero:.3f} V, not below its lowest 1 of {lowest_one:.3f} V")
-        return highest_zero, lowest_one
+            raise ValueError(f"{cell} states a highest 0 of {highest_zero:.3f} V, not below its lowest 1 of "
+                             f"{lowest_one:.3f} V, at VDC {swing.VDC} V")
+        return tuple(swing.evaluate(level, vdd, vdc) for level in levels)
     return LOW_FRACTION * vdd + RESIDUE_ALLOWANCE, HIGH_FRACTION * vdd
 
 
@@ -389,6 +393,10 @@ def judge(result, data, judged, expected, period, vdd):
     time = data["time"]
     for stage in judged:
         highest_zero, lowest_one = thresholds(stage.cell, vdd, result.point.vdc)
+        crossed = highest_zero >= lowest_one
+        if crossed:
+            result.misses.append(f"{stage.label}: the stated levels cross at VDC {result.point.vdc:g} V, a highest 0 "
+                                 f"of {highest_zero:.3f} V against a lowest 1 of {lowest_one:.3f} V")
         for cycle, bit in enumerate(expected[stage.output]):
             if cycle < SETTLING_CYCLES:
                 continue
@@ -402,7 +410,7 @@ def judge(result, data, judged, expected, period, vdd):
             lowest_high, highest_low = result.levels.get(stage.cell, (np.inf, -np.inf))
             result.levels[stage.cell] = (min(lowest_high, float(high.min())), max(highest_low, float(low.max())))
             result.holds += 1
-            if high.min() < lowest_one or low.max() > highest_zero:
+            if not crossed and (high.min() < lowest_one or low.max() > highest_zero):
                 result.misses.append(f"{stage.label} cycle {cycle} should hold {bit}: high rail down to "
                                      f"{high.min():.3f} V, low rail up to {low.max():.3f} V")
     if result.holds == 0:
