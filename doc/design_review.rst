@@ -107,7 +107,7 @@ Second review
 Review of the revised plan
 --------------------------
 
-The plan was reviewed once more after the first cells landed, on their extracted netlists and in OpenROAD. Its findings keep the plan's numbers.
+The plan's design review record adds a second turn, worked on the first landed cells' extracted netlists and in OpenROAD. Its findings keep the record's numbers.
 
 .. list-table::
    :header-rows: 1
