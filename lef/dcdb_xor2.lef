@@ -59,7 +59,7 @@ MACRO dcdb_xor2
     END
   END Y_b
   PIN PCK
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT

@@ -43,7 +43,7 @@ MACRO pfal_buf
     END
   END Y_b
   PIN PCK
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT

@@ -75,7 +75,7 @@ MACRO pfal_maj3
     END
   END Y_b
   PIN PCK
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT

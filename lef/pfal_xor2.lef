@@ -59,7 +59,7 @@ MACRO pfal_xor2
     END
   END Y_b
   PIN PCK
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT

@@ -105,6 +105,27 @@ def test_row_cells_stand_on_the_site_in_lef(generator, kind):
     assert "  SYMMETRY Y ;" in lines and f"  SITE {t.SITE_NAME} ;" in lines
 
 
+def pin_lines(text, net):
+    lines = text.splitlines()
+    start = lines.index(f"  PIN {net}")
+    return lines[start:lines.index(f"  END {net}")]
+
+
+# A logic cell's PCK is its clock input in Liberty, so LEF gives it as an input too; it stays a rail.
+@pytest.mark.parametrize("generator, direction", [
+    (pfal.pfal_buf, "INPUT"),
+    (pfal.pfal_xor2, "INPUT"),
+    (pfal.pfal_maj3, "INPUT"),
+    (dcdb.dcdb_xor2, "INPUT"),
+    (tap.pfal_tap, "INOUT"),
+    (fill.pfal_fill, "INOUT"),
+])
+def test_pck_direction_follows_the_liberty_view(generator, direction):
+    lines = pin_lines(lef.macro(generator()), "PCK")
+    assert f"    DIRECTION {direction} ;" in lines
+    assert "    USE POWER ;" in lines and "    SHAPE ABUTMENT ;" in lines
+
+
 def test_slice_lef_is_a_block_off_the_site():
     text = lef.macro(stack.herecov_stack())
     assert "  CLASS BLOCK ;" in text.splitlines()

@@ -59,6 +59,10 @@ def macro(cell: RowCell) -> str:
     for net in order:
         use = cell.pins[net]
         direction = {"INPUT": "INPUT", "OUTPUT": "OUTPUT"}.get(use, "INOUT")
+
+        # A logic cell takes PCK as its clock, as its Liberty view has it, though it stays a rail.
+        if net == "PCK" and "INPUT" in cell.pins.values():
+            direction = "INPUT"
         kind = use if use in ("POWER", "GROUND") else "SIGNAL"
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {kind} ;"]
         if kind != "SIGNAL":
