@@ -77,6 +77,33 @@ def test_null_just_after_the_hold_window_is_kept(tmp_path, cell, macro, inputs, 
     assert samples["held", 1] == ("10" if function(1) else "01")
 
 
+# The setup and hold windows come from the Liberty tables, so the bench plants its changes just
+# inside and just outside them.
+WINDOW_CELLS = [*GATES, ("pfal_buf", "BUF", 1, lambda v: v & 1)]
+
+
+@pytest.mark.parametrize("cell, macro, inputs, function", WINDOW_CELLS, ids=[gate[0] for gate in WINDOW_CELLS])
+def test_change_inside_the_setup_window_gives_x(tmp_path, cell, macro, inputs, function):
+    assert simulate(tmp_path, cell, macro, inputs, "setup")["hold", 1] == "xx"
+
+
+@pytest.mark.parametrize("cell, macro, inputs, function", WINDOW_CELLS, ids=[gate[0] for gate in WINDOW_CELLS])
+def test_change_just_before_the_setup_window_is_taken(tmp_path, cell, macro, inputs, function):
+    assert simulate(tmp_path, cell, macro, inputs, "ready")["hold", 1] == ("10" if function(1) else "01")
+
+
+@pytest.mark.parametrize("cell, macro, inputs, function", WINDOW_CELLS, ids=[gate[0] for gate in WINDOW_CELLS])
+@pytest.mark.parametrize("error, kept", [("early", False), ("late", True)])
+def test_return_to_null_either_side_of_the_hold_window(tmp_path, cell, macro, inputs, function, error, kept):
+    expected = ("10" if function(1) else "01") if kept else "xx"
+    assert simulate(tmp_path, cell, macro, inputs, error)["held", 1] == expected
+
+
+def test_buffer_bench_without_the_setup_rule_misses_the_window(tmp_path):
+    model = weaken(tmp_path, "pfal_buf", "$realtime - change < SETUP", "1'b0")
+    assert simulate(tmp_path, "pfal_buf", "BUF", 1, "setup", model=model)["hold", 1] == "10"
+
+
 @pytest.mark.parametrize("error, pair", [("flop", "A"), ("flip", "C")], ids=["unknown-error", "missing-pair"])
 def test_bench_stops_on_an_error_it_cannot_plant(tmp_path, error, pair):
     with pytest.raises(AssertionError, match="no error"):

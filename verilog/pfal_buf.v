@@ -1,4 +1,5 @@
 // pfal_buf: dual-rail PFAL buffer, Y = A and Y_b = A_b, evaluated on the rise of its power clock.
+// SETUP, HOLD and the specify block are written from lib/herecov_tt.lib and lib/herecov_ss.lib by herecov/sim/verilog_timing.py; run make lib-views.
 `timescale 1ns / 1ps
 
 module pfal_buf (A, A_b, PCK, Y, Y_b
@@ -12,18 +13,23 @@ module pfal_buf (A, A_b, PCK, Y, Y_b
   inout VSS, VDC;
 `endif
 
-  // Least time in ns that an input must stay after the rise of PCK. It stands in for the
-  // characterised hold time until the specify block carries it.
-  parameter real HOLD = 0.1;
+  // Least time in ns that an input must be steady before the rise of PCK and after it: of each
+  // pin's setup and hold, the largest that lies within its Liberty tables at tt and at ss, and of
+  // those the largest over the pins.
+  parameter real SETUP = 0.0863;
+  parameter real HOLD = 0.2146;
 
-  realtime rise = -1.0e9;
+  realtime rise = -1.0e9, change = -1.0e9;
+  reg notifier;
 
   initial {Y, Y_b} = 2'bxx;
 
   // evaluate
   always @(posedge PCK) begin
     rise = $realtime;
-    if (A === 1'b1 && A_b === 1'b0)
+    if ($realtime - change < SETUP)
+      {Y, Y_b} = 2'bxx;
+    else if (A === 1'b1 && A_b === 1'b0)
       {Y, Y_b} = 2'b10;
     else if (A === 1'b0 && A_b === 1'b1)
       {Y, Y_b} = 2'b01;
@@ -36,8 +42,19 @@ module pfal_buf (A, A_b, PCK, Y, Y_b
 
   // While PCK is high, an input may only return to null, and not within HOLD of the rise. A gate
   // fed from two phases back sees its input recover just as it evaluates, which this catches.
-  always @(A or A_b)
+  always @(A or A_b) begin
     if (PCK === 1'b1 && ($realtime - rise < HOLD ||
         !(A === 1'b0 && A_b === 1'b0) && !(A === Y && A_b === Y_b)))
       {Y, Y_b} = 2'bxx;
+    change = $realtime;
+  end
+
+  // a setup or hold violation that a simulator with timing checks finds
+  always @(notifier) {Y, Y_b} = 2'bxx;
+
+  specify
+    (PCK => Y) = (0.1642, 0.0753);
+    (PCK => Y_b) = (0.1672, 0.0756);
+    $setuphold(posedge PCK, A, 0.0863, 0.2146, notifier);
+  endspecify
 endmodule

@@ -1,4 +1,5 @@
 // pfal_maj3: dual-rail PFAL majority (carry), Y = AB + BC + CA and Y_b its complement, evaluated on the rise of its power clock.
+// SETUP, HOLD and the specify block are written from lib/herecov_tt.lib and lib/herecov_ss.lib by herecov/sim/verilog_timing.py; run make lib-views.
 `timescale 1ns / 1ps
 
 module pfal_maj3 (A, A_b, B, B_b, C, C_b, PCK, Y, Y_b
@@ -12,11 +13,14 @@ module pfal_maj3 (A, A_b, B, B_b, C, C_b, PCK, Y, Y_b
   inout VSS, VDC;
 `endif
 
-  // Least time in ns that an input must stay after the rise of PCK. It stands in for the
-  // characterised hold time until the specify block carries it.
-  parameter real HOLD = 0.1;
+  // Least time in ns that an input must be steady before the rise of PCK and after it: of each
+  // pin's setup and hold, the largest that lies within its Liberty tables at tt and at ss, and of
+  // those the largest over the pins.
+  parameter real SETUP = 0.1512;
+  parameter real HOLD = 0.4552;
 
-  realtime rise = -1.0e9;
+  realtime rise = -1.0e9, change = -1.0e9;
+  reg notifier;
   reg [1:0] a_seen = 2'bxx, b_seen = 2'bxx, c_seen = 2'bxx;
 
   initial {Y, Y_b} = 2'bxx;
@@ -27,7 +31,9 @@ module pfal_maj3 (A, A_b, B, B_b, C, C_b, PCK, Y, Y_b
     a_seen = {A, A_b};
     b_seen = {B, B_b};
     c_seen = {C, C_b};
-    if ((a_seen === 2'b10 || a_seen === 2'b01) && (b_seen === 2'b10 || b_seen === 2'b01) &&
+    if ($realtime - change < SETUP)
+      {Y, Y_b} = 2'bxx;
+    else if ((a_seen === 2'b10 || a_seen === 2'b01) && (b_seen === 2'b10 || b_seen === 2'b01) &&
         (c_seen === 2'b10 || c_seen === 2'b01))
       {Y, Y_b} = (A & B | B & C | C & A) ? 2'b10 : 2'b01;
     else
@@ -38,10 +44,23 @@ module pfal_maj3 (A, A_b, B, B_b, C, C_b, PCK, Y, Y_b
   always @(negedge PCK) {Y, Y_b} = 2'b00;
 
   // While PCK is high, each input pair may only return to null, and not within HOLD of the rise.
-  always @(A or A_b or B or B_b or C or C_b)
+  always @(A or A_b or B or B_b or C or C_b) begin
     if (PCK === 1'b1 && ($realtime - rise < HOLD ||
         {A, A_b} !== 2'b00 && {A, A_b} !== a_seen ||
         {B, B_b} !== 2'b00 && {B, B_b} !== b_seen ||
         {C, C_b} !== 2'b00 && {C, C_b} !== c_seen))
       {Y, Y_b} = 2'bxx;
+    change = $realtime;
+  end
+
+  // a setup or hold violation that a simulator with timing checks finds
+  always @(notifier) {Y, Y_b} = 2'bxx;
+
+  specify
+    (PCK => Y) = (0.3478, 0.2611);
+    (PCK => Y_b) = (0.3514, 0.2613);
+    $setuphold(posedge PCK, A, 0.0173, 0.3918, notifier);
+    $setuphold(posedge PCK, B, 0.1512, 0.4552, notifier);
+    $setuphold(posedge PCK, C, 0.1037, 0.4004, notifier);
+  endspecify
 endmodule

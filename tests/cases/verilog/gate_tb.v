@@ -18,6 +18,8 @@ module gate_tb;
                  .PCK(pck), .Y(y), .Y_b(y_b));
 `elsif DCDB_XOR2
   dcdb_xor2 dut (.A(rail[0]), .A_b(rail_b[0]), .B(rail[1]), .B_b(rail_b[1]), .PCK(pck), .Y(y), .Y_b(y_b));
+`elsif BUF
+  pfal_buf dut (.A(rail[0]), .A_b(rail_b[0]), .PCK(pck), .Y(y), .Y_b(y_b));
 `else
   pfal_xor2 dut (.A(rail[0]), .A_b(rail_b[0]), .B(rail[1]), .B_b(rail_b[1]), .PCK(pck), .Y(y), .Y_b(y_b));
 `endif
@@ -25,7 +27,7 @@ module gate_tb;
   initial begin
     // Stop on a fault we do not know or a pair the gate lacks, which would otherwise plant nothing.
     if (ERROR != "none" && ERROR != "flip" && ERROR != "early" && ERROR != "late" && ERROR != "both" &&
-        ERROR != "null" || PAIR < 0 || PAIR >= INPUTS)
+        ERROR != "null" && ERROR != "setup" && ERROR != "ready" || PAIR < 0 || PAIR >= INPUTS)
       $fatal(1, "no error %0s on pair %0d of %0d", ERROR, PAIR, INPUTS);
 
     for (vector = 0; vector < (1 << INPUTS); vector = vector + 1) begin
@@ -34,11 +36,19 @@ module gate_tb;
       rail_b = ~vector & ((1 << INPUTS) - 1);
       if (vector == 1 && ERROR == "both") {rail[PAIR], rail_b[PAIR]} = 2'b11;
       if (vector == 1 && ERROR == "null") {rail[PAIR], rail_b[PAIR]} = 2'b00;
-      #5 pck = 1;
+
+      // the pair takes its value just inside or just outside the model's setup window
+      if (vector == 1 && (ERROR == "setup" || ERROR == "ready")) begin
+        {rail[PAIR], rail_b[PAIR]} = {rail_b[PAIR], rail[PAIR]};
+        #(5 - dut.SETUP + (ERROR == "setup" ? 0.01 : -0.01)) {rail[PAIR], rail_b[PAIR]} = {rail_b[PAIR], rail[PAIR]};
+        #(dut.SETUP + (ERROR == "setup" ? -0.01 : 0.01)) pck = 1;
+      end else
+        #5 pck = 1;
 
       // hold
-      if (vector == 1 && ERROR == "early") #0.09 {rail[PAIR], rail_b[PAIR]} = 2'b00;
-      if (vector == 1 && ERROR == "late") #0.11 {rail[PAIR], rail_b[PAIR]} = 2'b00;
+      // just inside and just outside the model's hold window
+      if (vector == 1 && ERROR == "early") #(dut.HOLD - 0.01) {rail[PAIR], rail_b[PAIR]} = 2'b00;
+      if (vector == 1 && ERROR == "late") #(dut.HOLD + 0.01) {rail[PAIR], rail_b[PAIR]} = 2'b00;
       if (vector == 1 && ERROR == "flip") #1 {rail[PAIR], rail_b[PAIR]} = {rail_b[PAIR], rail[PAIR]};
       #2 $display("hold %0d %b %b", vector, y, y_b);
       {rail, rail_b} = 0;
