@@ -10,9 +10,9 @@ BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 ROW_CELLS := $(filter-out herecov_stack,$(CELLS))
 
-.PHONY: all venv cells lef extracted bench block block-report test pytest signoff sizing swing clean
+.PHONY: all venv cells lef extracted lib lib-views bench block block-report test pytest signoff sizing swing clean
 
-all: cells block
+all: cells lib block
 
 venv: $(VENV)/installed
 
@@ -59,15 +59,26 @@ test: pytest signoff
 extracted: cells
 	$(call STEP,signoff extract signoff/herecov.toml pfal_buf pfal_xor2 pfal_maj3 dcdb_xor2)
 
+# Liberty views of the logic cells at tt and ss from ngspice runs on the extracted netlists, and the
+# Verilog models with their timing from them, in build/lib and build/verilog.
+lib: extracted
+	$(call STEP,$(PYTHON) -m herecov.sim.characterise --out build/lib \
+	  && $(PYTHON) -m herecov.sim.verilog_timing --lib build/lib --out build/verilog)
+
+# Copy the Liberty views and Verilog models that `make lib` wrote over the committed ones.
+lib-views: lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
 # The operating range of every logic cell in the pipeline bench, written to
 # doc/operating_range_table.rst.
 bench: extracted
 	$(call STEP,$(PYTHON) -m herecov.sim.operating_range)
 
-pytest: cells extracted block
+pytest: cells extracted block lib
 	$(call STEP,$(PYTHON) -m pytest -q)
 
-signoff: cells extracted block
+signoff: cells extracted block lib
 	$(call STEP,signoff run signoff/herecov.toml)
 
 sizing: venv

@@ -49,7 +49,7 @@ First review
      - serious
      - PCK table indices written as full ramps make ``signoff`` simulate slower edges than meant.
      - PCK indices are 20% to 80% slews, from 150 ps to 1.5 ns.
-     - Not built yet.
+     - ``herecov/sim/characterise.py`` drives a straight PCK ramp whose 20% to 80% time is the index, from 150 ps to 1.5 ns, and ``signoff`` arcs compares each delay and slew table of ``lib/herecov_tt.lib`` and ``lib/herecov_ss.lib`` with its own runs of that ramp, at a grid point and at every sharp bend (``doc/characterisation.rst``).
    * - 8
      - serious
      - The 256-pair adder check as one transient takes about 24 minutes.
@@ -74,7 +74,7 @@ First review
      - moderate
      - With vector lists, ``signoff`` does not simulate setup and hold, so a wrong constraint passes.
      - Our own constraint bench, and a planted fault that shrinks setup.
-     - Not built yet.
+     - The logic cells have no vector lists now, so ``signoff`` arcs simulates the setup and hold of every true input at tt and ss, at PCK and data slews of 150 ps: the cell must work at the table value and be disturbed 30% short of it. No bench of our own is needed for it. ``tests/faults/short_setup.patch`` makes the characteriser write every setup 30% of its size short, and its [[fault]] entry demands that arcs fail. ``tests/test_characterise.py`` compares one setup of the committed tt file with a hand-written sweep.
 
 Second review
 -------------
@@ -94,11 +94,11 @@ Second review
    * - 5.2
      - A vector order in which every change comes from the strongest vectors lets a cell pass at a frequency where its weaker vectors lose data, and a frequency found per family can overstate a cell's.
      - Every vector follows at least two cycles of the opposite value at each judged output, and the highest frequency is stated per cell as the lowest over its vectors.
-     - The pipeline bench puts every vector of each cell right after two cycles of the opposite output, which ``tests/test_pipeline.py`` checks for every cell, and states each cell's highest working frequency as the highest at which all its vectors hold (``doc/operating_range.rst``). The ``signoff`` vector lists follow the same order.
+     - The pipeline bench puts every vector of each cell right after two cycles of the opposite output, which ``tests/test_pipeline.py`` checks for every cell, and states each cell's highest working frequency as the highest at which all its vectors hold (``doc/operating_range.rst``). In ``signoff run`` the pipeline bench's spec rows judge that order. The logic cells have no ``signoff`` vector lists since the characterisation (``doc/characterisation.rst``).
    * - 5.3
      - The flip-flop model keeps a PCK1 output until the next PCK1 rise, so a gate on PCK3 or PCK4 fed straight from PCK1 samples a valid bit in Verilog and loses it in silicon.
-     - The Verilog model returns its outputs to null on the fall of PCK, and gives x when an input leaves null and its sampled value while PCK is high, or changes within a hold window after the rise. We tried x from the fall of PCK, as the case suggested, but then the next stage of a correct chain took that x for a fighting input and lost its data. The hold window is 0.1 ns until the specify block carries the characterised hold time.
-     - Fixed in ``verilog/pfal_buf.v`` and the models of the other gates. ``tests/test_gate_models.py`` puts pfal_xor2, pfal_maj3 and dcdb_xor2 through every vector, a flipped input, a change on either side of the hold window and both rails high. ``tests/test_verilog_models.py`` shows that a gate fed straight from PCK1 on PCK3 or PCK4, a flipped input and both rails high give x, that a correct chain over all four phases keeps its data, and that the phase-error case catches a model without the hold window or without recovery on the fall. An x on a characterised setup or hold violation comes with the specify block, which is not built yet.
+     - The Verilog model returns its outputs to null on the fall of PCK, and gives x when an input leaves null and its sampled value while PCK is high, or changes within the setup window before the rise or the hold window after it. We tried x from the fall of PCK, as the case suggested, but then the next stage of a correct chain took that x for a fighting input and lost its data. The windows come from the characterised setup and hold.
+     - Fixed in ``verilog/pfal_buf.v`` and the models of the other gates. ``tests/test_gate_models.py`` puts pfal_xor2, pfal_maj3 and dcdb_xor2 through every vector, a flipped input, a change on either side of the hold window and both rails high. ``tests/test_verilog_models.py`` shows that a gate fed straight from PCK1 on PCK3 or PCK4, a flipped input and both rails high give x, that a correct chain over all four phases keeps its data, and that the phase-error case catches a model without the hold window or without recovery on the fall. The models now carry a specify block from the Liberty views, and the setup and hold windows as the parameters SETUP and HOLD, written by ``herecov/sim/verilog_timing.py``. ``tests/test_gate_models.py`` shows x for a change just inside either window and the value for one just outside, for every logic cell.
    * - 5.4
      - The tester can flip a data pad while the first stage's PCK is high, which makes its tree fight the latch.
      - Each data input is retimed by a kit flip-flop whose outputs change only in the first stage's wait quarter, and one pad-to-pad path is simulated at tt and ss.
@@ -120,10 +120,10 @@ The plan was reviewed once more after the first cells landed, on their extracted
    * - 13
      - Setup of a PFAL input is negative. pfal_buf still takes a new value 9 ps (tt, 150 ps slew) to 275 ps (ss, 1.5 ns slew) after PCK crosses 50%, so a setup fault written as a factor of 0.7 moves setup the safe way, and a bench that demands failure at 0.7 of the setup fails a correct library.
      - The characteriser keeps the signs of setup and hold as the cell has them, states the level at which the losing rail sits while an input fights the latch in hold, and the planted setup fault makes the library optimistic, allowing data later than the cell takes it.
-     - Not built yet. The characteriser, the constraint bench and the fault stand in their pending rows.
+     - ``herecov/sim/characterise.py`` writes setups and holds with their signs: every setup at PCK and data slews of 150 ps is negative. ``doc/characterisation.rst`` states the fight level, 0.26 V to 0.29 V at tt and 0.23 V to 0.26 V at ss for the PFAL cells. ``tests/faults/short_setup.patch`` subtracts 30% of the size of every setup, and ``signoff`` arcs must find the cell failing at the written setup.
    * - 14
      - With no vector list, ``legal`` keeps the inputs out of the null state, so ``signoff`` never shows the reduced DCDB swing that null inputs cause, and a DCDB cell whose four-phase levels no longer separate would pass.
-     - Four-phase timing and the DCDB levels are judged by our own four-phase runs. dcdb_xor2 keeps its vector list in the four-phase order, with ``step_ns = 20`` so that ``signoff`` drives PCK with an edge of about 170 ps instead of about 80 ps.
+     - Four-phase timing and the DCDB levels are judged by our own four-phase runs. No logic cell has a ``signoff`` vector list any more, so ``signoff`` logic and arcs see only valid inputs, and dcdb_xor2 no longer needs ``step_ns``.
      - The pipeline bench runs in ``signoff run`` as one [[bench]] per logic cell, with null inputs, four-phase timing and the order of case 5.2. Its binding rows pipeline_CELL_mismatches demand no miss at the cell's stated frequency at tt and ss, and pipeline_dcdb_xor2_highest_zero and pipeline_dcdb_xor2_lowest_one hold dcdb_xor2's levels to the stated ones. ``tests/test_dcdb_swing.py`` still reruns the swing of dcdb_xor2 with ideal inputs.
    * - 15
      - ``tapcell -distance 18`` in R0 rows places no tap at the row end, so the last stretch of a row can exceed the 20 um of LU.a and LU.b.

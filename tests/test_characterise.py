@@ -320,3 +320,22 @@ def test_setup_of_a_rises_agrees_with_a_hand_deck(tmp_path, ngspice):
     cell, _, _ = committed_buffer()
     table = verilog_timing.arcs(cell)["A", "setup_rising", "rise_constraint"]
     assert max(fails) < table[0][0] * 1e-9 <= min(works) + 1 * PS
+
+
+# The tables start every run from both rails at 0 V. In four-phase operation the old high rail keeps
+# a residue through the wait quarter, and the next edge of the other rail is slower than the table
+# says; doc/characterisation.rst gives these figures.
+def test_residue_of_the_cycle_before_slows_the_rise_beyond_the_table(tmp_path, ngspice):
+    log = hand_run(tmp_path, "pfal_buf_residue")
+    residue = float(re.search(r"^residue\s*=\s*(\S+)", log, re.M)[1])
+    delay = float(re.search(r"^delay\s*=\s*(\S+)", log, re.M)[1])
+    cell, _, _ = committed_buffer()
+    table = verilog_timing.arcs(cell)["Y", "rising_edge", "cell_rise"]
+    assert residue == pytest.approx(0.31, abs=0.02)
+    assert delay == pytest.approx(104.4 * PS, rel=0.02)
+    assert delay > 1.1 * table[0][-1] * 1e-9
+
+
+def test_figures_of_the_document_come_from_the_committed_libraries():
+    libraries = {corner: liberty.read(ROOT / "lib" / f"herecov_{corner}.lib") for corner in ch.corners()}
+    assert (ROOT / "doc" / "characterisation_figures.rst").read_text() == ch.report(libraries)

@@ -12,11 +12,11 @@ Va_b a_b 0 0
 Vpck pck 0 pwl(0 0 0.5n 0 0.75n 1.2)
 Cy y 0 5.04f
 
+* A largest step of 1.013 ps keeps ngspice's steps off the stop time, which it aborts on when
+* they fall a rounding error short of it.
 .control
 set num_threads=1
 stop after 20000
-* A largest step of 1.013 ps keeps ngspice's steps off the stop time, which it aborts on
-* when they fall a rounding error short of it.
 tran 1p 2n 0 1.013p
 meas tran delay trig v(pck) val=0.6 rise=1 targ v(y) val=0.6 rise=1
 meas tran slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1

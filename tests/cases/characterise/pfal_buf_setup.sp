@@ -12,6 +12,8 @@ Va_b a_b 0 pwl(0 1.2 1 1.2)
 Cy y 0 2.01f
 Cy_b y_b 0 2.01f
 
+* A largest step of 1.013 ps keeps ngspice's steps off the stop time, which it aborts on when
+* they fall a rounding error short of it.
 .control
 set num_threads=1
 stop after 20000
@@ -20,8 +22,6 @@ foreach setup -4p -5p -6p -7p -8p -9p -10p -10.5p -11p -11.5p -12p -12.5p -13p -
   let last = first + 250p
   alter @va[pwl] = [ 0 0 $&first 0 $&last 1.2 1 1.2 ]
   alter @va_b[pwl] = [ 0 1.2 $&first 1.2 $&last 0 1 0 ]
-  * A largest step of 1.013 ps keeps ngspice's steps off the stop time, which it aborts on
-  * when they fall a rounding error short of it.
   tran 1p 3n 0 1.013p
   meas tran low max v(y_b) from=1n to=3n
   meas tran high find v(y) at=2.9n

@@ -19,10 +19,10 @@ herecov_stack is a verification slice of two rows on different phases, not a lib
 
 On a fresh machine of the project's kind, from the repository root:
 
-    make        # builds the Python environment, every cell's GDS and LEF, and the routed block
+    make        # builds the Python environment, every cell's GDS and LEF, the Liberty views and the routed block
     make test   # builds, then runs pytest and `signoff run signoff/herecov.toml`
 
-`make lef` copies freshly built LEF views over the committed ones. `make block` places and routes the test block of `doc/block.rst` on the committed LEF views, and `make block-report` writes its figures into that document. `make sizing` reruns the transistor sizing study of `doc/sizing.rst`, `make swing` reruns the DCDB swing report, and `make bench` reruns the operating range of `doc/operating_range.rst` in the four-phase pipeline bench, which takes about 6 minutes on 8 cores.
+`make lef` copies freshly built LEF views over the committed ones. `make lib` characterises the logic cells into `build/lib` and writes the Verilog timing from them into `build/verilog` (`doc/characterisation.rst`), and `make lib-views` copies both over the committed ones. `make block` places and routes the test block of `doc/block.rst` on the committed LEF views, and `make block-report` writes its figures into that document. `make sizing` reruns the transistor sizing study of `doc/sizing.rst`, `make swing` reruns the DCDB swing report, and `make bench` reruns the operating range of `doc/operating_range.rst` in the four-phase pipeline bench, which takes about 6 minutes on 8 cores.
 
 ## Sign-off
 
@@ -48,10 +48,10 @@ The generators draw with klayout.db on a layer table of our own, which a test ch
 | folder | holds |
 | --- | --- |
 | herecov/cells | the row template and one generator module per cell family |
-| herecov/sim | ngspice benches, the run reader, the sizing study, the hand checks and the pipeline bench |
+| herecov/sim | ngspice benches, the run reader, the sizing study, the hand checks, the pipeline bench, the characteriser and the Verilog timing |
 | block | the OpenROAD flow of the test block, its netlist generator, tap check, stream and report |
 | cells | CDL schematics, written apart from the layout |
-| lef, verilog | committed views |
+| lef, lib, verilog | committed views |
 | signoff | `herecov.toml`, the locked `herecov.limits.toml` and `pending` |
 | tests | pytest tests, with `tests/cases` for inputs we write and `tests/faults` for planted faults |
-| doc | the template, the design review, the sizing study, the hand checks and the block |
+| doc | the template, the design review, the sizing study, the hand checks, the block and the characterisation |
