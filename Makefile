@@ -10,6 +10,9 @@ BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 ROW_CELLS := $(filter-out herecov_stack,$(CELLS))
 
+# ngspice runs at a time in the characterisation
+JOBS ?= $(shell nproc)
+
 .PHONY: all venv cells lef extracted lib lib-views bench block block-report test pytest signoff sizing swing clean
 
 all: cells lib block
@@ -62,7 +65,7 @@ extracted: cells
 # Liberty views of the logic cells at tt and ss from ngspice runs on the extracted netlists, and the
 # Verilog models with their timing from them, in build/lib and build/verilog.
 lib: extracted
-	$(call STEP,$(PYTHON) -m herecov.sim.characterise --out build/lib \
+	$(call STEP,$(PYTHON) -m herecov.sim.characterise --out build/lib --jobs $(JOBS) \
 	  && $(PYTHON) -m herecov.sim.verilog_timing --lib build/lib --out build/verilog)
 
 # Copy the Liberty views and Verilog models that `make lib` wrote over the committed ones.

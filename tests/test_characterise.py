@@ -102,7 +102,8 @@ def test_output_cut_before_its_upper_threshold_fails():
 
 def test_charge_of_a_constant_current():
     time = np.linspace(0, 1e-9, 11)
-    assert ch.charge(time, np.full(11, -2e-6), 0.2e-9, 0.7e-9) == pytest.approx(1e-15)
+    # samples every 0.1 ns, so the window from 0.15 ns to 0.75 ns holds 0.5 ns of them
+    assert ch.charge(time, np.full(11, -2e-6), 0.15e-9, 0.75e-9) / 1e-15 == pytest.approx(1.0)
 
 
 def test_charge_needs_points_in_its_window():
@@ -239,7 +240,28 @@ def test_pck_capacitance_is_the_largest_equal_load_edge(order):
     runs_of_load = [ch.Timing((1,), "equal", None, None, (6.0e-15, -5.5e-15)),
                     ch.Timing((0,), "equal", None, None, (6.6e-15, -6.1e-15)),
                     ch.Timing((0,), "none", None, None, (9.0e-15, -9.0e-15))][::order]
-    assert ch.pck_capacitance("pfal_buf", runs_of_load, 1.0) == pytest.approx(6.6e-15)
+    assert ch.pck_capacitance("pfal_buf", runs_of_load, 1.0) / 1e-15 == pytest.approx(6.6)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["larger last", "larger first"])
+def test_input_capacitance_is_the_largest_over_states_and_edges(order):
+    corner = ch.corners()["tt"]
+    deck, windows = ch.capacitance_deck("pfal_xor2", corner, "unused.spice")
+    _, fall, stop = windows
+    time = np.linspace(0, stop, 2001)
+
+    def pulse(start, charge):
+        return np.where((time > start) & (time < start + 0.1e-9), -charge / 0.1e-9, 0.0)
+
+    # A's two runs move 1.0 fF and 1.5 fF on the rise and 1.2 fF on the fall, in either order.
+    rises = {"a_0": 1.0e-15, "a_1": 1.5e-15} if order == 1 else {"a_0": 1.5e-15, "a_1": 1.0e-15}
+    data = {}
+    for transient in deck.transients:
+        current = pulse(0.25e-9, rises.get(transient.name, 1.0e-15)) + pulse(fall + 0.05e-9, 1.2e-15)
+        data[transient.name] = {"time": time, **{f"i(v{rail.lower()})": current for rail in deck.rails}}
+    found = ch.input_capacitance("pfal_xor2", deck, data, windows, VDD)
+    assert found["A"] / 1e-15 == pytest.approx(1.5 / VDD, rel=0.02)
+    assert found["B"] / 1e-15 == pytest.approx(1.2 / VDD, rel=0.02)
 
 
 # cases
@@ -303,7 +325,7 @@ def test_pck_to_y_rise_agrees_with_a_hand_deck(tmp_path, ngspice):
     delay = float(re.search(r"^delay\s*=\s*(\S+)", log, re.M)[1])
     cell, _, _ = committed_buffer()
     table = verilog_timing.arcs(cell)["Y", "rising_edge", "cell_rise"]
-    assert table[0][-1] * 1e-9 == pytest.approx(delay, rel=0.02)
+    assert table[0][-1] * 1000 == pytest.approx(delay / PS, rel=0.02)
 
 
 def test_setup_of_a_rises_agrees_with_a_hand_deck(tmp_path, ngspice):
@@ -332,7 +354,7 @@ def test_residue_of_the_cycle_before_slows_the_rise_beyond_the_table(tmp_path, n
     cell, _, _ = committed_buffer()
     table = verilog_timing.arcs(cell)["Y", "rising_edge", "cell_rise"]
     assert residue == pytest.approx(0.31, abs=0.02)
-    assert delay == pytest.approx(104.4 * PS, rel=0.02)
+    assert delay / PS == pytest.approx(104.4, rel=0.02)
     assert delay > 1.1 * table[0][-1] * 1e-9
 
 
