@@ -125,7 +125,7 @@ Icarus does not run timing checks, so the models also carry the windows as the p
 Building the views
 ------------------
 
-``make lib`` runs ``python -m herecov.sim.characterise`` into ``build/lib`` and ``python -m herecov.sim.verilog_timing`` into ``build/verilog``. ``make`` and ``make test`` run it, so CI rebuilds the views and ``signoff``'s rebuilt check compares them with the committed ones. ``make lib-views`` copies them over ``lib`` and ``verilog``. The committed files come from ``python -m herecov.sim.characterise --jobs 6`` on an 8-core machine that was running other simulations too, which took 240 s for both corners. ``make lib`` uses every core and prints its wall time, which CI keeps.
+``make lib`` runs ``python -m herecov.sim.characterise`` into ``build/lib`` and ``python -m herecov.sim.verilog_timing`` into ``build/verilog``. ``make`` and ``make test`` run it, so CI rebuilds the views and ``signoff``'s rebuilt check compares them with the committed ones. ``make lib-views`` copies them over ``lib`` and ``verilog``. The committed files come from ``make lib JOBS=6`` on an 8-core machine, which took 226 s for both corners. ``make lib`` uses every core unless JOBS says otherwise, and prints its wall time, which CI keeps.
 
 The checks of our own
 ---------------------

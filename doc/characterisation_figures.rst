@@ -81,7 +81,7 @@ Y rise slew, four fanouts            624.9            1746.0
 setup of A, data slew 150 ps         -38.3            -198.8
 setup of A, data slew 1500 ps        -5.8             -15.2
 hold of A, data slew 150 ps          50.6             265.0
-hold of A, data slew 1500 ps         66.3             55.9
+hold of A, data slew 1500 ps         69.1             55.9
 setup of B, data slew 150 ps         -41.0            -272.2
 setup of B, data slew 1500 ps        23.0             -50.8
 hold of B, data slew 150 ps          50.6             419.2
@@ -109,7 +109,7 @@ hold of A, data slew 1500 ps         126.8            167.6
 setup of B, data slew 150 ps         -46.5            -231.9
 setup of B, data slew 1500 ps        158.4            -73.6
 hold of B, data slew 150 ps          95.7             455.2
-hold of B, data slew 1500 ps         265.0            198.0
+hold of B, data slew 1500 ps         265.0            193.0
 setup of C, data slew 150 ps         -46.5            -257.8
 setup of C, data slew 1500 ps        103.7            -55.9
 hold of C, data slew 150 ps          75.9             400.4
@@ -130,8 +130,8 @@ PCK to Y fall (clear), four fanouts  131.4            401.2
 PCK to Y_b rise, four fanouts        224.0            664.3
 PCK to Y_b fall, four fanouts        131.6            401.5
 Y rise slew, four fanouts            575.2            1927.4
-setup of A, data slew 150 ps         -68.4            -291.0
-setup of A, data slew 1500 ps        17.3             -152.3
+setup of A, data slew 150 ps         -67.7            -291.0
+setup of A, data slew 1500 ps        17.3             -149.8
 hold of A, data slew 150 ps          108.0            430.7
 hold of A, data slew 1500 ps         151.2            231.1
 setup of B, data slew 150 ps         -60.8            -311.1
@@ -160,12 +160,12 @@ PCK to Y_b fall, four fanouts        125.4            397.3
 Y rise slew, four fanouts            589.1            1839.6
 setup of A, data slew 150 ps         -14.0            112.4
 setup of A, data slew 1500 ps        49.0             66.0
-hold of A, data slew 150 ps          99.8             813.8
+hold of A, data slew 150 ps          99.8             812.4
 hold of A, data slew 1500 ps         109.5            218.4
-setup of B, data slew 150 ps         -14.0            -46.1
+setup of B, data slew 150 ps         -14.0            -44.7
 setup of B, data slew 1500 ps        53.3             35.5
 hold of B, data slew 150 ps          99.8             895.9
-hold of B, data slew 1500 ps         54.7             208.2
+hold of B, data slew 1500 ps         54.7             213.3
 ===================================  ===============  ================
 
 dcdb_xor2 at ss
@@ -185,9 +185,9 @@ Y rise slew, four fanouts            414.5            1952.9
 setup of A, data slew 150 ps         -19.8            123.9
 setup of A, data slew 1500 ps        43.2             60.9
 hold of A, data slew 150 ps          142.9            812.4
-hold of A, data slew 1500 ps         174.3            302.1
+hold of A, data slew 1500 ps         174.3            309.8
 setup of B, data slew 150 ps         -21.9            -86.4
-setup of B, data slew 1500 ps        47.5             15.2
-hold of B, data slew 150 ps          152.4            900.3
-hold of B, data slew 1500 ps         112.4            297.1
+setup of B, data slew 1500 ps        47.5             20.3
+hold of B, data slew 150 ps          152.4            901.7
+hold of B, data slew 1500 ps         112.4            304.7
 ===================================  ===============  ================

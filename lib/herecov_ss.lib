@@ -58,7 +58,7 @@ library (herecov_ss) {
       timing () {
         related_pin : "PCK";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("-0.0260, -0.1527", "-0.1930, 0.0711"); }
+        rise_constraint (constraint) { values ("-0.0260, -0.1556", "-0.1930, 0.0711"); }
         fall_constraint (constraint) { values ("-0.0219, -0.0893", "-0.1844, 0.0863"); }
       }
       timing () {
@@ -120,7 +120,7 @@ library (herecov_ss) {
       timing () {
         related_pin : "PCK";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.0506, 0.0663", "0.2550, 0.0559"); }
+        rise_constraint (constraint) { values ("0.0506, 0.0691", "0.2550, 0.0559"); }
         fall_constraint (constraint) { values ("0.0485, 0.0461", "0.2650, 0.0508"); }
       }
     }
@@ -191,7 +191,7 @@ library (herecov_ss) {
         related_pin : "PCK";
         timing_type : setup_rising;
         rise_constraint (constraint) { values ("-0.0697, 0.0029", "-0.2953, -0.1523"); }
-        fall_constraint (constraint) { values ("-0.0684, 0.0173", "-0.2910, -0.1523"); }
+        fall_constraint (constraint) { values ("-0.0677, 0.0173", "-0.2910, -0.1498"); }
       }
       timing () {
         related_pin : "PCK";
@@ -230,7 +230,7 @@ library (herecov_ss) {
       timing () {
         related_pin : "PCK";
         timing_type : setup_rising;
-        rise_constraint (constraint) { values ("-0.0629, 0.0835", "-0.3543, -0.0965"); }
+        rise_constraint (constraint) { values ("-0.0629, 0.0835", "-0.3543, -0.0939"); }
         fall_constraint (constraint) { values ("-0.0608, 0.1037", "-0.3486, -0.0889"); }
       }
       timing () {
@@ -292,8 +292,8 @@ library (herecov_ss) {
       timing () {
         related_pin : "PCK";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.1429, 0.1743", "0.8124, 0.3021"); }
-        fall_constraint (constraint) { values ("0.1347, 0.1412", "0.8009, 0.2945"); }
+        rise_constraint (constraint) { values ("0.1429, 0.1743", "0.8124, 0.3098"); }
+        fall_constraint (constraint) { values ("0.1347, 0.1412", "0.8009, 0.2971"); }
       }
     }
     pin (A_b) {
@@ -307,13 +307,13 @@ library (herecov_ss) {
         related_pin : "PCK";
         timing_type : setup_rising;
         rise_constraint (constraint) { values ("-0.0239, 0.0259", "-0.1556, 0.0051"); }
-        fall_constraint (constraint) { values ("-0.0219, 0.0475", "-0.0864, 0.0152"); }
+        fall_constraint (constraint) { values ("-0.0219, 0.0475", "-0.0864, 0.0203"); }
       }
       timing () {
         related_pin : "PCK";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.1524, 0.1124", "0.9003, 0.2945"); }
-        fall_constraint (constraint) { values ("0.1490, 0.0951", "0.8945, 0.2971"); }
+        rise_constraint (constraint) { values ("0.1524, 0.1124", "0.9017, 0.2996"); }
+        fall_constraint (constraint) { values ("0.1497, 0.0951", "0.8959, 0.3047"); }
       }
     }
     pin (B_b) {

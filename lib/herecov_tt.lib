@@ -135,7 +135,7 @@ library (herecov_tt) {
         related_pin : "PCK";
         timing_type : hold_rising;
         rise_constraint (constraint) { values ("0.0335, 0.0130", "0.4033, 0.0305"); }
-        fall_constraint (constraint) { values ("0.0321, -0.0029", "0.3918, 0.0305"); }
+        fall_constraint (constraint) { values ("0.0321, -0.0029", "0.3918, 0.0254"); }
       }
     }
     pin (B_b) {
@@ -210,7 +210,7 @@ library (herecov_tt) {
       timing () {
         related_pin : "PCK";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.0957, 0.2650", "0.4552, 0.1980"); }
+        rise_constraint (constraint) { values ("0.0957, 0.2650", "0.4552, 0.1930"); }
         fall_constraint (constraint) { values ("0.0937, 0.2463", "0.4523, 0.1904"); }
       }
     }
@@ -286,7 +286,7 @@ library (herecov_tt) {
       timing () {
         related_pin : "PCK";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.0998, 0.1095", "0.8138, 0.2184"); }
+        rise_constraint (constraint) { values ("0.0998, 0.1095", "0.8124, 0.2184"); }
         fall_constraint (constraint) { values ("0.0943, 0.0778", "0.8124, 0.2133"); }
       }
     }
@@ -301,13 +301,13 @@ library (herecov_tt) {
         related_pin : "PCK";
         timing_type : setup_rising;
         rise_constraint (constraint) { values ("-0.0164, 0.0375", "-0.1124, 0.0254"); }
-        fall_constraint (constraint) { values ("-0.0140, 0.0533", "-0.0461, 0.0355"); }
+        fall_constraint (constraint) { values ("-0.0140, 0.0533", "-0.0447, 0.0355"); }
       }
       timing () {
         related_pin : "PCK";
         timing_type : hold_rising;
-        rise_constraint (constraint) { values ("0.0998, 0.0547", "0.8959, 0.2082"); }
-        fall_constraint (constraint) { values ("0.0984, 0.0432", "0.8959, 0.2082"); }
+        rise_constraint (constraint) { values ("0.0998, 0.0547", "0.8959, 0.2031"); }
+        fall_constraint (constraint) { values ("0.0991, 0.0432", "0.8959, 0.2133"); }
       }
     }
     pin (B_b) {

@@ -71,8 +71,10 @@ SETTLE = 1e-9
 # Time steps per ramp, and the step limit as a multiple of a good run's steps. Once the waveforms
 # are still, ngspice takes the largest step over and over, and where that lands a rounding error
 # short of the stop time, it aborts with "timestep too small". A step that does not divide our
-# round times keeps it off the stop time.
+# round times keeps it off the stop time. Setup and hold move by less than their search step
+# between 50 and 30 steps per ramp, so their runs take the coarser step.
 STEPS_PER_RAMP = 50.37
+CONSTRAINT_STEPS_PER_RAMP = 30.37
 STEP_MARGIN = 20
 
 
@@ -277,12 +279,13 @@ class Transient:
 class Deck:
     """Transients of one cell in one ngspice run, each from its own operating point and to its own file."""
 
-    def __init__(self, cell, corner, netlist, title):
+    def __init__(self, cell, corner, netlist, title, currents=()):
         self.cell = cell
         self.corner = corner
         self.netlist = Path(netlist)
         self.title = title
         self.rails = [rail for pin in pipeline.CELLS[cell].inputs for rail in (pin, f"{pin}_b")]
+        self.currents = list(currents)
         self.transients = []
 
     def add(self, transient):
@@ -291,8 +294,9 @@ class Deck:
             raise ValueError(f"{transient.name} drives no {', '.join(sorted(missing))}")
         self.transients.append(transient)
 
+    # Only the currents that a deck measures are written, since reading the data files takes time.
     def columns(self):
-        return ["v(pck)", "v(y)", "v(y_b)", "i(vpck)"] + [f"i(v{rail.lower()})" for rail in self.rails]
+        return ["v(pck)", "v(y)", "v(y_b)"] + [f"i(v{source.lower()})" for source in self.currents]
 
     def text(self):
         if not self.transients:
@@ -364,7 +368,8 @@ def levels(pins, bits, vdd):
 def capacitance_deck(cell, corner, netlist):
     """Each input pair swings both ways with PCK low, from every state of the other inputs."""
     inputs = pipeline.CELLS[cell].inputs
-    deck = Deck(cell, corner, netlist, f"{cell} input capacitance at {corner.name}")
+    deck = Deck(cell, corner, netlist, f"{cell} input capacitance at {corner.name}",
+                currents=[rail for pin in inputs for rail in (pin, f"{pin}_b")])
     edge_ramp = ramp(SLEWS[0])
     rise, fall = 0.2e-9, 0.2e-9 + edge_ramp + SETTLE
     stop = fall + edge_ramp + SETTLE
@@ -416,7 +421,7 @@ def delay_deck(cell, corner, netlist, slew, load):
     none, which slows the rising output most.
     """
     deck = Deck(cell, corner, netlist, f"{cell} delays at {corner.name}, PCK slew {slew * 1e12:.0f} ps, "
-                f"load {load * 1e15:.2f} fF")
+                f"load {load * 1e15:.2f} fF", currents=["PCK"])
     edge_ramp = ramp(slew)
     start = 0.1e-9
     high = start + edge_ramp + edge_ramp + SETTLE
@@ -538,7 +543,7 @@ class Group:
         rails[case.pin] = [(0.0, old * vdd), (first, old * vdd), (last, new * vdd), (1.0, new * vdd)]
         rails[f"{case.pin}_b"] = [(t, vdd - v) for t, v in rails[case.pin]]
         pck = [(0.0, 0.0), (self.pck_half - pck_ramp / 2, 0.0), (self.pck_half + pck_ramp / 2, vdd), (1.0, vdd)]
-        step = min(pck_ramp, data_ramp) / STEPS_PER_RAMP
+        step = min(pck_ramp, data_ramp) / CONSTRAINT_STEPS_PER_RAMP
         return Transient(name, pck, rails, (self.load, self.load), self.stop, step)
 
     def judge(self, kind, case, wave):
