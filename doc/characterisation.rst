@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The Liberty views ``lib/herecov_tt.lib`` and ``lib/herecov_ss.lib`` give pfal_buf, pfal_xor2, pfal_maj3 and dcdb_xor2 their timing, and pfal_tap and pfal_fill their area and power pins. ``herecov/sim/characterise.py`` writes both from ngspice runs on the netlists that ``signoff extract`` writes to ``build/extracted``, which are the netlists that ``signoff`` simulates. The Verilog models take their specify blocks from the same files.
+The Liberty views ``lib/herecov_tt.lib`` and ``lib/herecov_ss.lib`` give pfal_buf, pfal_xor2, pfal_maj3 and dcdb_xor2 their timing, and pfal_tap and pfal_fill their area and power pins. ``herecov/sim/characterise.py`` writes both from ngspice runs on the netlists that ``signoff extract`` writes to ``build/extracted``, which ``signoff help models`` names as the ones to characterise. The Verilog models take their specify blocks from the same files.
 
 The model
 ---------
