@@ -70,7 +70,7 @@ Setup and hold
 
 A constraint run puts a data edge on one input pair, both rails at the data slew, and holds the other inputs in a state in which that pin decides the output. PCK rises at the PCK slew from 0 V and stays high. Both outputs carry the cell's smallest load.
 
-The cell takes a value when the rail of that value ends within a tenth of the PCK peak, and the other rail stays below half way from where it started to the peak until then. The half-way limit is the one that ``signoff`` applies to an output that should stand. The rule stops at the settling of the winning rail, because an input that flips after the latch has decided fights the latch for as long as PCK is high, and the losing rail then sits at a level that does not depend on when the flip came.
+The cell takes a value when the rail of that value ends within a tenth of the PCK peak, and the other rail stays below half way from where it started to the peak until then. ``signoff`` fails an output that should stand and moves by more than half of its swing, and we use the same limit. The rule stops at the settling of the winning rail, because an input that flips after the latch has decided fights the latch for as long as PCK is high, and the losing rail then sits at a level that does not depend on when the flip came.
 
 For a DCDB cell that level lies above half of the peak, so the limit could not apply for as long as PCK is high. The constraint runs give these levels of the losing rail, with their share of the PCK peak.
 
@@ -133,7 +133,7 @@ The checks of our own
 ================================  ===========================================================================
 test file                         what it checks
 ================================  ===========================================================================
-``tests/test_characterise.py``    crossings, delays and slews of synthetic ramps just past and just short of each threshold, on both edges; the constraint rule just either side of half way and of the settled level; the bisection to within its step for boundaries of both signs, and its failures; the slowest run and the largest constraint and capacitance in both orders; a garbled and a short data file. Two hand-written decks, which use none of the characteriser's code, check the committed tt file: PCK to Y rise of pfal_buf within 2%, and the setup of A rising within the 0.5 ps steps of a sweep. A third deck gives the residue figures above.
+``tests/test_characterise.py``    Crossings, delays and slews of synthetic ramps just past and just short of each threshold, on both edges. The constraint rule just either side of half way and of the settled level. The bisection to within its step for boundaries of both signs, and its failures. The slowest run and the largest constraint and capacitance in both orders. A garbled and a short data file. Two hand-written decks, which use none of the characteriser's code, check the committed tt file. pfal_buf's PCK to Y rise must agree within 2%, and the setup of A rising must lie between the last working and the first failing point of a sweep in steps of 0.5 ps, with 1 ps to spare on the safe side. A third deck gives the residue figures above.
 ``tests/test_verilog_timing.py``  the shared range of two corners in both orders, corners that share nothing, a missing arc, the rewriting of a model, and that the committed models carry the committed numbers.
 ``tests/test_gate_models.py``     x for a change just inside the setup window and the hold window, and the value for one just outside, for every logic cell.
 ``tests/test_generators.py``      PCK as an input in the LEF view of every logic cell and as INOUT in the tap and the filler.
