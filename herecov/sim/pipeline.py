@@ -161,15 +161,16 @@ def model_outputs(cell, vectors, folder, model=None):
         f"  {cell} dut ({', '.join(f'.{name}({name})' for name in rails)}, .PCK(PCK), .Y(Y), .Y_b(Y_b));",
         "  initial begin",
     ]
+    # Keep every step well past the models' setup and hold windows, which reach 0.9 ns.
     for vector in vectors:
         values = ", ".join(f"{pin} = {bit}, {pin}_b = {1 - bit}" for pin, bit in zip(inputs, vector))
         lines += [
             f"    {values.replace(', ', '; ')};",
-            "    #1 PCK = 1;",
-            "    #1 $display(\"hold %b %b\", Y, Y_b);",
+            "    #5 PCK = 1;",
+            "    #5 $display(\"hold %b %b\", Y, Y_b);",
             f"    {'; '.join(f'{name} = 0' for name in rails)};",
-            "    #1 PCK = 0;",
-            "    #1;",
+            "    #5 PCK = 0;",
+            "    #5;",
         ]
     lines += ["    $finish;", "  end", "endmodule", ""]
 
