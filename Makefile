@@ -10,8 +10,9 @@ BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 ROW_CELLS := $(filter-out herecov_stack,$(CELLS))
 
-# ngspice runs at a time in the characterisation
-JOBS ?= $(shell nproc)
+# ngspice runs at a time in the characterisation. Count the cores with getconf, because nproc
+# answers OMP_NUM_THREADS, which signoff sets to 1 for the builds of its planted faults.
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 
 .PHONY: all venv cells lef extracted lib lib-views bench block block-report test pytest signoff sizing swing dcdb-study clean
 

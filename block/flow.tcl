@@ -28,7 +28,8 @@ set margin_y 4.20
 # this far apart in alternate rows, and pfal_tap as an endcap closes both row ends.
 set tap_distance 18
 
-set_thread_count [exec nproc]
+# getconf counts the cores, where nproc would answer OMP_NUM_THREADS.
+set_thread_count [exec getconf _NPROCESSORS_ONLN]
 
 # Each step prints the seconds since the start, from which block/report.py takes the step times.
 set started [clock milliseconds]
