@@ -560,3 +560,54 @@ def test_levels_that_cross_at_another_vdc_are_a_miss_in_every_stage():
 
 def test_levels_that_hold_at_another_vdc_are_judged():
     assert pipeline.thresholds("dcdb_xor2", 1.2, 0.1) == pytest.approx((0.54, 0.814))
+
+
+# signoff's figures
+
+def result_with(cell, levels, misses=0):
+    found = pipeline.Result(pipeline.Point(cell, "ss", 100e6), holds=12, levels={cell: levels})
+    found.misses = ["miss"] * misses
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worse first", "worse last"])
+def test_signoff_margins_take_the_worst_run(order):
+    highest_zero, lowest_one = pipeline.thresholds("dcdb_xor2", 1.08, 0.25)
+    results = [result_with("dcdb_xor2", (0.80, 0.70), misses=2), result_with("dcdb_xor2", (1.00, 0.50))][::order]
+    figures = pipeline.signoff_figures("dcdb_xor2", results, 1.08, 0.25)
+    assert figures["mismatches"] == 2
+    assert figures["holds"] == 24
+    assert figures["highest_zero_margin"] == pytest.approx(highest_zero - 0.70)
+    assert figures["lowest_one_margin"] == pytest.approx(0.80 - lowest_one)
+
+
+def test_signoff_margins_need_a_judged_hold():
+    with pytest.raises(ValueError, match="no hold of dcdb_xor2"):
+        pipeline.signoff_figures("dcdb_xor2", [result_with("pfal_buf", (1.08, 0.0))], 1.08, 0.25)
+
+
+def test_full_swing_cells_give_no_margins():
+    assert set(pipeline.signoff_figures("pfal_buf", [result_with("pfal_buf", (1.08, 0.0))], 1.08, 0.25)) == {
+        "mismatches", "holds"}
+
+
+SIGNOFF_ENVIRONMENT = {"SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.08", "SIGNOFF_VDC": "0.25",
+                       "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_DIR": "run"}
+
+
+@pytest.mark.parametrize("change", [{"SIGNOFF_NETLIST": ""}, {"SIGNOFF_CORNER": "nokit"}, {"SIGNOFF_VDD": "1.2"}],
+                         ids=["missing netlist", "unknown corner", "supply of another corner"])
+def test_signoff_mode_refuses_an_environment_it_cannot_serve(capsys, change):
+    assert pipeline.signoff_bench("pfal_buf", SIGNOFF_ENVIRONMENT | change) == 2
+    assert "error" in capsys.readouterr().err
+
+
+def test_signoff_mode_fails_a_run_that_cannot_be_judged(tmp_path, monkeypatch, capsys):
+    build = pipeline.BUILD
+    failed = pipeline.Result(pipeline.Point("pfal_buf", "ss", 500e6), error="transient aborted")
+    monkeypatch.setattr(pipeline, "simulate", lambda point, netlists: failed)
+    try:
+        assert pipeline.signoff_bench("pfal_buf", SIGNOFF_ENVIRONMENT | {"SIGNOFF_DIR": str(tmp_path)}) == 1
+    finally:
+        pipeline.BUILD = build
+    assert "transient aborted" in capsys.readouterr().err

@@ -318,12 +318,7 @@ class Deck:
             "Cy y 0 1f",
             "Cy_b y_b 0 1f",
             ".option reltol=1e-4 seed=1",
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=15",
-            f"stop after {limit}",
+            *runs.control_head(limit),
         ]
         for transient in self.transients:
             lines.append(f"alter @vpck[pwl] = [ {pwl(transient.pck)} ]")

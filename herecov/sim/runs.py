@@ -42,6 +42,12 @@ class RunError(Exception):
         super().__init__(f"{self.folder}: {reason}")
 
 
+def control_head(step_limit):
+    """The opening of a .control block: one thread, named columns at full precision, a step limit."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=15",
+            f"stop after {step_limit}"]
+
+
 def spiceinit_path():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
