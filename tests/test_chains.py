@@ -28,11 +28,28 @@ def test_a_stage_just_past_one_percent_disagrees_in_either_order(mine, again):
     assert chains.chain_disagreements(chain) and "stage 1 pck" in chains.chain_disagreements(chain)[0]
 
 
-def test_a_cell_that_does_not_pass_a_on_cannot_form_a_chain():
-    with pytest.raises(ValueError, match="cannot form a chain"):
-        pipeline.buffer_constants("pfal_maj3")
+def test_each_cell_names_the_constants_that_make_it_a_buffer():
+    assert pipeline.buffer_constants("pfal_maj3") == {"B": 0, "C": 1}
     assert pipeline.buffer_constants("pfal_xor2") == {"B": 0}
     assert pipeline.buffer_constants("pfal_buf") == {}
+
+
+@pytest.mark.parametrize("constants", [{"B": 0, "C": 0}, {"B": 1, "C": 1}])
+def test_majority_constants_that_do_not_pass_a_on_cannot_form_a_chain(constants):
+    with pytest.raises(ValueError, match="cannot form a chain"):
+        pipeline.buffer_constants("pfal_maj3", constants)
+
+
+@pytest.mark.parametrize("constants", [{"B": 0}, {"B": 0, "C": 1, "D": 0}, {"B": 0, "C": 2}])
+def test_chain_constants_must_hold_every_other_input_at_0_or_1(constants):
+    with pytest.raises(ValueError, match="do not hold every input"):
+        pipeline.buffer_constants("pfal_maj3", constants)
+
+
+def test_a_cell_without_chain_constants_is_refused(monkeypatch):
+    monkeypatch.delitem(pipeline.CHAIN_CONSTANTS, "pfal_xor2")
+    with pytest.raises(ValueError, match="names no chain constants"):
+        pipeline.buffer_constants("pfal_xor2")
 
 
 def _feet_file(path, stages, values, columns=None):

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from herecov.sim import pipeline, runs, swing
+from herecov.sim import energy, pipeline, runs, second_opinion, swing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "pipeline"
@@ -611,3 +612,89 @@ def test_signoff_mode_fails_a_run_that_cannot_be_judged(tmp_path, monkeypatch, c
     finally:
         pipeline.BUILD = build
     assert "transient aborted" in capsys.readouterr().err
+
+
+# stated points, wire load and judged drivers
+
+@pytest.mark.parametrize("cell", ["pfal_buf", "pfal_xor2", "pfal_maj3"])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_every_pfal_cell_is_judged_as_a_gate_and_as_a_chain(cell, corner):
+    points = pipeline.stated_points(cell, corner, 0.25)
+    assert sorted(point.mode for point in points) == ["chain", "gate"]
+    assert all(point.wire == 4e-15 and point.frequency == pipeline.STATED_FREQUENCY[cell] for point in points)
+
+
+@pytest.mark.parametrize("corner, modes", [("tt", ["chain", "gate", "gate"]), ("ss", ["gate", "gate"])])
+def test_a_dcdb_chain_is_judged_at_tt_only(corner, modes):
+    points = pipeline.stated_points("dcdb_xor2", corner, 0.25)
+    assert sorted(point.mode for point in points) == modes
+    assert [point.load for point in points if point.mode == "gate"] == [None, "pfal_buf"]
+
+
+def _netlists(folder):
+    """Stand-in netlists that give each cell its port order, enough to build a deck."""
+    found = {}
+    for cell, spec in pipeline.CELLS.items():
+        pins = [name for pin in spec.inputs for name in (pin, f"{pin}_b")]
+        path = folder / f"{cell}.spice"
+        path.write_text(f".subckt {cell} {' '.join(pins)} Y Y_b PCK VSS VDC\n.ends\n")
+        found[cell] = path
+    return found
+
+
+@pytest.mark.parametrize("wire", [1e-15, 4e-15])
+def test_every_stage_output_carries_the_point_s_wire(tmp_path, wire):
+    point = pipeline.Point("pfal_xor2", "tt", 100e6, wire=wire)
+    vectors = pipeline.settle(pipeline.sequence("pfal_xor2"))
+    text, *_ = pipeline.build(point, vectors, _netlists(tmp_path), 1.2)
+    loads = [line for line in text.splitlines() if line.startswith("Cwire_")]
+    assert len(loads) == 2 * 4 and all(line.split()[-1] == f"{wire:g}" for line in loads)
+
+
+def test_only_the_energy_wire_names_itself():
+    assert pipeline.Point("pfal_buf", "tt", 100e6).name == "pfal_buf_gate_tt_100MHz"
+    assert pipeline.Point("pfal_buf", "tt", 100e6, wire=1e-15).name.endswith("_wire1fF")
+
+
+@pytest.mark.parametrize("cell, judged", [("dcdb_xor2", ["xa", "xb", "y"]), ("pfal_xor2", ["y"])])
+def test_a_dcdb_gate_judges_its_drivers_too(tmp_path, cell, judged):
+    point = pipeline.Point(cell, "tt", 100e6)
+    vectors = pipeline.settle(pipeline.sequence(cell))
+    _, stages, *_ = pipeline.build(point, vectors, _netlists(tmp_path), 1.2)
+    assert [stage.output for stage in stages] == judged
+    assert [stage.input for stage in stages if stage.output != "y"] == list(range(len(judged) - 1))
+
+
+def test_a_driver_is_expected_to_follow_its_own_input(tmp_path):
+    point = pipeline.Point("dcdb_xor2", "tt", 100e6)
+    vectors = pipeline.settle(pipeline.sequence("dcdb_xor2"))
+    _, stages, *_ = pipeline.build(point, vectors, _netlists(tmp_path), 1.2)
+    expected = pipeline.expected_values(point, vectors, stages, tmp_path / "model")
+    assert expected["xa"] == [vector[0] for vector in vectors]
+    assert expected["xb"] == [vector[1] for vector in vectors]
+    assert expected["y"] == [a ^ b for a, b in vectors]
+
+
+# frequencies on the command line
+
+@pytest.mark.parametrize("text, hertz", [("1", 1e6), ("100", 100e6), ("10000", 1e10)])
+def test_a_frequency_is_read_in_megahertz(text, hertz):
+    assert runs.megahertz(text) == pytest.approx(hertz)
+
+
+@pytest.mark.parametrize("text", ["0.99", "10001", "100e6", "fast", ""])
+def test_a_frequency_outside_the_span_or_garbled_is_refused(text):
+    with pytest.raises(argparse.ArgumentTypeError, match="MHz"):
+        runs.megahertz(text)
+
+
+@pytest.mark.parametrize("command", [
+    lambda: pipeline.main(["point", "pfal_buf", "--frequency", "100e6"]),
+    lambda: energy.main(["grid", "--frequency", "0.5"]),
+    lambda: second_opinion.main(["point", "pfal_buf", "--frequency", "100e6"]),
+], ids=["pipeline point", "energy grid", "second_opinion point"])
+def test_every_command_refuses_a_frequency_outside_the_span(capsys, command):
+    with pytest.raises(SystemExit) as ended:
+        command()
+    assert ended.value.code == 2
+    assert "frequencies are given in MHz" in capsys.readouterr().err

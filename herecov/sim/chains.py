@@ -84,7 +84,7 @@ def hold_feet(path, stages, period):
 def measure_chain(cell, corner, vdc, stages=6):
     """Energy of every stage of a chain, from ngspice and again from the raw vectors by numpy."""
     point = pipeline.Point(cell, corner, CHAIN_FREQUENCY, vdc=vdc, mode="chain", stages=stages, well=True,
-                           step_fraction=energy.STEP_FRACTION)
+                           step_fraction=energy.STEP_FRACTION, wire=pipeline.ENERGY_WIRE_LOAD)
     chain = Chain(point)
     folder = energy.BUILD / "chains" / f"{point.name}_vdc{vdc:g}"
     period = 1 / point.frequency

@@ -33,6 +33,9 @@ MODES = ("chain", "gate")
 VDCS = (0.1, 0.2, 0.25, 0.3)
 BASE_FREQUENCY = 100e6
 
+# The study ran with 1 fF of wire per rail, before the library stated its wire load.
+WIRE = 1e-15
+
 # The chain steps up through these while it still follows its data.
 HIGHER_FREQUENCIES = (150e6, 200e6)
 
@@ -310,7 +313,7 @@ def run_job(job):
 
 
 def points(frequency, modes=MODES):
-    return [pipeline.Point(CELL, corner, frequency, vdc=vdc, mode=mode)
+    return [pipeline.Point(CELL, corner, frequency, vdc=vdc, mode=mode, wire=WIRE)
             for mode in modes for corner in CORNERS for vdc in VDCS]
 
 
@@ -322,7 +325,7 @@ def study(sizes=SIZES, workers=WORKERS):
                                        for size in sizes for point in points(BASE_FREQUENCY)]))
         below = {key(row): row for row in rows if row.mode == "chain"}
         for frequency in HIGHER_FREQUENCIES:
-            jobs = [(size, netlists[size], pipeline.Point(CELL, corner, frequency, vdc=vdc, mode="chain"))
+            jobs = [(size, netlists[size], pipeline.Point(CELL, corner, frequency, vdc=vdc, mode="chain", wire=WIRE))
                     for (size, corner, vdc), row in below.items() if row.verdict in ("holds", "apart")]
             higher = list(pool.map(run_job, jobs))
             rows += higher
@@ -403,7 +406,7 @@ def trace(size, netlist, corner="tt", vdc=None):
     """Rerun the chain at 100 MHz with the first stages' FOOT nodes probed, and read the low rail
     of each traced stage and cycle at the ends of its quarters."""
     vdc = library_vdc() if vdc is None else vdc
-    point = pipeline.Point(CELL, corner, BASE_FREQUENCY, vdc=vdc, mode="chain")
+    point = pipeline.Point(CELL, corner, BASE_FREQUENCY, vdc=vdc, mode="chain", wire=WIRE)
     vectors = pipeline.settle(pipeline.chain_sequence())
     text, _, stop, period, cycles = pipeline.build(point, vectors, {CELL: netlist}, CORNERS[corner]["vdd"])
     nodes = ["d", "d_b", *[f"{rail}{stage}{side}" for stage in TRACE_STAGES for rail, side in (("s", ""), ("s", "_b"))],

@@ -178,7 +178,8 @@ def measure(point, netlists=None, folder=None):
 
 
 def grid():
-    return [pipeline.Point(cell, corner, frequency, vdc=vdc, well=True, step_fraction=STEP_FRACTION)
+    return [pipeline.Point(cell, corner, frequency, vdc=vdc, well=True, step_fraction=STEP_FRACTION,
+                           wire=pipeline.ENERGY_WIRE_LOAD)
             for cell in pipeline.CELLS for corner in CORNERS for frequency in FREQUENCIES for vdc in VDCS]
 
 
@@ -339,7 +340,8 @@ def pending_rows(records):
 
 # where pfal_xor2's fixed loss stays
 
-NODES_POINT = pipeline.Point("pfal_xor2", "tt", 100e6, vdc=0.25, well=True, step_fraction=STEP_FRACTION)
+NODES_POINT = pipeline.Point("pfal_xor2", "tt", 100e6, vdc=0.25, well=True, step_fraction=STEP_FRACTION,
+                             wire=pipeline.ENERGY_WIRE_LOAD)
 NODES = ["v(y)", "v(y_b)", "v(xdut.n1)", "v(xdut.n2)", "v(xa)", "v(xa_b)"]
 
 
@@ -376,7 +378,8 @@ def probe_nodes(point=NODES_POINT):
 
 # Net energy is the smallest share of the delivered energy in pfal_buf at the lowest frequency,
 # so its error from the time step weighs most there.
-STEP_POINT = pipeline.Point("pfal_buf", "tt", 100e6, vdc=0.25, well=True, step_fraction=STEP_FRACTION)
+STEP_POINT = pipeline.Point("pfal_buf", "tt", 100e6, vdc=0.25, well=True, step_fraction=STEP_FRACTION,
+                            wire=pipeline.ENERGY_WIRE_LOAD)
 STEP_LIMIT = 0.005
 
 # what the n-well junction adds, at the same point and one more
@@ -403,7 +406,7 @@ def main(argv=None):
     every.add_argument("--out", type=Path, default=BUILD / "energy.json")
     every.add_argument("--cell", action="append", choices=sorted(pipeline.CELLS))
     every.add_argument("--corner", action="append", choices=CORNERS)
-    every.add_argument("--frequency", action="append", type=float)
+    every.add_argument("--frequency", action="append", type=runs.megahertz, help="in MHz, from 1")
     every.add_argument("--vdc", action="append", type=float)
     commands.add_parser("step", help="halve the time step at one point")
     commands.add_parser("well", help="the same points with and without the n-well junction")

@@ -92,7 +92,7 @@ def kit_lines(vectors, vdd, period, netlists):
                                                                 "VSS": "vss"}, f"kit_drive_{pin.lower()}"))
     lines.append(connect(KIT_CELL, netlists[KIT_CELL], {"A": "kit_a", "B": "kit_b", "X": "kit_x", "VDD": "vdd_kit",
                                                         "VSS": "vss"}, "kit_dut"))
-    lines.append(f"Ckit_wire kit_x 0 {pipeline.WIRE_LOAD:g}")
+    lines.append(f"Ckit_wire kit_x 0 {pipeline.ENERGY_WIRE_LOAD:g}")
     lines.append(connect(KIT_CELL, netlists[KIT_CELL], {"A": "kit_x", "B": "kit_zero", "X": "kit_z", "VDD": "vdd",
                                                         "VSS": "vss"}, "kit_load"))
     return lines
@@ -153,7 +153,7 @@ def compare(corner, netlists=None, folder=None):
     except runs.RunError as error:
         comparison.error = str(error)
         return comparison
-    point = pipeline.Point(CELL, corner, FREQUENCY)
+    point = pipeline.Point(CELL, corner, FREQUENCY, wire=pipeline.ENERGY_WIRE_LOAD)
     result = pipeline.simulate(point, netlists, control=control_lines(cycles, period), folder=folder, vectors=vectors,
                                extra=extra)
     if result.error:

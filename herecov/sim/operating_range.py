@@ -29,7 +29,9 @@ SERIES = [
     ("pfal_buf", "gate", None, ("tt", "ss")),
     ("pfal_buf", "chain", None, ("tt", "ss")),
     ("pfal_xor2", "gate", None, ("tt", "ss")),
+    ("pfal_xor2", "chain", None, ("tt", "ss")),
     ("pfal_maj3", "gate", None, ("tt", "ss")),
+    ("pfal_maj3", "chain", None, ("tt", "ss")),
     ("dcdb_xor2", "gate", None, ("tt", "ss")),
     ("dcdb_xor2", "chain", None, ("tt", "ss")),
 

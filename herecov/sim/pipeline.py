@@ -30,8 +30,11 @@ CORNERS = swing.CORNERS
 SETTLING_CYCLES = 2
 STEPS_PER_PERIOD = 400
 
-# Every stage output carries this much wire beside the next stage's inputs.
-WIRE_LOAD = 1e-15
+# Every stage output carries the stated wire load of the library beside the next stage's inputs,
+# about the 3.5 fF per rail of the first routed block. The energy grid keeps the 1 fF of an
+# abutted chain.
+WIRE_LOAD = 4e-15
+ENERGY_WIRE_LOAD = 1e-15
 
 # Judge the second half of each hold quarter, as the sizing study and the swing run do.
 JUDGED_FROM = 0.5
@@ -68,14 +71,27 @@ CELLS = {
 # The buffer of each family. A DCDB buffer is not drawn yet, so dcdb_xor2 with B at 0 stands in.
 BUFFERS = {"pfal": ("pfal_buf", {}), "dcdb": ("dcdb_xor2", {"B": 0})}
 
+# The other inputs under which each cell passes A on, so that it can form a chain.
+CHAIN_CONSTANTS = {
+    "pfal_buf": {},
+    "pfal_xor2": {"B": 0},
+    "pfal_maj3": {"B": 0, "C": 1},
+    "dcdb_xor2": {"B": 0},
+}
 
-def buffer_constants(cell):
-    """The other inputs, each held at 0, under which the cell passes A on."""
+
+def buffer_constants(cell, constants=None):
+    """The cell's chain constants, refused unless they make it pass A on."""
     spec = CELLS[cell]
-    others = [0] * (len(spec.inputs) - 1)
-    if spec.inputs[0] != "A" or any(spec.function(bit, *others) != bit for bit in (0, 1)):
-        raise ValueError(f"{cell} does not pass A on with its other inputs at 0, so it cannot form a chain")
-    return {pin: 0 for pin in spec.inputs[1:]}
+    constants = CHAIN_CONSTANTS.get(cell) if constants is None else constants
+    if constants is None:
+        raise ValueError(f"{cell} names no chain constants")
+    if spec.inputs[0] != "A" or set(constants) != set(spec.inputs[1:]) or set(constants.values()) - {0, 1}:
+        raise ValueError(f"{cell}: chain constants {constants} do not hold every input but A at 0 or 1")
+    values = [constants[pin] for pin in spec.inputs[1:]]
+    if any(spec.function(bit, *values) != bit for bit in (0, 1)):
+        raise ValueError(f"{cell} does not pass A on with {constants}, so it cannot form a chain")
+    return dict(constants)
 
 
 @dataclass
@@ -95,6 +111,9 @@ class Point:
     # Each stage's n-well junction on its PCK, which the extraction leaves out (doc/nwell.rst)
     well: bool = False
 
+    # wire on every stage output, in F
+    wire: float = WIRE_LOAD
+
     @property
     def name(self):
         mode = f"chain{self.stages}" if self.mode == "chain" else self.mode
@@ -107,6 +126,8 @@ class Point:
             parts.append(f"step{self.step_fraction:g}")
         if self.well:
             parts.append("well")
+        if self.wire != WIRE_LOAD:
+            parts.append(f"wire{self.wire * 1e15:g}fF")
         return "_".join(parts)
 
 
@@ -297,7 +318,7 @@ class Deck:
             *[f"Vvdc_{name} vdc_{name} 0 {self.point.vdc}" for name in self.own_vdc],
             *self.clocks.values(),
             *self.lines,
-            *[f"Cwire_{node} {node} 0 {WIRE_LOAD:g}" for node in self.loads],
+            *[f"Cwire_{node} {node} 0 {self.point.wire:g}" for node in self.loads],
             *extra,
             *runs.control_head(limit),
             f"tran {step:.12g} {stop:.12g} 0 {step:.12g}",
@@ -319,6 +340,10 @@ class Judged:
     label: str
     source: str | None
 
+    # the input whose data a first stage follows, and whether it is judged on the whole vector
+    input: int = 0
+    whole: bool = False
+
 
 def build(point, vectors, netlists, vdd, own_vdc=(), control=(), extra=()):
     """The deck of a point, the stages to judge, the stop time, the period and the whole cycles.
@@ -338,8 +363,13 @@ def build(point, vectors, netlists, vdd, own_vdc=(), control=(), extra=()):
             source = f"d{pin.lower()}"
             deck.data(source, [vector[index] for vector in vectors])
             deck.stage(f"drive_{pin.lower()}", buffer, 1, {"A": source, **constants}, f"x{pin.lower()}")
+
+            # Judge a DCDB driver too, because it sits where a chain's foot is high and the cell
+            # under test where it is low.
+            if spec.dcdb:
+                judged.append(Judged(f"x{pin.lower()}", 1, buffer, f"{buffer} driving {pin}", None, input=index))
         deck.stage("dut", point.cell, 2, {pin: f"x{pin.lower()}" for pin in spec.inputs}, "y")
-        judged.append(Judged("y", 2, point.cell, point.cell, None))
+        judged.append(Judged("y", 2, point.cell, point.cell, None, whole=True))
         load = point.load or buffer
         deck.stage("load", load, 3, {"A": "y", **BUFFERS[CELLS[load].family][1]}, "z")
         if point.load:
@@ -448,14 +478,15 @@ def expected_values(point, vectors, judged, folder, model=None):
 
     expected = {}
     for stage in judged:
-        if stage.source is None and point.mode == "gate":
+        if stage.whole:
             expected[stage.output] = model_outputs(stage.cell, vectors, folder / stage.output, model_of(stage.cell))
             continue
 
         # A stage used as a buffer: its model's answer to a 0 and a 1, applied to what it follows.
-        constants = tuple(buffer_constants(stage.cell).values())
-        answers = model_outputs(stage.cell, [(0, *constants), (1, *constants)], folder / stage.output, model_of(stage.cell))
-        before = expected[stage.source] if stage.source else [vector[0] for vector in vectors]
+        constants = buffer_constants(stage.cell)
+        rest = tuple(constants[pin] for pin in CELLS[stage.cell].inputs[1:])
+        answers = model_outputs(stage.cell, [(0, *rest), (1, *rest)], folder / stage.output, model_of(stage.cell))
+        before = expected[stage.source] if stage.source else [vector[stage.input] for vector in vectors]
         expected[stage.output] = [answers[bit] for bit in before]
     return expected
 
@@ -495,16 +526,16 @@ def simulate(point, netlists=None, model=None, own_vdc=(), control=(), folder=No
 
 # signoff's [[bench]] of each logic cell
 
-# Each cell is judged at the highest of 100 MHz, 200 MHz, 500 MHz and 1 GHz at which all its points
-# work at tt and ss in doc/operating_range.rst, with VDC at the corner's value. The DCDB cascade
-# works at none of them at ss, so dcdb_xor2 is judged at the lowest (signoff/pending).
+# Each cell is judged at its stated frequency as a gate and as a six-stage chain at tt and ss, with
+# the stated wire load and VDC at the corner's value. A DCDB chain is judged at tt only, because no
+# DCDB size holds one at ss (doc/dcdb_study.rst), and a DCDB gate also into a pfal_buf.
 STATED_FREQUENCY = {"pfal_buf": 500e6, "pfal_xor2": 200e6, "pfal_maj3": 200e6, "dcdb_xor2": 100e6}
 
 
 def stated_points(cell, corner, vdc, header=None):
     frequency = STATED_FREQUENCY[cell]
     points = [Point(cell, corner, frequency, vdc=vdc, header=header)]
-    if cell == BUFFERS[CELLS[cell].family][0]:
+    if not CELLS[cell].dcdb or corner == "tt":
         points.append(Point(cell, corner, frequency, vdc=vdc, mode="chain", header=header))
     if CELLS[cell].dcdb:
         points.append(Point(cell, corner, frequency, vdc=vdc, load="pfal_buf", header=header))
@@ -568,7 +599,7 @@ def main(argv=None):
     one = commands.add_parser("point", help="run one point and print what it gave")
     one.add_argument("cell", choices=sorted(CELLS))
     one.add_argument("--corner", choices=sorted(CORNERS), default="tt")
-    one.add_argument("--frequency", type=float, default=100e6)
+    one.add_argument("--frequency", type=runs.megahertz, default=100e6, help="in MHz, from 1")
     one.add_argument("--vdc", type=float, default=swing.VDC)
     one.add_argument("--mode", choices=["gate", "chain"], default="gate")
     one.add_argument("--load", choices=sorted(CELLS))

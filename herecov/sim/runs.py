@@ -6,6 +6,7 @@ stop time with the number of cycles asked for. A transient must be bounded
 by a step count, so that a run that goes astray ends instead of holding CI.
 """
 
+import argparse
 import math
 import os
 import re
@@ -40,6 +41,24 @@ class RunError(Exception):
         self.folder = Path(folder)
         self.reason = reason
         super().__init__(f"{self.folder}: {reason}")
+
+
+# A frequency on the command line is in MHz. Refuse anything outside this span, which catches
+# a figure given in Hz or GHz by mistake.
+LEAST_MEGAHERTZ = 1
+GREATEST_MEGAHERTZ = 10000
+
+
+def megahertz(text):
+    """A command-line frequency in MHz, as Hz."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a frequency in MHz") from None
+    if not LEAST_MEGAHERTZ <= value <= GREATEST_MEGAHERTZ:
+        raise argparse.ArgumentTypeError(f"{text} MHz is outside {LEAST_MEGAHERTZ} to {GREATEST_MEGAHERTZ} MHz; "
+                                         "frequencies are given in MHz")
+    return value * 1e6
 
 
 def control_head(step_limit):

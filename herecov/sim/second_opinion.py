@@ -15,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from herecov.sim import energy, pipeline, recompute
+from herecov.sim import energy, pipeline, recompute, runs
 from herecov.sim.netlist import Device, Element, Netlist, NetlistError, read_netlist, spice_number
 from herecov.sim.sizing import rst_table
 
@@ -470,7 +470,7 @@ def main(argv=None):
     bench = commands.add_parser("point", help="run the pipeline bench on a cell's klayout-pex netlist")
     bench.add_argument("cell", choices=CELLS)
     bench.add_argument("--corner", choices=sorted(pipeline.CORNERS), default="tt")
-    bench.add_argument("--frequency", type=float, default=100e6)
+    bench.add_argument("--frequency", type=runs.megahertz, default=100e6, help="in MHz, from 1")
     opinion = commands.add_parser("energy", help="one energy point on both netlists, each integrated again by numpy")
     opinion.add_argument("cell", choices=CELLS, nargs="?", default="pfal_xor2")
     args = parser.parse_args(argv)
