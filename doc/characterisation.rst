@@ -42,7 +42,7 @@ PCK slew    ramp       frequency
 1.5 ns      2.5 ns     100 MHz
 ==========  =========  =========
 
-The load index runs from one to four fanouts of the cell's largest input rail capacitance at that corner, each with 1 fF of wire, and the same load goes on Y and Y_b. The result tables below give each cell's loads. Setup and hold are taken at PCK slews of 150 ps and 1.5 ns by data slews of 150 ps and 1.5 ns, with the smallest load of the cell on both outputs.
+The load index runs from one to four fanouts of the cell's largest input rail capacitance at that corner, each with 1 fF of wire, and the same load goes on Y and Y_b. Where four fanouts fall short of the cell's max_capacitance, the last load is max_capacitance instead, so that the tables reach the limit and no timing tool has to extrapolate within it. Today this only happens to pfal_buf at ss, whose last load grows from 4.90 fF to 4.97 fF. The result tables below give each cell's loads. Setup and hold are taken at PCK slews of 150 ps and 1.5 ns by data slews of 150 ps and 1.5 ns, with the smallest load of the cell on both outputs.
 
 The runs
 --------
@@ -90,10 +90,31 @@ Capacitances
 
 An input rail's capacitance is the charge from its source over the swing, with PCK at 0 V, on the rising and the falling edge at a slew of 150 ps, and from every state of the other inputs. The file holds the largest. PCK's capacitance is the charge from PCK over its swing on either edge at a slew of 150 ps, with the smallest load on both outputs, and the largest over the vectors. It includes the charge of the rising output and its load, which PCK supplies in a PFAL gate.
 
+max_capacitance
+~~~~~~~~~~~~~~~
+
+Each output's max_capacitance is the load at which the pipeline bench judges it (section 5 of the plan and design review finding 17). That is the stated wire load of 4 fF, which ``herecov/sim/pipeline.py`` holds as WIRE_LOAD, plus the largest input capacitance that the bench hangs on that output in the cell's own stated points. Y drives the true rail of a fanout and Y_b its complement, so each output takes the capacitance of its own rail.
+
+=========  ===================================================================================
+cell       fanouts of a judged stage of the cell
+=========  ===================================================================================
+pfal_buf   A of pfal_buf, as the load stage and as the next stage of the chain
+pfal_xor2  A of pfal_buf as the load stage, A of pfal_xor2 as the next stage of the chain
+pfal_maj3  A of pfal_buf as the load stage, A of pfal_maj3 as the next stage of the chain
+dcdb_xor2  A of dcdb_xor2 as the load stage and in the chain, A of pfal_buf in the run into
+           pfal_buf, and A and B of dcdb_xor2 from the drivers
+=========  ===================================================================================
+
+The bench also judges the drivers of a DCDB gate. No dcdb_buf is drawn yet, so they are dcdb_xor2 with B at 0, one on each input of the gate under test, and dcdb_xor2's outputs therefore carry its own B, the heaviest input of the library. The drivers of a PFAL gate are pfal_buf and are not judged, so they count for nothing. ``tests/test_characterise.py`` builds the bench's decks for every cell and corner and checks that their judged outputs drive exactly these pins.
+
+The characteriser measures the input capacitances of all cells before anything else, since a cell's limit needs its fanouts' values at the same corner. It rounds them to the 0.01 fF that the file holds before it adds them up, so the rule gives the same number from a Liberty file as from the runs. The result tables below list each cell's max_capacitance.
+
+``signoff help models`` lists max_capacitance among the things a project tests itself. Its liberty check has OpenSTA and Yosys read the files, and its arcs check compares the tables at their own grid points, so neither judges the limit or asks that the load index reach it. We keep the tables reaching it as described under the grid, and our own test checks both. The block flow compares every routed rail with these limits (``doc/block.rst``).
+
 What the files leave out
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The files have no leakage_power and no internal_power. The cells take their energy from PCK, which Liberty holds as a clock pin, so Liberty's power groups, which count the energy from the power pins, would not hold the figure that matters. The energy study of the plan reports it, and ``signoff/pending`` lists it as herecov-brief:figure:energy_grid. ``signoff`` compares leakage and energy only where a Liberty file has them. The files set no max_capacitance.
+The files have no leakage_power and no internal_power. The cells take their energy from PCK, which Liberty holds as a clock pin, so Liberty's power groups, which count the energy from the power pins, would not hold the figure that matters. The energy study of the plan reports it, and ``signoff/pending`` lists it as herecov-brief:figure:energy_grid. ``signoff`` compares leakage and energy only where a Liberty file has them.
 
 The configuration in signoff
 ----------------------------
@@ -125,7 +146,7 @@ Icarus does not run timing checks, so the models also carry the windows as the p
 Building the views
 ------------------
 
-``make lib`` runs ``python -m herecov.sim.characterise`` into ``build/lib`` and ``python -m herecov.sim.verilog_timing`` into ``build/verilog``. ``make`` and ``make test`` run it, so CI rebuilds the views and ``signoff``'s rebuilt check compares them with the committed ones. ``make lib-views`` copies them over ``lib`` and ``verilog``. The committed files come from ``make lib JOBS=6`` on an 8-core machine, which took 226 s for both corners. ``make lib`` uses every core unless JOBS says otherwise, and prints its wall time, which CI keeps.
+``make lib`` runs ``python -m herecov.sim.characterise`` into ``build/lib`` and ``python -m herecov.sim.verilog_timing`` into ``build/verilog``. ``make`` and ``make test`` run it, so CI rebuilds the views and ``signoff``'s rebuilt check compares them with the committed ones. ``make lib-views`` copies them over ``lib`` and ``verilog``. The committed files come from ``make lib-views JOBS=2`` on an 8-core machine shared with other runs, whose lib step took 491 s for both corners. ``make lib`` uses every core unless JOBS says otherwise, and prints its wall time, which CI keeps.
 
 The checks of our own
 ---------------------
@@ -133,7 +154,7 @@ The checks of our own
 ================================  ===========================================================================
 test file                         what it checks
 ================================  ===========================================================================
-``tests/test_characterise.py``    Crossings, delays and slews of synthetic ramps just past and just short of each threshold, on both edges. The constraint rule just either side of half way and of the settled level. The bisection to within its step for boundaries of both signs, and its failures. The slowest run and the largest constraint and capacitance in both orders. A garbled and a short data file. Two hand-written decks, which use none of the characteriser's code, check the committed tt file. pfal_buf's PCK to Y rise must agree within 2%, and the setup of A rising must lie between the last working and the first failing point of a sweep in steps of 0.5 ps, with 1 ps to spare on the safe side. A third deck gives the residue figures above.
+``tests/test_characterise.py``    Crossings, delays and slews of synthetic ramps just past and just short of each threshold, on both edges. The constraint rule just either side of half way and of the settled level. The bisection to within its step for boundaries of both signs, and its failures. The slowest run and the largest constraint and capacitance in both orders. A garbled and a short data file. Two hand-written decks, which use none of the characteriser's code, check the committed tt file. pfal_buf's PCK to Y rise must agree within 2%, and the setup of A rising must lie between the last working and the first failing point of a sweep in steps of 0.5 ps, with 1 ps to spare on the safe side. A third deck gives the residue figures above. Every output's max_capacitance in both committed files against the rule, and the last load against it, with a pin capacitance that is garbled, not a number or missing.
 ``tests/test_verilog_timing.py``  the shared range of two corners in both orders, corners that share nothing, a missing arc, the rewriting of a model, and that the committed models carry the committed numbers.
 ``tests/test_gate_models.py``     x for a change just inside the setup window and the hold window, and the value for one just outside, for every logic cell.
 ``tests/test_generators.py``      PCK as an input in the LEF view of every logic cell and as INOUT in the tap and the filler.

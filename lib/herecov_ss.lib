@@ -30,7 +30,7 @@ library (herecov_ss) {
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_fall : 80;
   lu_table_template (constraint) { variable_1 : related_pin_transition; variable_2 : constrained_pin_transition; index_1 ("0.1500, 1.5000"); index_2 ("0.1500, 1.5000"); }
-  lu_table_template (delay_pfal_buf) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; index_1 ("0.1500, 0.3000, 0.4500, 0.7500, 1.5000"); index_2 ("0.00197, 0.00295, 0.00392, 0.00490"); }
+  lu_table_template (delay_pfal_buf) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; index_1 ("0.1500, 0.3000, 0.4500, 0.7500, 1.5000"); index_2 ("0.00197, 0.00295, 0.00392, 0.00497"); }
   lu_table_template (delay_pfal_xor2) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; index_1 ("0.1500, 0.3000, 0.4500, 0.7500, 1.5000"); index_2 ("0.00491, 0.00881, 0.01272, 0.01662"); }
   lu_table_template (delay_pfal_maj3) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; index_1 ("0.1500, 0.3000, 0.4500, 0.7500, 1.5000"); index_2 ("0.00488, 0.00876, 0.01264, 0.01652"); }
   lu_table_template (delay_dcdb_xor2) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; index_1 ("0.1500, 0.3000, 0.4500, 0.7500, 1.5000"); index_2 ("0.00502, 0.00905, 0.01307, 0.01709"); }
@@ -74,31 +74,33 @@ library (herecov_ss) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.00497;
       function : "IQ";
       timing () {
         related_pin : "PCK";
         timing_type : rising_edge;
-        cell_rise (delay_pfal_buf) { values ("0.0866, 0.1038, 0.1179, 0.1343", "0.1189, 0.1453, 0.1676, 0.1870", "0.1405, 0.1723, 0.2001, 0.2246", "0.1711, 0.2086, 0.2422, 0.2732", "0.2184, 0.2593, 0.2970, 0.3329"); }
-        rise_transition (delay_pfal_buf) { values ("0.3138, 0.3555, 0.4040, 0.4661", "0.4375, 0.4656, 0.4945, 0.5258", "0.5749, 0.5970, 0.6203, 0.6443", "0.8432, 0.8669, 0.8889, 0.9096", "1.5227, 1.5316, 1.5434, 1.5590"); }
+        cell_rise (delay_pfal_buf) { values ("0.0866, 0.1038, 0.1179, 0.1359", "0.1189, 0.1453, 0.1676, 0.1883", "0.1405, 0.1723, 0.2001, 0.2263", "0.1711, 0.2086, 0.2422, 0.2753", "0.2184, 0.2593, 0.2970, 0.3353"); }
+        rise_transition (delay_pfal_buf) { values ("0.3138, 0.3555, 0.4040, 0.4714", "0.4375, 0.4656, 0.4945, 0.5282", "0.5749, 0.5970, 0.6203, 0.6460", "0.8432, 0.8669, 0.8889, 0.9111", "1.5227, 1.5316, 1.5434, 1.5601"); }
       }
       timing () {
         related_pin : "PCK";
         timing_type : clear;
         timing_sense : positive_unate;
-        cell_fall (delay_pfal_buf) { values ("0.0461, 0.0544, 0.0617, 0.0683", "0.0582, 0.0699, 0.0805, 0.0902", "0.0651, 0.0788, 0.0914, 0.1033", "0.0729, 0.0891, 0.1043, 0.1187", "0.0818, 0.1006, 0.1184, 0.1362"); }
-        fall_transition (delay_pfal_buf) { values ("0.1490, 0.1507, 0.1520, 0.1531", "0.2922, 0.2934, 0.2947, 0.2962", "0.4387, 0.4383, 0.4387, 0.4394", "0.7362, 0.7342, 0.7325, 0.7314", "1.4847, 1.4819, 1.4792, 1.4766"); }
+        cell_fall (delay_pfal_buf) { values ("0.0461, 0.0544, 0.0617, 0.0687", "0.0582, 0.0699, 0.0805, 0.0909", "0.0651, 0.0788, 0.0914, 0.1041", "0.0729, 0.0891, 0.1043, 0.1197", "0.0818, 0.1006, 0.1184, 0.1375"); }
+        fall_transition (delay_pfal_buf) { values ("0.1490, 0.1507, 0.1520, 0.1532", "0.2922, 0.2934, 0.2947, 0.2963", "0.4387, 0.4383, 0.4387, 0.4395", "0.7362, 0.7342, 0.7325, 0.7314", "1.4847, 1.4819, 1.4792, 1.4764"); }
       }
     }
     pin (Y_b) {
       direction : output;
+      max_capacitance : 0.00495;
       function : "IQN & PCK";
       timing () {
         related_pin : "PCK";
         timing_sense : positive_unate;
-        cell_rise (delay_pfal_buf) { values ("0.0886, 0.1063, 0.1207, 0.1407", "0.1217, 0.1486, 0.1714, 0.1912", "0.1437, 0.1761, 0.2043, 0.2295", "0.1747, 0.2128, 0.2472, 0.2788", "0.2230, 0.2647, 0.3031, 0.3394"); }
-        rise_transition (delay_pfal_buf) { values ("0.3256, 0.3716, 0.4268, 0.5012", "0.4453, 0.4751, 0.5061, 0.5401", "0.5806, 0.6044, 0.6289, 0.6542", "0.8491, 0.8732, 0.8956, 0.9167", "1.5234, 1.5329, 1.5458, 1.5622"); }
-        cell_fall (delay_pfal_buf) { values ("0.0463, 0.0546, 0.0618, 0.0684", "0.0585, 0.0702, 0.0807, 0.0904", "0.0654, 0.0791, 0.0917, 0.1035", "0.0733, 0.0894, 0.1047, 0.1190", "0.0823, 0.1011, 0.1189, 0.1367"); }
-        fall_transition (delay_pfal_buf) { values ("0.1489, 0.1505, 0.1519, 0.1530", "0.2921, 0.2932, 0.2946, 0.2960", "0.4385, 0.4382, 0.4386, 0.4393", "0.7360, 0.7340, 0.7324, 0.7313", "1.4845, 1.4818, 1.4791, 1.4764"); }
+        cell_rise (delay_pfal_buf) { values ("0.0886, 0.1063, 0.1207, 0.1425", "0.1217, 0.1486, 0.1714, 0.1925", "0.1437, 0.1761, 0.2043, 0.2311", "0.1747, 0.2128, 0.2472, 0.2810", "0.2230, 0.2647, 0.3031, 0.3420"); }
+        rise_transition (delay_pfal_buf) { values ("0.3256, 0.3716, 0.4268, 0.5078", "0.4453, 0.4751, 0.5061, 0.5426", "0.5806, 0.6044, 0.6289, 0.6561", "0.8491, 0.8732, 0.8956, 0.9182", "1.5234, 1.5329, 1.5458, 1.5634"); }
+        cell_fall (delay_pfal_buf) { values ("0.0463, 0.0546, 0.0618, 0.0688", "0.0585, 0.0702, 0.0807, 0.0911", "0.0654, 0.0791, 0.0917, 0.1043", "0.0733, 0.0894, 0.1047, 0.1200", "0.0823, 0.1011, 0.1189, 0.1380"); }
+        fall_transition (delay_pfal_buf) { values ("0.1489, 0.1505, 0.1519, 0.1531", "0.2921, 0.2932, 0.2946, 0.2961", "0.4385, 0.4382, 0.4386, 0.4394", "0.7360, 0.7340, 0.7324, 0.7313", "1.4845, 1.4818, 1.4791, 1.4762"); }
       }
     }
   }
@@ -150,6 +152,7 @@ library (herecov_ss) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.00573;
       function : "IQ";
       timing () {
         related_pin : "PCK";
@@ -167,6 +170,7 @@ library (herecov_ss) {
     }
     pin (Y_b) {
       direction : output;
+      max_capacitance : 0.00567;
       function : "IQN & PCK";
       timing () {
         related_pin : "PCK";
@@ -246,6 +250,7 @@ library (herecov_ss) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.00788;
       function : "IQ";
       timing () {
         related_pin : "PCK";
@@ -263,6 +268,7 @@ library (herecov_ss) {
     }
     pin (Y_b) {
       direction : output;
+      max_capacitance : 0.00788;
       function : "IQN & PCK";
       timing () {
         related_pin : "PCK";
@@ -322,6 +328,7 @@ library (herecov_ss) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.00802;
       function : "IQ";
       timing () {
         related_pin : "PCK";
@@ -339,6 +346,7 @@ library (herecov_ss) {
     }
     pin (Y_b) {
       direction : output;
+      max_capacitance : 0.00740;
       function : "IQN & PCK";
       timing () {
         related_pin : "PCK";

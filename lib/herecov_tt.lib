@@ -68,6 +68,7 @@ library (herecov_tt) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.00501;
       function : "IQ";
       timing () {
         related_pin : "PCK";
@@ -85,6 +86,7 @@ library (herecov_tt) {
     }
     pin (Y_b) {
       direction : output;
+      max_capacitance : 0.00499;
       function : "IQN & PCK";
       timing () {
         related_pin : "PCK";
@@ -144,6 +146,7 @@ library (herecov_tt) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.00582;
       function : "IQ";
       timing () {
         related_pin : "PCK";
@@ -161,6 +164,7 @@ library (herecov_tt) {
     }
     pin (Y_b) {
       direction : output;
+      max_capacitance : 0.00575;
       function : "IQN & PCK";
       timing () {
         related_pin : "PCK";
@@ -240,6 +244,7 @@ library (herecov_tt) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.00807;
       function : "IQ";
       timing () {
         related_pin : "PCK";
@@ -257,6 +262,7 @@ library (herecov_tt) {
     }
     pin (Y_b) {
       direction : output;
+      max_capacitance : 0.00804;
       function : "IQN & PCK";
       timing () {
         related_pin : "PCK";
@@ -316,6 +322,7 @@ library (herecov_tt) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.00817;
       function : "IQ";
       timing () {
         related_pin : "PCK";
@@ -333,6 +340,7 @@ library (herecov_tt) {
     }
     pin (Y_b) {
       direction : output;
+      max_capacitance : 0.00753;
       function : "IQN & PCK";
       timing () {
         related_pin : "PCK";

@@ -281,6 +281,108 @@ def test_liberty_functions_agree_with_the_pipeline_models():
             assert int(eval(expression, dict(zip(inputs, map(bool, vector))))) == ch.output(cell, vector), (cell, vector)
 
 
+# max_capacitance
+
+def test_fanouts_are_the_stages_that_the_pipeline_bench_hangs_on_an_output():
+    assert ch.fanouts("pfal_buf", "tt") == [("pfal_buf", "A")]
+    assert ch.fanouts("pfal_maj3", "ss") == [("pfal_buf", "A"), ("pfal_maj3", "A")]
+
+    # A DCDB gate drives dcdb_xor2, its family's buffer, and pfal_buf, and its judged drivers are
+    # dcdb_xor2 too, one on each input. Its chain runs at tt only and adds nothing new.
+    assert ch.fanouts("dcdb_xor2", "tt") == ch.fanouts("dcdb_xor2", "ss") == [
+        ("dcdb_xor2", "A"), ("dcdb_xor2", "B"), ("pfal_buf", "A")]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", sorted(ch.FUNCTIONS))
+def test_fanouts_agree_with_the_decks_of_the_pipeline_bench(cell, corner):
+    netlists = {name: ROOT / "build" / "extracted" / f"{name}.spice" for name in ch.pipeline.CELLS}
+    found = set()
+    for point in ch.pipeline.stated_points(cell, corner, 0.25):
+        sequence = ch.pipeline.sequence(cell) if point.mode == "gate" else ch.pipeline.chain_sequence()
+        text, judged, *_ = ch.pipeline.build(point, ch.pipeline.settle(sequence), netlists, VDD)
+        instances = [line.split() for line in text.splitlines() if line.startswith("X")]
+        for stage in [stage for stage in judged if stage.cell == cell]:
+            for words in instances:
+                ports = ch.pipeline.ports(words[-1], netlists[words[-1]])
+                nodes = dict(zip(ports, words[1:-1]))
+                for port, node in nodes.items():
+                    if node == stage.output and port != "Y":
+                        assert nodes[f"{port}_b"] == f"{stage.output}_b", (words[0], port)
+                        found.add((words[-1], port))
+    assert found == set(ch.fanouts(cell, corner))
+
+
+FANOUT_CAPACITANCES = {"pfal_buf": {"A": 1.01e-15, "A_b": 0.99e-15},
+                       "pfal_xor2": {"A": 1.82e-15, "A_b": 0.95e-15, "B": 4.05e-15, "B_b": 3.41e-15},
+                       "dcdb_xor2": {"A": 1.82e-15, "A_b": 0.95e-15, "B": 4.17e-15, "B_b": 3.53e-15}}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["buffer first", "buffer last"])
+def test_max_capacitance_is_the_wire_load_and_the_largest_fanout(order):
+    capacitances = dict(list(FANOUT_CAPACITANCES.items())[::order])
+
+    # pfal_xor2's Y takes its own A and Y_b pfal_buf's A_b, and its B is no fanout's pin.
+    assert ch.max_capacitance("pfal_xor2", "tt", capacitances) == {
+        "Y": pytest.approx(5.82e-15, abs=1e-21), "Y_b": pytest.approx(4.99e-15, abs=1e-21)}
+    assert ch.max_capacitance("pfal_buf", "tt", capacitances) == {
+        "Y": pytest.approx(5.01e-15, abs=1e-21), "Y_b": pytest.approx(4.99e-15, abs=1e-21)}
+
+    # dcdb_xor2's judged drivers put its own B on its outputs.
+    assert ch.max_capacitance("dcdb_xor2", "ss", capacitances) == {
+        "Y": pytest.approx(8.17e-15, abs=1e-21), "Y_b": pytest.approx(7.53e-15, abs=1e-21)}
+
+
+def test_max_capacitance_takes_the_capacitance_as_written():
+    # 1.014 fF is written as 0.00101 pF, so the limit is 5.01 fF and not 5.014 fF.
+    capacitances = {"pfal_buf": {"A": 1.014e-15, "A_b": 0.986e-15}}
+    found = ch.max_capacitance("pfal_buf", "tt", capacitances)
+    assert liberty.number(found["Y"] * 1e12, 5) == "0.00501"
+    assert liberty.number(found["Y_b"] * 1e12, 5) == "0.00499"
+
+
+@pytest.mark.parametrize("limits, last", [
+    ({"Y": 4.87e-15, "Y_b": 4.0e-15}, 4.88e-15),
+    ({"Y": 4.89e-15, "Y_b": 4.0e-15}, 4.89e-15),
+    ({"Y": 4.0e-15, "Y_b": 4.89e-15}, 4.89e-15),
+], ids=["under", "Y past", "Y_b past"])
+def test_last_load_reaches_max_capacitance(limits, last):
+    # Four fanouts of 0.97 fF with 1 fF of wire give 4.88 fF, which a larger limit replaces.
+    loads = ch.load_index({"A": 0.97e-15, "A_b": 0.95e-15}, limits)
+    assert loads[:3] == pytest.approx((1.97e-15, 2.94e-15, 3.91e-15), abs=1e-21)
+    assert loads[-1] == pytest.approx(last, abs=1e-21)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_every_output_of_the_committed_library_carries_its_max_capacitance(corner):
+    library = liberty.read(ROOT / "lib" / f"herecov_{corner}.lib")
+    capacitances = ch.library_capacitances(library)
+    for cell in ch.FUNCTIONS:
+        rule = ch.max_capacitance(cell, corner, capacitances)
+        group = library.one("cell", cell)
+        loads = liberty.index(library.one("lu_table_template", f"delay_{cell}"), "index_2")
+        for pin in ("Y", "Y_b"):
+            written = group.one("pin", pin).attributes.get("max_capacitance")
+            assert written == liberty.number(rule[pin] * 1e12, 5), (cell, pin)
+            assert loads[-1] >= float(written), (cell, pin)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("0.00l01", "not a number"),
+    ("nan", "has capacitance nan"),
+    (None, "has no capacitance"),
+], ids=["garbled", "not a number", "missing"])
+def test_pin_capacitance_that_cannot_be_read_fails(value, message):
+    # pfal_buf's A is the first input rail of a logic cell in the file.
+    line = r"\n      capacitance : [\d.]+;"
+    text = LIB.read_text()
+    assert re.search(r"pin \(A\) \{\n      direction : input;" + line, text)
+    replacement = "" if value is None else f"\n      capacitance : {value};"
+    changed = re.sub(r"(pin \(A\) \{\n      direction : input;)" + line, lambda match: match[1] + replacement, text, count=1)
+    with pytest.raises(liberty.LibertyError, match=message):
+        ch.library_capacitances(liberty.parse(changed))
+
+
 # a data file through the run reader
 
 def test_garbled_data_file_fails(tmp_path):

@@ -21,7 +21,7 @@ def buffer(scale, setup_shift=0.0):
             constraint[kind, "A", edge] = [[(base + setup_shift * (kind == "setup")) * NS] * 2] * 2
     return liberty.Cell(
         "pfal_buf", 14.112, function="A", inputs=("A",), capacitance={"PCK": 6e-15, "A": 1e-15, "A_b": 1e-15},
-        slews=slews, loads=loads, pck_slews=slews, data_slews=slews,
+        max_capacitance={"Y": 5e-15, "Y_b": 5e-15}, slews=slews, loads=loads, pck_slews=slews, data_slews=slews,
         delay={key: table for key in (("Y", "rise"), ("Y", "fall"), ("Y_b", "rise"), ("Y_b", "fall"))},
         transition={key: table for key in (("Y", "rise"), ("Y", "fall"), ("Y_b", "rise"), ("Y_b", "fall"))},
         constraint=constraint,

@@ -8,6 +8,7 @@ copies them over the committed ones in lib.
 
 import argparse
 import itertools
+import math
 import os
 import re
 import sys
@@ -20,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from herecov.sim import liberty, pipeline, runs
+from herecov.sim import liberty, pipeline, runs, swing
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -395,6 +396,88 @@ def input_capacitance(cell, deck, data, windows, vdd):
     return found
 
 
+def measure_capacitance(cell, corner, runner, netlist):
+    deck, windows = capacitance_deck(cell, corner, netlist)
+    return input_capacitance(cell, deck, runner.run(deck, "capacitance"), windows, corner.vdd)
+
+
+# max_capacitance
+
+def fanouts(cell, corner):
+    """The input pins that the output pair of a judged stage of the cell drives in the pipeline
+    bench's stated points, as (cell, pin), where Y drives the pin and Y_b its complement.
+
+    A gate's load stage is its family's buffer, or the pfal_buf that a DCDB gate also runs into,
+    and a chain's next stage is the same cell. The bench also judges the drivers of a DCDB gate,
+    which are the family's buffer, so where the cell is that buffer, each input it drives counts.
+    """
+    spec = pipeline.CELLS[cell]
+    buffer = pipeline.BUFFERS[spec.family][0]
+    found = set()
+    for point in pipeline.stated_points(cell, corner, swing.VDC):
+        if point.mode == "chain":
+            found.add((cell, "A"))
+            continue
+        found.add((point.load or buffer, "A"))
+        if spec.dcdb and buffer == cell:
+            found |= {(cell, pin) for pin in spec.inputs}
+    return sorted(found)
+
+
+def written(capacitance):
+    """A capacitance in F as the Liberty file holds it, to 0.01 fF."""
+    return float(liberty.number(capacitance * 1e12, 5)) / 1e12
+
+
+def max_capacitance(cell, corner, capacitances):
+    """max_capacitance of Y and Y_b in F, from the input rail capacitances of every cell by name.
+
+    Each output gets the stated wire load and the largest of its fanouts. The capacitances are
+    rounded as the file holds them, so the rule gives the same value from a Liberty file as from
+    the runs.
+    """
+    limits = {}
+    for output, suffix in (("Y", ""), ("Y_b", "_b")):
+        largest = max(written(capacitances[fanout][pin + suffix]) for fanout, pin in fanouts(cell, corner))
+        limits[output] = written(pipeline.WIRE_LOAD + largest)
+    return limits
+
+
+def load_index(capacitance, limits):
+    """Loads of one to four fanouts of the largest input rail, each with its wire, in F.
+
+    The last load stretches to the largest max_capacitance where four fanouts fall short of it, so
+    that no tool extrapolates the tables within the limit.
+    """
+    largest = max(capacitance.values())
+    loads = [round((fanout * largest + WIRE) * 1e17) / 1e17 for fanout in FANOUTS]
+    loads[-1] = max(loads[-1], *limits.values())
+    return tuple(loads)
+
+
+def library_capacitances(library, cells=None):
+    """Input rail capacitances in F of the logic cells of a parsed Liberty file, by cell and rail."""
+    unit = library.attributes.get("capacitive_load_unit")
+    if unit != [["1", "pf"]]:
+        raise liberty.LibertyError(f"capacitive_load_unit is {unit}, not (1, pf)")
+    found = {}
+    for cell in cells or FUNCTIONS:
+        group = library.one("cell", cell)
+        found[cell] = {}
+        for rail in [rail for pin in pipeline.CELLS[cell].inputs for rail in (pin, f"{pin}_b")]:
+            text = group.one("pin", rail).attributes.get("capacitance")
+            if text is None:
+                raise liberty.LibertyError(f"{cell} pin {rail} has no capacitance")
+            try:
+                value = float(text)
+            except ValueError:
+                raise liberty.LibertyError(f"{cell} pin {rail} has capacitance {text!r}, not a number") from None
+            if not (math.isfinite(value) and value > 0):
+                raise liberty.LibertyError(f"{cell} pin {rail} has capacitance {text} pF")
+            found[cell][rail] = value * 1e-12
+    return found
+
+
 # delays and slews
 
 @dataclass
@@ -593,6 +676,7 @@ class Characterised:
     cell: str
     corner: Corner
     capacitance: dict = field(default_factory=dict)
+    max_capacitance: dict = field(default_factory=dict)
     loads: tuple = ()
     timings: dict = field(default_factory=dict)
     constraints: dict = field(default_factory=dict)
@@ -624,7 +708,7 @@ class Characterised:
                     ]
         return liberty.Cell(
             self.cell, area(self.cell), function=FUNCTIONS[self.cell], inputs=pipeline.CELLS[self.cell].inputs,
-            capacitance=self.capacitance, slews=SLEWS, loads=self.loads,
+            capacitance=self.capacitance, max_capacitance=self.max_capacitance, slews=SLEWS, loads=self.loads,
             pck_slews=CONSTRAINT_PCK_SLEWS, data_slews=CONSTRAINT_DATA_SLEWS,
             delay=delay, transition=transition, constraint=constraint,
         )
@@ -638,12 +722,12 @@ def pck_capacitance(cell, runs_of_load, vdd):
     return max(abs(value) / vdd for run in equal for value in run.pck_charge)
 
 
-def characterise(cell, corner, runner, pool, netlist):
+def characterise(cell, corner, runner, pool, netlist, capacitances):
+    """The cell at the corner, given the input rail capacitances of it and of its fanouts."""
     result = Characterised(cell, corner)
-    deck, windows = capacitance_deck(cell, corner, netlist)
-    result.capacitance = input_capacitance(cell, deck, runner.run(deck, "capacitance"), windows, corner.vdd)
-    largest = max(result.capacitance.values())
-    result.loads = tuple(round((fanout * largest + WIRE) * 1e17) / 1e17 for fanout in FANOUTS)
+    result.capacitance = dict(capacitances[cell])
+    result.max_capacitance = max_capacitance(cell, corner.name, capacitances)
+    result.loads = load_index(result.capacitance, result.max_capacitance)
 
     def delays(slew, load):
         deck, windows = delay_deck(cell, corner, netlist, slew, load)
@@ -715,21 +799,23 @@ def report(libraries):
             lines += [title, "~" * len(title), ""]
             capacitances = ", ".join(f"{name} {float(pins[name].attributes['capacitance']) * 1000:.2f}"
                                      for name in ["PCK", *[rail for pin in pipeline.CELLS[cell].inputs for rail in (pin, f"{pin}_b")]])
-            lines.append(f"Pin capacitances in fF: {capacitances}. Loads from {loads[0] * 1000:.2f} fF to {loads[-1] * 1000:.2f} fF.")
+            limits = ", ".join(f"{name} {float(pins[name].attributes['max_capacitance']) * 1000:.2f}" for name in ("Y", "Y_b"))
+            lines.append(f"Pin capacitances in fF: {capacitances}. max_capacitance in fF: {limits}. "
+                         f"Loads from {loads[0] * 1000:.2f} fF to {loads[-1] * 1000:.2f} fF.")
             lines.append("")
             header = ["figure (ps)", f"PCK slew {slews[0] * 1000:.0f} ps", f"PCK slew {slews[-1] * 1000:.0f} ps"]
             rows = [
                 ["PCK to Y rise, one fanout", *arc(("Y", "rising_edge", "cell_rise"), 0)],
-                ["PCK to Y rise, four fanouts", *arc(("Y", "rising_edge", "cell_rise"), -1)],
-                ["PCK to Y fall (clear), four fanouts", *arc(("Y", "clear", "cell_fall"), -1)],
-                ["PCK to Y_b rise, four fanouts", *arc(("Y_b", "combinational", "cell_rise"), -1)],
-                ["PCK to Y_b fall, four fanouts", *arc(("Y_b", "combinational", "cell_fall"), -1)],
+                ["PCK to Y rise, largest load", *arc(("Y", "rising_edge", "cell_rise"), -1)],
+                ["PCK to Y fall (clear), largest load", *arc(("Y", "clear", "cell_fall"), -1)],
+                ["PCK to Y_b rise, largest load", *arc(("Y_b", "combinational", "cell_rise"), -1)],
+                ["PCK to Y_b fall, largest load", *arc(("Y_b", "combinational", "cell_fall"), -1)],
             ]
             slew_rows = {}
             for pin_group in pins.values():
                 for timing in pin_group.find("timing"):
                     if timing.attributes.get("timing_type") == "rising_edge":
-                        slew_rows["Y rise slew, four fanouts"] = liberty.table(timing.one("rise_transition"))
+                        slew_rows["Y rise slew, largest load"] = liberty.table(timing.one("rise_transition"))
             for name, table in slew_rows.items():
                 rows.append([name, ps(table[0][-1]), ps(table[-1][-1])])
             for pin in pipeline.CELLS[cell].inputs:
@@ -778,24 +864,39 @@ def main(argv=None):
             return 2
         chosen = {name: chosen[name] for name in args.corner}
     cells = args.cell or sorted(FUNCTIONS, key=lambda name: -len(vectors(name)))
-    missing = [str(EXTRACTED / f"{cell}.spice") for cell in cells if not (EXTRACTED / f"{cell}.spice").is_file()]
+    measured = sorted(set(cells) | {fanout for cell in cells for name in chosen for fanout, _ in fanouts(cell, name)})
+    missing = [str(EXTRACTED / f"{cell}.spice") for cell in measured if not (EXTRACTED / f"{cell}.spice").is_file()]
     if missing:
         print(f"error: no extracted netlist {', '.join(missing)}; run make extracted", file=sys.stderr)
         return 2
 
-    runner = Runner(max(1, args.jobs))
-    # Every cell's searches wait on ngspice slots, so the pool holds enough threads for all of them.
-    with ThreadPoolExecutor(max_workers=len(cells) * len(chosen) * 16) as pool:
-        jobs = {(cell, name): pool.submit(characterise, cell, corner, runner, pool, EXTRACTED / f"{cell}.spice")
-                for cell in cells for name, corner in chosen.items()}
+    def gather(jobs):
         results, failed = {}, []
         for key, job in jobs.items():
             try:
                 results[key] = job.result()
             except (runs.RunError, MeasureError, ValueError) as error:
                 failed.append(f"{key[0]} at {key[1]}: {error}")
-    for line in failed:
-        print(f"error: {line}", file=sys.stderr)
+        for line in failed:
+            print(f"error: {line}", file=sys.stderr)
+        return results, failed
+
+    runner = Runner(max(1, args.jobs))
+    # Every cell's searches wait on ngspice slots, so the pool holds enough threads for all of them.
+    with ThreadPoolExecutor(max_workers=len(cells) * len(chosen) * 16) as pool:
+
+        # Input capacitances come first, because max_capacitance and the loads need the fanouts' too.
+        jobs = {(cell, name): pool.submit(measure_capacitance, cell, corner, runner, EXTRACTED / f"{cell}.spice")
+                for cell in measured for name, corner in chosen.items()}
+        found, failed = gather(jobs)
+        if failed:
+            return 1
+        capacitances = {name: {cell: found[cell, name] for cell in measured} for name in chosen}
+
+        jobs = {(cell, name): pool.submit(characterise, cell, corner, runner, pool, EXTRACTED / f"{cell}.spice",
+                                          capacitances[name])
+                for cell in cells for name, corner in chosen.items()}
+        results, failed = gather(jobs)
     if failed:
         return 1
 
@@ -808,7 +909,8 @@ def main(argv=None):
     else:
         for (cell, name), result in results.items():
             print(f"{cell} at {name}: loads {[f'{load * 1e15:.2f}' for load in result.loads]} fF, "
-                  f"capacitance {({pin: round(value * 1e15, 3) for pin, value in result.capacitance.items()})} fF")
+                  f"capacitance {({pin: round(value * 1e15, 3) for pin, value in result.capacitance.items()})} fF, "
+                  f"max_capacitance {({pin: round(value * 1e15, 3) for pin, value in result.max_capacitance.items()})} fF")
             print(f"  {result.constraints}")
     print(f"characterised {len(cells)} cells at {', '.join(chosen)} in {time.monotonic() - started:.0f} s "
           f"with {args.jobs} ngspice runs at a time")

@@ -34,6 +34,9 @@ class Cell:
     function: str | None = None
     inputs: tuple = ()
     capacitance: dict = field(default_factory=dict)
+
+    # output to the largest load that the pipeline bench proves
+    max_capacitance: dict = field(default_factory=dict)
     slews: tuple = ()
     loads: tuple = ()
     pck_slews: tuple = ()
@@ -85,6 +88,7 @@ def cell_text(cell):
     lines += [
         "    pin (Y) {",
         "      direction : output;",
+        f"      max_capacitance : {number(cell.max_capacitance['Y'] * pf, 5)};",
         '      function : "IQ";',
         "      timing () {",
         '        related_pin : "PCK";',
@@ -102,6 +106,7 @@ def cell_text(cell):
         "    }",
         "    pin (Y_b) {",
         "      direction : output;",
+        f"      max_capacitance : {number(cell.max_capacitance['Y_b'] * pf, 5)};",
         '      function : "IQN & PCK";',
         "      timing () {",
         '        related_pin : "PCK";',
