@@ -9,6 +9,7 @@ CELLS := pfal_tap pfal_fill pfal_buf pfal_xor2 pfal_maj3 dcdb_xor2 herecov_stack
 BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 ROW_CELLS := $(filter-out herecov_stack,$(CELLS))
+RAILS_INPUTS := $(BLOCK)/6_final.def $(BLOCK)/6_final.spef lib/herecov_tt.lib lib/herecov_ss.lib
 
 # ngspice runs at a time in the characterisation. Count the cores with getconf, because nproc
 # answers OMP_NUM_THREADS, which signoff sets to 1 for the builds of its planted faults.
@@ -34,7 +35,8 @@ cells: venv
 	$(call STEP,$(PYTHON) -m herecov.cells.build --gds build/gds --lef build/lef $(CELLS))
 
 # Place and route the block on the committed LEF views, check its taps from the DEF before DRC,
-# and stream it to GDS with the drawn cells.
+# stream it to GDS with the drawn cells, extract its wiring and check every output rail against
+# its driver's max_capacitance.
 block: cells
 	$(call STEP,mkdir -p $(BLOCK) \
 	  && $(PYTHON) -m block.netlist $(BLOCK)/herecov_block.v \
@@ -43,12 +45,18 @@ block: cells
 	       || { tail -40 $(BLOCK)/flow.log; false; }; } \
 	  && $(PYTHON) -m block.taps $(BLOCK)/6_final.def lef/herecov_site.lef $(ROW_CELLS:%=lef/%.lef) \
 	  && $(PYTHON) -m block.stream $(BLOCK)/6_final.def $(BLOCK)/6_final.gds \
-	       --lef $(TECH_LEF) lef/herecov_site.lef $(ROW_CELLS:%=lef/%.lef) --cells $(ROW_CELLS:%=build/gds/%.gds))
+	       --lef $(TECH_LEF) lef/herecov_site.lef $(ROW_CELLS:%=lef/%.lef) --cells $(ROW_CELLS:%=build/gds/%.gds) \
+	  && { BLOCK_ODB=$(BLOCK)/6_final.odb BLOCK_SPEF=$(BLOCK)/6_final.spef \
+	       openroad -exit -no_init block/parasitics.tcl > $(BLOCK)/parasitics.log 2>&1 \
+	       || { tail -20 $(BLOCK)/parasitics.log; false; }; } \
+	  && $(PYTHON) -m block.rails $(RAILS_INPUTS) --pending signoff/pending)
 
-# Write the block's figures into doc/block_figures.rst from the last `make block`.
+# Write the block's figures into doc/block_figures.rst and its rails into doc/block_rails.rst from
+# the last `make block`.
 block-report:
 	$(PYTHON) -m block.report $(BLOCK)/flow.log $(BLOCK)/6_final.def lef/herecov_site.lef \
 	  $(ROW_CELLS:%=lef/%.lef) --write doc/block_figures.rst
+	$(PYTHON) -m block.rails $(RAILS_INPUTS) --pending signoff/pending --write doc/block_rails.rst
 
 # Copy the LEF views that `make cells` wrote over the committed ones.
 lef: cells

@@ -151,6 +151,11 @@ place_pins -hor_layers Metal3 -ver_layers Metal4 -exclude top:* -exclude bottom:
 step "place"
 global_placement -skip_initial_place -density $utilisation
 detailed_placement
+
+# Place the pins again, now next to the cells that drive or take them. This shortens the
+# rails that end at a port, which count against their driver's max_capacitance.
+place_pins -hor_layers Metal3 -ver_layers Metal4 -exclude top:* -exclude bottom:*
+
 filler_placement pfal_fill
 check_placement -verbose
 

@@ -28,7 +28,7 @@ Floorplan
 
 ``block/flow.tcl`` makes eight rows, two for each phase, with PCK1 at the bottom. initialize_floorplan alternates its rows, so the flow replaces them with rows in R0, and it fails if a row or a cell stands upside down. The PCK rail and n-well of one row then face the VSS rail of the next, as the row template expects. Each phase has a voltage domain over its two rows, and every instance goes into its phase's group. The core is as wide as the busiest phase needs at a utilisation of 0.5, with 4.80 um on each side and 4.20 um above and below.
 
-tapcell puts pfal_tap at both ends of every row and, in rows longer than 36 um, one every 36 um in alternate rows. Global and detailed placement then fill each region, filler_placement closes every gap with pfal_fill, and the flow connects each tap and filler to the PCK net of its row. ``block/taps.py`` reads the placed DEF before DRC and fails when any device lies more than 20 um from a tap of its own row (LU.a and LU.b).
+tapcell puts pfal_tap at both ends of every row and, in rows longer than 36 um, one every 36 um in alternate rows. Global and detailed placement then fill each region. The flow places the signal pins a second time, now next to the cells they serve, which takes about a fifth off the signal wire and shortens the rails that end at a port. filler_placement then closes every gap with pfal_fill, and the flow connects each tap and filler to the PCK net of its row. ``block/taps.py`` reads the placed DEF before DRC and fails when any device lies more than 20 um from a tap of its own row (LU.a and LU.b).
 
 Power straps
 ------------
@@ -56,6 +56,17 @@ Routing
 
 Signal routing runs on Metal2 to Metal5 with the kit's pitches, on tracks at x = 0.24 um + k 0.48 um and y = 0.21 um + k 0.42 um from the die origin, which are the template's pin tracks. The global router plans the nets and the detailed router draws them with a fixed seed on every core of the machine. The flow fails if the detailed router leaves a violation. The signal pins stand on Metal3 on the left and right edges, clear of the straps. The flow writes the DEF, the database and the netlist with power pins, and ``block/stream.py`` streams the DEF to GDS with KLayout, taking every cell from its own GDS.
 
+Rail capacitance
+----------------
+
+Each output pin of a logic cell drives its own net, one rail of a dual-rail pair, and the pipeline bench proves an output only up to the max_capacitance that the Liberty views give it (``doc/characterisation.rst``). So after routing, ``block/parasitics.tcl`` has OpenROAD read the routed database, extract its wiring with OpenRCX and the rules that the ORFS ihp-sg13g2 platform names as its RCX_RULES, and write ``build/block/6_final.spef``. We use extract_parasitics rather than estimate_parasitics -global_routing, which this OpenROAD also runs on our database, because OpenRCX extracts the wires that the detailed router drew, with the coupling to their actual neighbours, while the estimate takes the global router's guides and one capacitance per um for each layer.
+
+``block/rails.py`` then takes the connections from the DEF, the wire from the SPEF and the pins from ``lib/herecov_tt.lib`` and ``lib/herecov_ss.lib``. At each corner a rail carries its total wire capacitance, coupling included, plus the input capacitance of every cell pin on it. A block port adds nothing, since what lies beyond the block is not known here. The rail fails when this sum exceeds its driver's max_capacitance at either corner, and a rail exactly at its limit passes. The check also fails when it cannot read what it needs, for instance a missing file, an unparsed line, a net with no section in the SPEF, a SPEF whose connections differ from the DEF's, or a cell, pin, capacitance or max_capacitance missing from a Liberty file.
+
+``make block`` runs the check with ``signoff/pending``. A rail over its limit that stands there as herecov-brief:rail:NET is printed as open. One that does not fails the target, which prints the row it would need, and so does a row whose rail is within its limit.
+
+The wire capacitance agrees with the routed length. For chain_4_Y_b the DEF gives 26.46 um on Metal4, 7.47 um on Metal3 and 1.89 um on Metal2. With the platform's 0.166, 0.183 and 0.169 fF per um from its setRC.tcl that comes to 6.09 fF, against 6.55 fF from OpenRCX. The technology LEF's area and edge capacitance give 3.29 fF, about half, since they leave out the neighbours. ``tests/test_block_rails.py`` makes the same comparison over all rails of every build and asks for a ratio between 0.7 and 1.4.
+
 Checks
 ------
 
@@ -70,6 +81,12 @@ check                             what it shows
                                   phases and a fixed data pattern, checked in every hold quarter
 ``tests/test_block_report.py``    the table below against a fresh run, with its wire lengths
                                   summed again from the DEF and its utilisation from the netlist
+``block/rails.py``                every output rail's capacitance at tt and ss against its
+                                  driver's max_capacitance
+``tests/test_block_rails.py``     that check, with rails just past and just under their
+                                  limit, rails and corners in both orders, and missing or
+                                  garbled inputs. The rail table below against a fresh run,
+                                  and the wire over all rails against the routed length
 ================================  ==========================================================
 
 The Icarus test also applies ``tests/faults/block_wrong_phase.patch`` to a copy of the routed netlist. The patch moves chain_5 from PCK1 to PCK2, and the test must then fail.
@@ -77,9 +94,15 @@ The Icarus test also applies ``tests/faults/block_wrong_phase.patch`` to a copy 
 Results
 -------
 
-The table comes from ``make block`` followed by ``make block-report`` on an 8-core machine. The step times are those of that run. The Metal2 capacity is the global router's own count of its Metal2 resources, which we have not counted again by hand.
+The tables come from ``make block``, held to two cores of an 8-core machine by taskset, followed by ``make block-report``. The step times are those of that run. The Metal2 capacity is the global router's own count of its Metal2 resources, which we have not counted again by hand.
 
 .. include:: block_figures.rst
+
+The rail table holds every rail over its limit and the five largest within it. A share is the larger of a rail's totals over its limits at tt and ss.
+
+.. include:: block_rails.rst
+
+Ten of the rails over their limit belong to chain_2 and chain_4 to chain_7. Each of these pfal_bufs drives the next chain stage and one input of a gate, and that input is a heavy one, B of pfal_xor2 or dcdb_xor2 or A or B of pfal_maj3, which take between 3.3 fF and 4.2 fF. With the next stage's 1 fF, the two pins alone come within 0.6 fF of a pfal_buf's max_capacitance at tt or pass it. That leaves room for about 3 um of wire, while the driver and its sinks always sit in the rows of neighbouring phases. No placement we tried, including improve_placement and optimize_mirroring after detailed placement, brought any of these rails under its limit. They need a netlist in which such an input hangs on a rail of its own, on a very short wire or behind a driver with a larger limit, or cells with lighter second inputs. The other three, chain_3_Y, DCDB2 and DCDB2_b, also carry two fanouts and pass the limit by their wire. Placing the pins again took CHAIN, chain_1_Y and both rails of dcdb_1 under their limit. dcdb_1's rails stay within it only because the judged drivers give dcdb_xor2 the limit of its own B. ``signoff/pending`` lists the thirteen rails.
 
 Not built yet
 -------------

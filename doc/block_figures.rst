@@ -13,18 +13,18 @@ taps                                            16
 fillers                                         135
 taps inserted by tapcell                        0 and 16 endcaps
 largest device-to-tap distance                  8.64 um (ROW_6)
-wire on Metal2                                  65 um
-wire on Metal3                                  293 um
-wire on Metal4                                  235 um
+wire on Metal2                                  35 um
+wire on Metal3                                  259 um
+wire on Metal4                                  173 um
 wire on Metal5                                  0 um
-vias                                            188
+vias                                            173
 Metal2 global-route capacity with the VDC rail  87
 read step                                       0.0 s
 floorplan step                                  0.0 s
 power step                                      0.0 s
 taps step                                       0.0 s
 pins step                                       0.0 s
-place step                                      0.2 s
-route step                                      7.2 s
-write step                                      0.1 s
+place step                                      0.4 s
+route step                                      6.4 s
+write step                                      0.0 s
 ==============================================  ====================
