@@ -154,7 +154,7 @@ The checks of our own
 ================================  ===========================================================================
 test file                         what it checks
 ================================  ===========================================================================
-``tests/test_characterise.py``    Crossings, delays and slews of synthetic ramps just past and just short of each threshold, on both edges. The constraint rule just either side of half way and of the settled level. The bisection to within its step for boundaries of both signs, and its failures. The slowest run and the largest constraint and capacitance in both orders. A garbled and a short data file. Two hand-written decks, which use none of the characteriser's code, check the committed tt file. pfal_buf's PCK to Y rise must agree within 2%, and the setup of A rising must lie between the last working and the first failing point of a sweep in steps of 0.5 ps, with 1 ps to spare on the safe side. A third deck gives the residue figures above. Every output's max_capacitance in both committed files against the rule, and the last load against it, with a pin capacitance that is garbled, not a number or missing.
+``tests/test_characterise.py``    Crossings, delays and slews of synthetic ramps just past and just short of each threshold, on both edges. The constraint rule just either side of half way and of the settled level. The bisection to within its step for boundaries of both signs, and its failures. The slowest run and the largest constraint and capacitance in both orders. A garbled and a short data file. Two hand-written decks, which use none of the characteriser's code, check the committed tt file. pfal_buf's PCK to Y rise must agree within 2%, and the setup of A rising must lie between the last working and the first failing point of a sweep in steps of 0.5 ps, with 1 ps to spare on the safe side. A third deck gives the residue figures above. The limit from the larger fanout in both orders, every output's max_capacitance in both committed files against the rule and the last load against it, and a pin capacitance that is garbled, not a number or missing.
 ``tests/test_verilog_timing.py``  the shared range of two corners in both orders, corners that share nothing, a missing arc, the rewriting of a model, and that the committed models carry the committed numbers.
 ``tests/test_gate_models.py``     x for a change just inside the setup window and the hold window, and the value for one just outside, for every logic cell.
 ``tests/test_generators.py``      PCK as an input in the LEF view of every logic cell and as INOUT in the tap and the filler.
