@@ -37,11 +37,6 @@ def test_schematic_takes_every_width():
                       "MA": "0.50u", "MAB": "0.50u", "MF1": "0.50u", "MF2": "0.50u", "MFB1": "0.50u", "MFB2": "0.50u"}
 
 
-@pytest.mark.parametrize("value, text", [(0.3, "0.30u"), (1.24, "1.24u"), (0.305, "0.305u"), (2.0, "2.00u")])
-def test_widths_keep_two_decimals(value, text):
-    assert study.microns(value) == text
-
-
 def committed_lines():
     return (ROOT / "cells" / "dcdb_xor2.cdl").read_text().splitlines()
 
@@ -408,7 +403,7 @@ def test_drawn_size_extracts_as_the_library_and_one_point_reruns(ngspice, tmp_pa
     library = ROOT / "build" / "extracted" / "dcdb_xor2.spice"
     assert library.is_file(), f"no extracted netlist {library}; make extracted writes it"
     assert netlist.read_text() == library.read_text()
-    point = pipeline.Point(study.CELL, "tt", study.BASE_FREQUENCY, vdc=0.25, mode="chain")
+    point = pipeline.Point(study.CELL, "tt", study.BASE_FREQUENCY, vdc=0.25, mode="chain", wire=study.WIRE)
     row = study.run(DRAWN, netlist, point)
     assert row.error is None
     highest_low, lowest_high, word = study.read_levels(study.TABLE)[(DRAWN.label, "tt", "chain", 0.25)]

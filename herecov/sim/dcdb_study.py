@@ -3,7 +3,6 @@
 import argparse
 import json
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
@@ -12,21 +11,19 @@ from pathlib import Path
 
 import numpy as np
 
-from herecov.cells import build as cell_build
-from herecov.sim import pipeline, runs
+from herecov.sim import pipeline, runs, variant
 from herecov.sim.sizing import rst_table, table_cells, table_columns
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "dcdb_study"
 SCHEMATIC = ROOT / "cells" / "dcdb_xor2.cdl"
 CONFIG = ROOT / "signoff" / "herecov.toml"
-LIMITS = ROOT / "signoff" / "herecov.limits.toml"
+LIMITS = variant.LIMITS
 TABLE = ROOT / "doc" / "dcdb_study_table.rst"
 COMMAND = "python -m herecov.sim.dcdb_study"
 
 CELL = "dcdb_xor2"
 WORKERS = 4
-EXTRACT_TIMEOUT = 600
 
 CORNERS = pipeline.CORNERS
 MODES = ("chain", "gate")
@@ -40,8 +37,8 @@ WIRE = 1e-15
 HIGHER_FREQUENCIES = (150e6, 200e6)
 
 
-class StudyError(Exception):
-    """A size that could not be built or extracted, or a result that cannot be judged."""
+# A size that could not be built or extracted, or a result that cannot be judged
+StudyError = variant.VariantError
 
 
 @dataclass(frozen=True)
@@ -89,132 +86,27 @@ def device_widths(size):
     return {device: kinds[kind] for device, kind in DEVICE_WIDTHS.items()}
 
 
-def microns(value):
-    """A width as the schematic writes it, with at least two decimals."""
-    text = f"{value:.3f}".rstrip("0")
-    return (text if len(text.split(".")[1]) >= 2 else f"{value:.2f}") + "u"
-
-
 def schematic(size, template=SCHEMATIC):
-    """cells/dcdb_xor2.cdl with the widths of the size. Every device must be known and appear once."""
-    wanted = device_widths(size)
-    seen = set()
-    lines = []
-    for number, line in enumerate(Path(template).read_text().splitlines(), start=1):
-        if line[:1].upper() == "M":
-            device = line.split()[0]
-            if device not in wanted:
-                raise StudyError(f"{Path(template).name} line {number}: the study has no width for {device}")
-            if device in seen:
-                raise StudyError(f"{Path(template).name} line {number}: {device} appears twice")
-            line, count = re.subn(r"\bw=\S+", f"w={microns(wanted[device])}", line)
-            if count != 1:
-                raise StudyError(f"{Path(template).name} line {number}: {device} has no single w=")
-            seen.add(device)
-        lines.append(line)
-    missing = sorted(set(wanted) - seen)
-    if missing:
-        raise StudyError(f"{Path(template).name} has no {', '.join(missing)}")
-    return "\n".join(lines) + "\n"
-
-
-# configuration of a size
-
-def project_path(path):
-    """A path as signoff reads it, relative to the project's root where it lies inside it."""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
-def toml_value(value):
-    if isinstance(value, str):
-        return json.dumps(value)
-    if isinstance(value, list):
-        return "[" + ", ".join(map(toml_value, value)) + "]"
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    raise StudyError(f"cannot write {value!r} into a configuration")
+    """cells/dcdb_xor2.cdl with the widths of the size."""
+    return variant.schematic(device_widths(size), template)
 
 
 def configuration(size, folder, config=CONFIG):
-    """A signoff configuration that extracts the size's layout against its schematic.
-
-    It takes the tap, the bias, the joined ports and the cell's own extraction settings from the
-    library's configuration, so that the variant is matched as the real cell is.
-    """
-    real = tomllib.loads(Path(config).read_text())
-    library = real["library"]
-    cells = [entry for entry in real.get("cell", []) if entry.get("name") == CELL]
-    if len(cells) != 1:
-        raise StudyError(f"{Path(config).name} has {len(cells)} entries for {CELL}, expected one")
-    folder = project_path(folder)
-    lines = [
-        f"include = {toml_value(project_path(LIMITS))}",
-        "",
-        "[library]",
-        f"cells = {toml_value([library['tap'], CELL])}",
-        f"layout = {toml_value(f'{folder}/{{cell}}.gds')}",
-        f"schematic = {toml_value(library['schematic'])}",
-        *[f"{key} = {toml_value(library[key])}" for key in ("tap", "bias", "joined") if key in library],
-        "",
-        "[[cell]]",
-        f"name = {toml_value(CELL)}",
-        f"schematic = {toml_value(f'{folder}/{CELL}.cdl')}",
-        *[f"{key} = {toml_value(cells[0][key])}" for key in ("parasitics", "joined") if key in cells[0]],
-        "",
-    ]
-    return "\n".join(lines)
-
-
-DEVICE = re.compile(r"^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\s.*\bw=([\d.]+)u", re.M)
+    """A signoff configuration that extracts the size's layout against its schematic."""
+    return variant.configuration(CELL, folder, config)
 
 
 def check_netlist(netlist, size):
-    """The extracted netlist must hold the size's devices: two fingers of MD, the rest one each."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise StudyError(f"no extracted netlist {netlist}")
-    text = netlist.read_text()
-    devices = DEVICE.findall(text)
-    if len(devices) != len(re.findall(r"^X", text, flags=re.M)):
-        raise StudyError(f"{netlist} holds a device that is no sg13_lv_nmos or sg13_lv_pmos with a width")
-    found = sorted((model, round(float(width), 3)) for model, width in devices)
-    expected = sorted(
-        [("sg13_lv_pmos", size.pmos_width)] * 2
-        + [("sg13_lv_nmos", size.tree_width)] * 6
-        + [("sg13_lv_nmos", size.nmos_width)] * 2
-        + [("sg13_lv_nmos", size.foot_width)] * 2
-    )
-    if found != [(model, round(width, 3)) for model, width in expected]:
-        raise StudyError(f"{netlist} holds {found}, not the devices of {size.label}")
+    """The extracted netlist must hold the size's devices, with both fingers of MD summed."""
+    variant.check_netlist(netlist, schematic(size), CELL, size.label)
 
 
 def prepare(size):
     """Draw the size, write its schematic and configuration, extract it, and return its netlist."""
     folder = BUILD / size.name
     folder.mkdir(parents=True, exist_ok=True)
-    library = tomllib.loads(CONFIG.read_text())["library"]
-    if cell_build.main(["--gds", str(folder), "--lef", str(folder / "lef"), library["tap"], size.request()]):
-        raise StudyError(f"the generator refused {size.request()}")
-    (folder / f"{CELL}.cdl").write_text(schematic(size))
-    config = folder / "dcdb_study.toml"
-    config.write_text(configuration(size, folder))
-
-    extracted = folder / "extracted"
-    command = ["signoff", "extract", project_path(config), CELL, "-j", "1",
-               "--to", project_path(extracted), "--out", project_path(folder / "signoff")]
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=EXTRACT_TIMEOUT)
-    except FileNotFoundError:
-        raise StudyError("signoff is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"signoff extract of {size.name} took over {EXTRACT_TIMEOUT} s") from None
-    (folder / "extract.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise StudyError(f"signoff extract of {size.name} failed: {(done.stdout + done.stderr).strip()}")
-    netlist = extracted / f"{CELL}.spice"
-    check_netlist(netlist, size)
-    return netlist
+    variant.draw(size.request(), folder, CONFIG)
+    return variant.extract(CELL, folder, schematic(size), size.label, CONFIG)
 
 
 # runs
