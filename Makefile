@@ -14,7 +14,7 @@ ROW_CELLS := $(filter-out herecov_stack,$(CELLS))
 # answers OMP_NUM_THREADS, which signoff sets to 1 for the builds of its planted faults.
 JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 
-.PHONY: all venv cells lef extracted kpex lib lib-views bench energy energy-table kit-comparison chains static-reference block block-report test pytest signoff nwell sizing swing dcdb-study clean
+.PHONY: all venv cells lef extracted kpex lib lib-views bench energy energy-table kit-comparison chains static-reference block block-report test pytest signoff nwell sizing cell-sizing swing dcdb-study clean
 
 all: cells lib block
 
@@ -122,6 +122,13 @@ nwell: extracted
 
 sizing: venv
 	$(PYTHON) -m herecov.sim.sizing
+
+# Tree and latch widths of the PFAL cells on sizes that the sweep draws and extracts itself, with
+# the library's drivers from `make extracted`. CELL_SIZING=--uniform leaves out the tapered trees,
+# whose first_width only the tree drawer takes.
+cell-sizing: extracted
+	$(call STEP,$(PYTHON) -m herecov.sim.cell_sizing sweep $(CELL_SIZING) \
+	  && $(PYTHON) -m herecov.sim.cell_sizing table)
 
 swing: extracted
 	$(PYTHON) -m herecov.sim.swing dcdb_xor2

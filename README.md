@@ -31,6 +31,7 @@ The other targets rerun one study or rewrite one view or page.
 | `make lib-views` | copies both over the committed ones |
 | `make block`, `make block-report` | place and route the test block of `doc/block.rst` on the committed LEF views, and write its figures into that page |
 | `make sizing` | the transistor sizing study of `doc/sizing.rst` |
+| `make cell-sizing` | the energy sizing of the PFAL cells on extracted sizes in `doc/sizing.rst`, about 40 minutes on four workers |
 | `make swing` | the DCDB swing report of `doc/dcdb_xor2_swing.rst` |
 | `make bench` | the operating range of `doc/operating_range.rst` in the four-phase pipeline bench, about 6 minutes on 8 cores |
 | `make dcdb-study` | the study of dcdb_xor2's sizes and VDC in `doc/dcdb_study.rst` |
