@@ -76,6 +76,11 @@ def test_request_names_first_width_only_for_a_tapered_tree():
         "pfal_xor2:tree_width=0.4,nmos_width=0.3,pmos_width=0.5"
 
 
+def test_wider_sizes_are_apart_from_the_list():
+    for cell in sizing.CELLS:
+        assert not set(sizing.WIDER[cell]) & set(sizing.SIZES[cell])
+
+
 def test_uniform_filter_leaves_out_every_tapered_size():
     chosen = sizing.chosen_sizes(uniform_only=True)
     assert chosen and not any(size.tapered for size in chosen)

@@ -425,13 +425,13 @@ def read_records(records):
         need(all(result.size != size for result in results), f"{size.cell} {size.label} appears twice")
         result = Result(size, bool(record["wider"]), text_or_none(record["error"], f"{where} error"))
         need(isinstance(record["energy"], list) and isinstance(record["runs"], list), f"{where} is garbled")
-        for number_, entry in enumerate(record["energy"], start=1):
-            figure = read_energy(entry, f"{size.cell} {size.label} energy {number_}")
+        for position, entry in enumerate(record["energy"], start=1):
+            figure = read_energy(entry, f"{size.cell} {size.label} energy {position}")
             need(figure.wire not in result.energies, f"{size.cell} {size.label} has two energies at "
                                                      f"{figure.wire * 1e15:g} fF")
             result.energies[figure.wire] = figure
-        runs = [read_run(entry, f"{size.cell} {size.label} run {number_}")
-                for number_, entry in enumerate(record["runs"], start=1)]
+        runs = [read_run(entry, f"{size.cell} {size.label} run {position}")
+                for position, entry in enumerate(record["runs"], start=1)]
         if result.error is None:
             for corner in CORNERS:
                 for mode in MODES:
@@ -684,7 +684,8 @@ def grid_table(results, cells, path=ENERGY_TABLE):
         difference = (today.net - grid) / grid
         need(abs(difference) <= GRID_AGREEMENT, f"today's {cell} takes {femtojoules(today.net)} fJ in the sweep and "
                                                 f"{femtojoules(grid)} fJ in the energy grid, {difference:+.1%} apart")
-        rows.append([cell, today.size.label, femtojoules(today.net), femtojoules(grid), f"{difference:+.1%}"])
+        rows.append([cell, today.size.label, femtojoules(today.net), femtojoules(grid),
+                     f"{round(difference, 3) + 0.0:+.1%}"])
     return rst_table(["cell", "today's size (um)", "sweep (fJ)", "energy grid (fJ)", "difference"], rows)
 
 
