@@ -1,8 +1,147 @@
-pfal_buf sizing
-===============
+Transistor sizing
+=================
+
+This page holds two studies. The first sizes the trees and latches of every PFAL cell for the least
+energy that keeps the cell's stated frequency, on the netlists that ``signoff extract`` writes. The
+second is the earlier schematic study of pfal_buf, which chose the widths the library was first
+drawn with.
+
+Energy sizing of the PFAL cells
+-------------------------------
+
+The rule
+~~~~~~~~
+
+A PFAL cell's trees set most of its energy and its speed (architecture, section 1.5). Each PFAL cell
+therefore takes the size of least net energy per evaluation that loses no data at its stated
+frequency, at tt and at ss, as a gate and as a six-stage chain, with the stated wire load of 4 fF
+on every output rail (architecture, section 5). The stated frequency is 500 MHz for pfal_buf and
+200 MHz for pfal_xor2 and pfal_maj3, and no size may lower it. Where today's size cannot keep it at
+4 fF, the cell gets wider. dcdb_xor2 is not sized this way and keeps its 1.05 um trees.
+
+The sizes
+~~~~~~~~~
+
+A size gives the width of the tree, the latch NMOS and the latch PMOS. A tapered tree also gives
+the width of its level at PCK, which the generators take as ``first_width``. These are the devices
+of each level in ``cells/``:
+
+=========  ======================================  ====================
+cell       level at PCK                            rest of the tree
+=========  ======================================  ====================
+pfal_buf   MF, MFB                                 none
+pfal_xor2  MA, MAB                                 MF1, MF2, MFB1, MFB2
+pfal_maj3  MF1, MF2, MF4, MFB1, MFB2, MFB4         MF3, MF5, MFB3, MFB5
+=========  ======================================  ====================
+
+The sweep takes the sizes below, listed in ``SIZES`` of ``herecov/sim/cell_sizing.py``. Every
+tree runs from the least contacted width of 0.30 um up to today's, and each tapered pair is given
+as the level at PCK and then the rest of the tree.
+
+=========  ===================================  =================================================  ====================================
+cell       uniform trees (um)                   latch NMOS / PMOS (um)                             tapered trees (um)
+=========  ===================================  =================================================  ====================================
+pfal_buf   0.30, 0.40, 0.50                     0.30 / 0.50 and 0.30 / 0.30, and 0.40 / 0.50        none
+                                                with the 0.50 tree
+pfal_xor2  0.30, 0.40, 0.50, 0.70, 0.90, 1.05   0.30 / 0.50, and 0.30 / 0.30 with the 0.50 and     0.70 and 0.40, 0.50 and 0.30,
+                                                0.70 trees, and 0.40 / 0.50 with the 0.50 tree      0.40 and 0.70, 0.30 and 0.50
+pfal_maj3  0.30, 0.40, 0.50, 0.70, 0.90, 1.15   0.30 / 0.30, and 0.30 / 0.50 with the 0.50 and     the same four pairs
+                                                0.70 trees, and 0.40 / 0.30 with the 0.50 tree
+=========  ===================================  =================================================  ====================================
+
+The tapered trees run with the latch of today's cell, 0.30 / 0.50 um in pfal_xor2 and
+0.30 / 0.30 um in pfal_maj3. The wider sizes in ``WIDER`` run only for a cell of which no listed
+size keeps its stated frequency, and the choice table marks a pick among them. For pfal_buf they are latch PMOS of 0.80 um with trees of 0.30 to 0.70 um, 1.00 um with
+trees of 0.40 and 0.50 um, and trees of 0.60, 0.70 and 0.86 um with the 0.50 um PMOS, where
+0.86 um is the widest the template band allows. For pfal_xor2 they are trees of 1.095 um, the
+widest its band allows, and a 0.80 um latch PMOS with today's trees. pfal_maj3 has none, since its
+trees already take the widest that its leg pad allows and a wider latch PMOS lost its logic check
+at ss.
+
+The cell's generator draws each size, and the sweep writes the cell's schematic from ``cells/``
+with the same widths. ``signoff extract`` then matches the two and extracts the size with the
+settings of the library's configuration for that cell. The sweep also checks that the netlist holds
+the schematic's devices between the same ports at the same widths, with parallel fingers summed
+and the wire resistance of pfal_maj3 read through.
+
+The runs
+~~~~~~~~
+
+Every size runs in the two benches of the library, with the size's netlist in place of its cell's.
+
+=================================  ==========  ==========================  ===============  ==============================================
+bench                              corners     PCK frequency               wire per rail    figure
+=================================  ==========  ==========================  ===============  ==============================================
+energy bench                       tt          100 MHz                     1 fF             net energy per evaluation and recovered share
+pipeline bench, gate and chain     tt and ss   100 MHz up to 1 GHz         4 fF             highest working frequency
+energy bench, pick and today's     tt          100 MHz                     4 fF             net energy per evaluation
+=================================  ==========  ==========================  ===============  ==============================================
+
+The energy bench is the one of ``doc/energy.rst``, with VDC at 0.25 V, each stage's n-well
+junction and a quarter of the pipeline bench's time step. A cycle of its power clock is one
+evaluation of the cell. The recovered share is the recovered energy over the delivered energy.
+
+The pipeline bench climbs 100, 200, 300, 400, 500, 625, 750 and 1000 MHz in each series, which is
+one corner and one mode of one size, and stops at the series' first miss. The highest working
+frequency is the last rung below that miss. The drivers and the load are the library's cells from
+``make extracted``. The bench names its cells by subcircuit, so a sized pfal_buf also drives and
+loads its own gate bench.
+
+The choice
+~~~~~~~~~~
+
+The sweep picks for each cell the size of least net energy at 1 fF among the sizes whose four
+series all work at the stated frequency. A failed run or extraction is never a pass. When it could
+change the pick, because it falls at or below the frequency or takes away a size's energy figure,
+the pick is undecided and the command fails. A run that fails above the stated frequency leaves the
+pick alone but still fails the command.
+
+The same rule at each rung below the stated frequency gives the narrowest size that a slower
+design may use and what it saves against the pick. That is the figure for a user who runs at
+100 MHz.
+
+The issue behind this sweep expects at most 0.45 fJ for pfal_buf, 2.4 fJ for pfal_xor2 and
+5.0 fJ for pfal_maj3 in the energy grid at tt and 100 MHz, where today's sizes take 0.448, 3.84 and
+7.90 fJ. The expected-energy table gives each pick against these. Where a pick stays above, it
+gives the shortfall and the size of least energy that misses the stated frequency, with the series
+in which it does.
+
+Today's sizes run in the sweep as well. The table writer compares their energy with the energy
+grid's figure in ``doc/energy_table.rst`` and fails when the two differ by more than 1%. Both come
+from the same bench, so the check shows that a size drawn, matched and extracted by the sweep is
+the library's cell.
+
+How to reproduce
+~~~~~~~~~~~~~~~~
+
+From the repository root::
+
+    make cell-sizing
+
+This runs ``python -m herecov.sim.cell_sizing sweep`` and then ``python -m herecov.sim.cell_sizing
+table``. The sweep needs ``make extracted`` for the drivers and runs four extractions or ngspice
+runs at a time, one ngspice thread each. It writes every size's layout, schematic, netlist and run
+folders under ``build/cell_sizing/SIZE`` and its results to ``build/cell_sizing/results.json``. A
+generator that refuses a width, such as ``first_width`` on a generator from before the tree drawer,
+fails the sweep before anything is extracted. ``make cell-sizing CELL_SIZING=--uniform`` leaves out
+the tapered trees, and ``--cell`` limits the sweep to some cells. The table writer puts the tables
+into ``doc/cell_sizing_table.rst`` only after a sweep of the whole list. After part of one it writes
+``build/cell_sizing/cell_sizing_table.rst``, which says so in its first lines.
+
+``tests/test_cell_sizing.py`` and ``tests/test_variant.py`` test the pick, the reader of the results,
+the tables, the schematics and the check of the extracted netlist on small cases in
+``tests/cases``. No test runs the sweep.
+
+Results
+~~~~~~~
+
+.. include:: cell_sizing_table.rst
+
+Schematic study of pfal_buf
+---------------------------
 
 The cell
---------
+~~~~~~~~
 
 pfal_buf is the PFAL gate of the architecture with one true-side and one
 complement-side tree device. Every device is an ``sg13_lv_nmos`` or
@@ -21,7 +160,7 @@ MFB     PCK     A_b     Y_b     VSS     tree          0.50
 ======  ======  ======  ======  ======  ============  ======================
 
 The bench
----------
+~~~~~~~~~
 
 The bench ``herecov/sim/benches/pfal_buf_chain.sp`` is a schematic chain of
 five pfal_buf stages. Stages 1 to 4 run on PCK1 to PCK4, and stage 5 runs on
@@ -47,7 +186,7 @@ PCK frequency     100 MHz, 500 MHz and 1 GHz
 ================  ===============================================
 
 How a point is judged
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 A point passes when every stage holds the input's value in every hold quarter
 of the run, including every data change. The high rail must stay at or above
@@ -79,7 +218,7 @@ difference was 0.20%, in net energy at tt, 100 MHz and 0.80 / 0.30 / 0.50,
 the point where net energy is the smallest share of delivered energy.
 
 How to reproduce
-----------------
+~~~~~~~~~~~~~~~~
 
 From the repository root::
 
@@ -108,7 +247,7 @@ which takes about 15 s, and compares the result with that row of the table
 below within the rounding of its two decimals.
 
 Results
--------
+~~~~~~~
 
 Widths are given as tree / latch NMOS / latch PMOS. The highest frequency is
 the highest of the three grid frequencies at which every stage follows every
@@ -202,7 +341,7 @@ after it, so this may be partly an edge of the bench, but we count it as a
 miss.
 
 Recommendation
---------------
+~~~~~~~~~~~~~~
 
 We recommend a 0.50 um tree, a 0.30 um latch NMOS and a 0.50 um latch PMOS.
 It is the narrowest tree that follows the data up to 1 GHz at tt and 500 MHz
@@ -212,7 +351,7 @@ latch PMOS leaves 0.01 V at tt and 1 GHz. It also has the lowest net PCK
 energy of the six sets at every point where any set follows the data.
 
 What was not run
-----------------
+~~~~~~~~~~~~~~~~
 
 These are schematic runs without layout parasitics, on ideal trapezoid clocks
 with no clock generator or rail resistance, and with the 2 fF rail load

@@ -31,7 +31,7 @@ The other targets rerun one study or rewrite one view or page.
 | `make lib-views` | copies both over the committed ones |
 | `make block`, `make block-report` | place and route the test block of `doc/block.rst` on the committed LEF views, and write its figures into that page |
 | `make sizing` | the transistor sizing study of `doc/sizing.rst` |
-| `make cell-sizing` | the energy sizing of the PFAL cells on extracted sizes in `doc/sizing.rst`, about 40 minutes on four workers |
+| `make cell-sizing` | the energy sizing of the PFAL cells on extracted sizes in `doc/sizing.rst`, 32 minutes on four workers for its uniform sizes |
 | `make swing` | the DCDB swing report of `doc/dcdb_xor2_swing.rst` |
 | `make bench` | the operating range of `doc/operating_range.rst` in the four-phase pipeline bench, about 6 minutes on 8 cores |
 | `make dcdb-study` | the study of dcdb_xor2's sizes and VDC in `doc/dcdb_study.rst` |
@@ -65,7 +65,7 @@ The generators draw with klayout.db on a layer table of our own, which a test ch
 | folder | holds |
 | --- | --- |
 | herecov/cells | the row template and one generator module per cell family |
-| herecov/sim | ngspice benches, the run reader, the reader of extracted netlists and printed values, the sizing study, the hand checks, the pipeline bench, the DCDB study, the characteriser, the Verilog timing, the energy report and its recomputation, the n-well junction, the static reference and the second-opinion extraction |
+| herecov/sim | ngspice benches, the run reader, the reader of extracted netlists and printed values, the sizing study, the energy sizing of the PFAL cells and the sized variants it draws and extracts, the hand checks, the pipeline bench, the DCDB study, the characteriser, the Verilog timing, the energy report and its recomputation, the n-well junction, the static reference and the second-opinion extraction |
 | block | the OpenROAD flow of the test block, its netlist generator, tap check, stream and report |
 | cells | CDL schematics, written apart from the layout |
 | lef, lib, verilog | committed views |
