@@ -72,9 +72,13 @@ kpex: extracted
 	$(call STEP,$(PYTHON) -m herecov.sim.second_opinion extract pfal_buf pfal_xor2 pfal_maj3 dcdb_xor2)
 
 # Liberty views of the logic cells at tt and ss from ngspice runs on the extracted netlists, and the
-# Verilog models with their timing from them, in build/lib and build/verilog.
+# Verilog models with their timing from them, in build/lib and build/verilog. LIB_CELLS characterises
+# only the cells it names and takes every other logic cell from the committed views, which the
+# short-setup fault uses to characterise one cell.
+LIB_CELLS ?=
+
 lib: extracted
-	$(call STEP,$(PYTHON) -m herecov.sim.characterise --out build/lib --jobs $(JOBS) \
+	$(call STEP,$(PYTHON) -m herecov.sim.characterise --out build/lib --jobs $(JOBS) $(LIB_CELLS:%=--recharacterise %) \
 	  && $(PYTHON) -m herecov.sim.verilog_timing --lib build/lib --out build/verilog)
 
 # Copy the Liberty views and Verilog models that `make lib` wrote over the committed ones.

@@ -108,7 +108,7 @@ liberty   OpenSTA and Yosys read both files, and their pins, areas, conditions, 
 arcs      each delay and slew table at a grid point of its choosing and at every sharp bend that it finds, within 5% or 2 ps of ngspice. Setup and hold of every true input at slews of 150 ps, which must work at the table value and be disturbed 30% short of it. Every pin capacitance within a factor of 1.35.
 spec      the pipeline bench of each logic cell at its stated frequency: four-phase order, null inputs, each vector after two cycles of the opposite output, the residue, and dcdb_xor2's levels.
 rebuilt   ``lib/*.lib`` equal ``build/lib/*.lib`` and ``verilog/*.v`` equal ``build/verilog/*.v``.
-faults    ``tests/faults/short_setup.patch`` must fail arcs.
+faults    ``tests/faults/short_setup.patch`` must fail arcs, with pfal_buf characterised again and the other cells as committed.
 ========  ====================================================================================================
 
 dcdb_xor2 keeps its ``levels``, which state its reduced swing. ``signoff``'s logic check judges its outputs against them, and the pipeline bench reads its highest 0 and lowest 1 from them. Its ``step_ns = 20`` is gone. It slowed the PCK edge of the vector list, after which the low rail drained through a foot diode that was nearly off while the inputs were null. Without a vector list ``legal`` keeps the inputs valid, and the logic check passes at tt and ss with the steps that the Liberty file sets.
@@ -127,13 +127,15 @@ Building the views
 
 ``make lib`` runs ``python -m herecov.sim.characterise`` into ``build/lib`` and ``python -m herecov.sim.verilog_timing`` into ``build/verilog``. ``make`` and ``make test`` run it, so CI rebuilds the views and ``signoff``'s rebuilt check compares them with the committed ones. ``make lib-views`` copies them over ``lib`` and ``verilog``. The committed files come from ``make lib JOBS=6`` on an 8-core machine, which took 226 s for both corners. ``make lib`` uses every core unless JOBS says otherwise, and prints its wall time, which CI keeps.
 
+``make lib LIB_CELLS=pfal_buf`` characterises pfal_buf alone and takes every other logic cell's group, delay template and unsettled runs from the committed file of each corner, unchanged. It passes ``--recharacterise`` to the characteriser once for each cell named. The short-setup fault builds with ``make lib-views LIB_CELLS=pfal_buf``, so that its build characterises one cell instead of four and signoff's arcs check finds pfal_buf's setup written short. Before any run the characteriser reads both committed files and stops if one is missing, was not written by it, or lacks a logic cell or its delay template. It also stops when anything in a committed file outside the logic cells, such as the corner's voltages or the constraint grid, differs from what the fresh run writes, so that a file of another corner or grid is never mixed in. Without LIB_CELLS every cell is characterised as before.
+
 The checks of our own
 ---------------------
 
 ================================  ===========================================================================
 test file                         what it checks
 ================================  ===========================================================================
-``tests/test_characterise.py``    Crossings, delays and slews of synthetic ramps just past and just short of each threshold, on both edges. The constraint rule just either side of half way and of the settled level. The bisection to within its step for boundaries of both signs, and its failures. The slowest run and the largest constraint and capacitance in both orders. A garbled and a short data file. Two hand-written decks, which use none of the characteriser's code, check the committed tt file. pfal_buf's PCK to Y rise must agree within 2%, and the setup of A rising must lie between the last working and the first failing point of a sweep in steps of 0.5 ps, with 1 ps to spare on the safe side. A third deck gives the residue figures above.
+``tests/test_characterise.py``    Crossings, delays and slews of synthetic ramps just past and just short of each threshold, on both edges. The constraint rule just either side of half way and of the settled level. The bisection to within its step for boundaries of both signs, and its failures. The slowest run and the largest constraint and capacitance in both orders. A garbled and a short data file. Two hand-written decks, which use none of the characteriser's code, check the committed tt file. pfal_buf's PCK to Y rise must agree within 2%, and the setup of A rising must lie between the last working and the first failing point of a sweep in steps of 0.5 ps, with 1 ps to spare on the safe side. A third deck gives the residue figures above. For ``--recharacterise``, a fresh run equal to the committed file gives that file back, only the named cell's group changes, the other cells' unsettled runs stay, and a missing committed file, one that lacks a cell or its template, one of another corner, a garbled one and an unknown cell name all fail.
 ``tests/test_verilog_timing.py``  the shared range of two corners in both orders, corners that share nothing, a missing arc, the rewriting of a model, and that the committed models carry the committed numbers.
 ``tests/test_gate_models.py``     x for a change just inside the setup window and the hold window, and the value for one just outside, for every logic cell.
 ``tests/test_generators.py``      PCK as an input in the LEF view of every logic cell and as INOUT in the tap and the filler.

@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -295,6 +296,105 @@ def test_data_file_cut_short_fails(tmp_path):
     path.write_text(" time v(pck) v(y)\n 0 0 0\n 1e-9 0.6 0.3\n 1.99e-9 1.2 1.2\n")
     with pytest.raises(runs.RunError, match="short of the stop time"):
         runs.read_wrdata(path, ["v(pck)", "v(y)"], stop=2e-9, period=2e-9, cycles=1)
+
+
+# characterising some cells again
+
+LIB_SS = ROOT / "lib" / "herecov_ss.lib"
+
+
+def fresh_text(path, cells, change=None, misses=None):
+    """What a run of the named cells writes: the committed file without the other logic cells, their
+    templates and their missed runs, with one line of the named cells' groups changed."""
+    found = liberty.layout(path.read_text())
+    found.statements = [(key, list(block)) for key, block in found.statements if ch.owner(key) in (None, *cells)]
+    found.misses = [line for line in found.misses if line.split(" ", 1)[0] in cells] if misses is None else misses
+    if change:
+        old, new = change
+        for _, block in found.statements:
+            for index, line in enumerate(block):
+                block[index] = line.replace(old, new)
+    return liberty.layout_text(found)
+
+
+def statements_of(text):
+    return liberty.layout(text).statements
+
+
+@pytest.mark.parametrize("path", [LIB, LIB_SS], ids=["tt", "ss"])
+def test_a_fresh_run_equal_to_the_committed_file_gives_it_back(path):
+    for cell in ch.FUNCTIONS:
+        assert ch.merge(fresh_text(path, [cell]), path, [cell]) == path.read_text()
+
+
+def test_only_the_named_cell_comes_from_the_fresh_run():
+    setup = [line for line in LIB.read_text().splitlines() if "rise_constraint" in line][0]
+    first = re.search(r'"([-0-9.]+),', setup)[1]
+    merged = ch.merge(fresh_text(LIB, ["pfal_buf"], (f'"{first},', '"9.9999,')), LIB, ["pfal_buf"])
+    changed = [(key, block) for (key, block), (_, old) in zip(statements_of(merged), statements_of(LIB.read_text()))
+               if block != old]
+    assert [key for key, _ in changed] == [("cell", "pfal_buf")]
+    assert '"9.9999,' in "\n".join(changed[0][1])
+
+
+def test_missed_runs_of_the_other_cells_stay_and_the_named_cell_takes_its_own():
+    committed = liberty.layout(LIB_SS.read_text()).misses
+    assert [line.split()[0] for line in committed] == ["pfal_maj3", "pfal_maj3", "dcdb_xor2"]
+    for fresh in ([], ["pfal_maj3 delays at ss, a run of the fresh characterisation"]):
+        merged = ch.merge(fresh_text(LIB_SS, ["pfal_maj3"], misses=fresh), LIB_SS, ["pfal_maj3"])
+        assert liberty.layout(merged).misses == fresh + committed[2:]
+
+
+def test_a_missing_committed_file_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no committed Liberty file"):
+        ch.merge(LIB.read_text(), tmp_path / "herecov_tt.lib", ["pfal_buf"])
+    assert ch.main(["--recharacterise", "pfal_buf", "--committed", str(tmp_path)]) == 2
+
+
+@pytest.mark.parametrize("key", [("cell", "pfal_maj3"), ("template", "delay_dcdb_xor2")])
+def test_a_committed_file_that_lacks_a_cell_fails(tmp_path, key):
+    found = liberty.layout(LIB.read_text())
+    found.statements = [(other, block) for other, block in found.statements if other != key]
+    committed = tmp_path / "herecov_tt.lib"
+    committed.write_text(liberty.layout_text(found))
+    with pytest.raises(liberty.LibertyError, match=f"lacks the group or the delay template of {key[1].removeprefix('delay_')}"):
+        ch.merge(fresh_text(LIB, ["pfal_buf"]), committed, ["pfal_buf"])
+
+
+def test_a_committed_file_of_another_corner_fails(tmp_path):
+    committed = tmp_path / "herecov_tt.lib"
+    committed.write_text(LIB.read_text().replace("voltage_map (VDC, 0.25);", "voltage_map (VDC, 0.3);"))
+    with pytest.raises(liberty.LibertyError, match="voltage_map \\(VDC, 0.3\\)"):
+        ch.merge(fresh_text(LIB, ["pfal_buf"]), committed, ["pfal_buf"])
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace(liberty.HEADER, "/* a file of another writer */"),
+    lambda text: text.replace("  cell (pfal_xor2) {", "  cell (pfal_xor2) {\n  }\n garbled"),
+    lambda text: text.replace("  cell (pfal_xor2) {", "  cell (pfal_buf) {"),
+], ids=["header", "stray_line", "cell_twice"])
+def test_a_garbled_committed_file_fails(tmp_path, garble):
+    committed = tmp_path / "herecov_tt.lib"
+    committed.write_text(garble(LIB.read_text()))
+    with pytest.raises(liberty.LibertyError):
+        ch.merge(fresh_text(LIB, ["pfal_buf"]), committed, ["pfal_buf"])
+
+
+def test_an_unknown_cell_is_refused():
+    with pytest.raises(SystemExit):
+        ch.main(["--recharacterise", "pfal_nocell"])
+
+
+def test_a_library_without_every_logic_cell_needs_a_committed_file(tmp_path):
+    with pytest.raises(ValueError, match="no committed Liberty to take"):
+        ch.write(ch.corners()["tt"], {}, tmp_path)
+
+
+def test_the_make_variable_names_the_cells_to_characterise_again():
+    result = subprocess.run(["make", "-n", "-o", ".venv/installed", "-o", "extracted", "lib", "LIB_CELLS=pfal_buf"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "--recharacterise pfal_buf" in result.stdout
 
 
 # the committed tt library against hand-written decks

@@ -1,6 +1,6 @@
 """Liberty views of the library at tt and ss, from ngspice runs on the extracted netlists.
 
-    python -m herecov.sim.characterise [--jobs N] [--out build/lib]
+    python -m herecov.sim.characterise [--jobs N] [--out build/lib] [--recharacterise CELL]
 
 doc/characterisation.rst describes the method. The files go to build/lib; `make lib-views`
 copies them over the committed ones in lib.
@@ -665,18 +665,84 @@ def characterise(cell, corner, runner, pool, netlist):
     return result
 
 
-def write(corner, results, out):
+def write(corner, results, out, committed=None):
+    """The Liberty file of a corner. With a committed file, each logic cell that was not characterised
+    comes from it unchanged."""
+    if committed is None and set(results) != set(FUNCTIONS):
+        raise ValueError(f"no committed Liberty to take {', '.join(sorted(set(FUNCTIONS) - set(results)))} from")
     cells = []
     for name in LIBRARY_CELLS:
-        if name in FUNCTIONS:
+        if name in results:
             cells.append(results[name].liberty_cell())
-        else:
+        elif name not in FUNCTIONS:
             cells.append(liberty.Cell(name, area(name), power=("PCK", "VSS", "VDC")))
+    misses = [line for name in FUNCTIONS if name in results for line in results[name].misses()]
+    text = liberty.library_text(f"herecov_{corner.name}", corner, cells, misses)
+    if committed is not None:
+        text = merge(text, committed, list(results))
     path = Path(out) / f"herecov_{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
-    misses = [line for name in FUNCTIONS for line in results[name].misses()]
-    path.write_text(liberty.library_text(f"herecov_{corner.name}", corner, cells, misses))
+    path.write_text(text)
     return path, misses
+
+
+def committed_layout(path):
+    """A committed Liberty file that holds every logic cell and its delay template."""
+    path = Path(path)
+    if not path.is_file():
+        raise liberty.LibertyError(f"no committed Liberty file {path}")
+    found = liberty.layout(path.read_text(), path.name)
+    keys = {key for key, _ in found.statements}
+    lacking = [cell for cell in FUNCTIONS if not {("cell", cell), ("template", f"delay_{cell}")} <= keys]
+    if lacking:
+        raise liberty.LibertyError(f"{path.name} lacks the group or the delay template of {', '.join(lacking)}")
+    return found
+
+
+def owner(key):
+    """The logic cell that a statement belongs to, if any."""
+    kind, name = key
+    if kind == "cell" and name in FUNCTIONS:
+        return name
+    if kind == "template" and name.startswith("delay_") and name[len("delay_"):] in FUNCTIONS:
+        return name[len("delay_"):]
+    return None
+
+
+def merge(fresh, committed, cells):
+    """The fresh text's groups and templates of the named cells, with every other logic cell's from the
+    committed file, in its order.
+
+    Everything that belongs to no logic cell must be equal in both, so that a committed file of
+    another corner or grid fails instead of being mixed in.
+    """
+    name = Path(committed).name
+    new = liberty.layout(fresh, "the fresh Liberty text")
+    old = committed_layout(committed)
+    unknown = [line for line in old.misses if line.split(" ", 1)[0] not in FUNCTIONS]
+    if unknown:
+        raise liberty.LibertyError(f"{name} lists a missed run of no logic cell: {unknown[0]!r}")
+
+    shared = [[[found.opening]] + [block for key, block in found.statements if owner(key) is None] for found in (new, old)]
+    for fresh_block, old_block in itertools.zip_longest(*shared, fillvalue=["nothing"]):
+        if fresh_block != old_block:
+            raise liberty.LibertyError(f"{name} differs from a fresh run outside the logic cells: "
+                                       f"{old_block[0].strip()!r} where the fresh run has {fresh_block[0].strip()!r}")
+
+    fresh_blocks = dict(new.statements)
+    statements = []
+    for key, block in old.statements:
+        if owner(key) in cells:
+            if key not in fresh_blocks:
+                raise liberty.LibertyError(f"the fresh Liberty text lacks {key[0]} {key[1]}")
+            block = fresh_blocks[key]
+        statements.append((key, block))
+
+    misses = []
+    for cell in FUNCTIONS:
+        source = new.misses if cell in cells else old.misses
+        misses += [line for line in source if line.startswith(f"{cell} ")]
+    return liberty.layout_text(liberty.Layout(misses, old.opening, statements))
 
 
 # the figures of doc/characterisation.rst, from the Liberty files
@@ -752,8 +818,13 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=OUT, help="folder for herecov_CORNER.lib")
     parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
     parser.add_argument("--cell", action="append", choices=sorted(FUNCTIONS), help="only this cell, for trials; writes no lib")
+    parser.add_argument("--recharacterise", action="append", choices=sorted(FUNCTIONS),
+                        help="characterise only this cell (repeatable) and take every other logic cell from the committed files")
+    parser.add_argument("--committed", type=Path, default=ROOT / "lib", help="folder of the committed herecov_CORNER.lib")
     parser.add_argument("--report", type=Path, help="run nothing; write the figures of lib/*.lib to this file")
     args = parser.parse_args(argv)
+    if args.cell and args.recharacterise:
+        parser.error("--cell and --recharacterise exclude each other")
 
     if args.report:
         try:
@@ -777,7 +848,19 @@ def main(argv=None):
             print(f"error: no corner {', '.join(sorted(unknown))} in {LIMITS.name}", file=sys.stderr)
             return 2
         chosen = {name: chosen[name] for name in args.corner}
-    cells = args.cell or sorted(FUNCTIONS, key=lambda name: -len(vectors(name)))
+
+    # Read the committed files before any run, so that a fault build fails at once.
+    committed = {}
+    if args.recharacterise:
+        try:
+            for name in chosen:
+                committed[name] = args.committed / f"herecov_{name}.lib"
+                committed_layout(committed[name])
+        except liberty.LibertyError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+
+    cells = args.cell or list(dict.fromkeys(args.recharacterise or [])) or sorted(FUNCTIONS, key=lambda name: -len(vectors(name)))
     missing = [str(EXTRACTED / f"{cell}.spice") for cell in cells if not (EXTRACTED / f"{cell}.spice").is_file()]
     if missing:
         print(f"error: no extracted netlist {', '.join(missing)}; run make extracted", file=sys.stderr)
@@ -801,8 +884,12 @@ def main(argv=None):
 
     if not args.cell:
         for name, corner in chosen.items():
-            path, misses = write(corner, {cell: results[cell, name] for cell in cells}, args.out)
-            print(f"wrote {path}")
+            try:
+                path, misses = write(corner, {cell: results[cell, name] for cell in cells}, args.out, committed.get(name))
+            except ValueError as error:
+                print(f"error: {error}", file=sys.stderr)
+                return 1
+            print(f"wrote {path}" + (f", with every other logic cell from {committed[name]}" if committed else ""))
             for line in misses:
                 print(f"  equal loads only, the rising output did not settle with the other one unloaded: {line}")
     else:

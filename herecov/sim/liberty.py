@@ -117,6 +117,86 @@ def cell_text(cell):
     return lines
 
 
+MISSES_HEAD = ("/* The rising output did not settle in these runs, so at their grid points the delay tables",
+               "   hold the runs with equal loads on both outputs only:")
+MISS_INDENT = "   "
+
+
+def misses_comment(misses):
+    misses = list(misses)
+    if not misses:
+        return []
+    return [*MISSES_HEAD, *[MISS_INDENT + line for line in misses], "*/"]
+
+
+# our own files as statements
+
+@dataclass
+class Layout:
+    """A Liberty file that library_text wrote: its missed runs, its library line and its statements.
+
+    Each statement is a key and its lines: ("cell", NAME) for a cell group, ("template", NAME) for a
+    lu_table_template and ("line", TEXT) for anything else.
+    """
+
+    misses: list
+    opening: str
+    statements: list
+
+
+CELL_START = re.compile(r"^  cell \((\w+)\) \{$")
+TEMPLATE = re.compile(r"^  lu_table_template \((\w+)\) \{.*\}$")
+
+
+def layout(text, source="the Liberty text"):
+    """Split a file of our own writer by its layout, which is all this reads."""
+    lines = text.split("\n")
+    if lines[:1] != [HEADER] or lines[-2:] != ["}", ""]:
+        raise LibertyError(f"{source} is not a file that herecov/sim/characterise.py wrote")
+    position = 1
+    misses = []
+    if tuple(lines[1:3]) == MISSES_HEAD:
+        position = 3
+        while position < len(lines) and lines[position] != "*/":
+            if not lines[position].startswith(MISS_INDENT):
+                raise LibertyError(f"{source}: garbled line {lines[position]!r} in the missed runs")
+            misses.append(lines[position][len(MISS_INDENT):])
+            position += 1
+        position += 1
+    if position >= len(lines) or not re.fullmatch(r"library \(\w+\) \{", lines[position]):
+        raise LibertyError(f"{source} has no library line where one belongs")
+    opening = lines[position]
+    body = lines[position + 1:-2]
+    statements = []
+    index = 0
+    while index < len(body):
+        line = body[index]
+        start, template = CELL_START.match(line), TEMPLATE.match(line)
+        if start:
+            try:
+                end = body.index("  }", index)
+            except ValueError:
+                raise LibertyError(f"{source}: cell {start[1]} is not closed") from None
+            statements.append((("cell", start[1]), body[index:end + 1]))
+            index = end + 1
+            continue
+        if not line.startswith("  ") or line.startswith("   "):
+            raise LibertyError(f"{source}: garbled line {line!r} in the library group")
+        statements.append(((("template", template[1]) if template else ("line", line)), [line]))
+        index += 1
+    keys = [key for key, _ in statements if key[0] != "line"]
+    if len(keys) != len(set(keys)):
+        raise LibertyError(f"{source} holds a cell or a template twice")
+    return Layout(misses, opening, statements)
+
+
+def layout_text(found):
+    """The text of a Layout, as library_text writes it."""
+    lines = [HEADER, *misses_comment(found.misses), found.opening]
+    lines += [line for _, block in found.statements for line in block]
+    return "\n".join(lines + ["}"]) + "\n"
+
+
 def scaled(table, factor):
     return [[value * factor for value in row] for row in table]
 
@@ -126,12 +206,7 @@ def library_text(name, corner, cells, misses=()):
 
     misses are the runs that the tables leave out, which go into a comment.
     """
-    lines = [HEADER]
-    if misses:
-        lines.append("/* The rising output did not settle in these runs, so at their grid points the delay tables")
-        lines.append("   hold the runs with equal loads on both outputs only:")
-        lines += [f"   {line.replace('*/', '* /')}" for line in misses]
-        lines.append("*/")
+    lines = [HEADER, *misses_comment(line.replace("*/", "* /") for line in misses)]
     lines += [
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
