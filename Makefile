@@ -92,10 +92,12 @@ bench: extracted
 	$(call STEP,$(PYTHON) -m herecov.sim.operating_range)
 
 # Energy per cycle of every logic cell over the grid of doc/energy.rst, integrated again by numpy at
-# every point, the time-step test at one point, and pfal_xor2 against sg13g2_xor2_1 on random data.
+# every point, pfal_xor2 at two VDC values compared, the time-step test at one point, and pfal_xor2
+# against sg13g2_xor2_1 on random data.
 energy: extracted
 	$(call STEP,$(PYTHON) -m herecov.sim.energy grid --workers $(JOBS) \
 	  && $(PYTHON) -m herecov.sim.recompute build/energy/energy.json \
+	  && $(PYTHON) -m herecov.sim.energy coupling build/energy/energy.json \
 	  && $(PYTHON) -m herecov.sim.energy step \
 	  && $(PYTHON) -m herecov.sim.kit_comparison)
 

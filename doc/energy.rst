@@ -1,7 +1,7 @@
 Energy per cycle
 ================
 
-This page gives the energy that each logic cell of the library takes from its power clock per cycle, on the netlists that ``signoff extract`` writes, at tt and ss, at 100 MHz, 500 MHz and 1 GHz, and with VDC at 0.1, 0.2, 0.25 and 0.3 V. These are the figures the shuttle is meant to confirm in silicon. Beside them stand the checks that make us trust them, the kit's static XOR as a reference, and the DCDB-PFAL paper's own figures.
+This page gives the energy that each logic cell of the library takes from its power clock per cycle, on the netlists that ``signoff extract`` writes, at tt and ss and at 100 MHz, 500 MHz and 1 GHz. DCDB cells run with VDC at 0.1, 0.2, 0.25 and 0.3 V, and PFAL cells at the library's 0.25 V. These are the figures the shuttle is meant to confirm in silicon. Beside them stand the checks that make us trust them, the kit's static XOR as a reference, and the DCDB-PFAL paper's own figures.
 
 The bench
 ---------
@@ -34,6 +34,8 @@ Checks of the figures
 
 **Hand check.** ``tests/test_energy.py`` puts an ideal 1 kOhm and 100 fF on PCK2 and pushes 1 uA into the VDC source. Each ramp of length T loses C V^2 (RC/T)(1 - (RC/T)(1 - e^(-T/RC))), so delivered, recovered and net energy have closed forms, and the VDC energy must be -0.25 V times 1 uA times the period. The report and the recomputation both land within 1% of them. ``doc/hand_checks.rst`` compares pfal_buf's delivered energy with a hand sum of the capacitance it charges.
 
+**VDC coupling.** Only DCDB cells connect to VDC. In a PFAL cell the VDC rail of the row template passes through on Metal2 and reaches the cell's nets through wiring capacitance alone, so the grid runs PFAL cells at 0.25 V only and halves its runs. pfal_xor2 also runs at 0.1 V, the farthest value of the DCDB sweep from 0.25 V, at every corner and frequency. ``python -m herecov.sim.energy coupling``, which ``make energy`` runs after the recomputation, compares the two points. It fails when delivered, recovered, net or VDC energy differs between them by 0.01% of the smaller delivered energy or more, when a point is missing, has failed or is garbled, when the cell loses data at one VDC only, and when no corner and frequency has figures at both. Where the cell loses data at both values there is nothing to compare, and the table says so. The recomputation covers the 0.1 V points too.
+
 **Time step.** At pfal_buf, tt, 100 MHz and VDC 0.25 V, halving the time step must move delivered, recovered and net energy by less than 0.5%. We test there because pfal_buf's net energy is the smallest share of its delivered energy of all points, so an error in the delivered energy weighs most in it. ``python -m herecov.sim.energy step``, which ``make energy`` runs, gives both figures. At the pipeline bench's own step, halving it moves that net energy by 0.68%. At a quarter of that step, which the grid uses, halving it moves the net energy by 0.29%.
 
 **Sign fault.** ``tests/faults/energy_sign.patch`` drops the minus sign that turns the negative part of the power into recovered energy. signoff's faults check applies it to a copy of the project and runs ``tests/test_energy.py``, which must fail, and does, in the hand check and in the recomputation of one grid point.
@@ -41,7 +43,7 @@ Checks of the figures
 Results
 -------
 
-The tables come from ``make energy``, which runs ``python -m herecov.sim.energy grid`` and the recomputation on every measured point, followed by ``make energy-table``. The figures are per cycle of the power clock, which is one evaluation of the cell. Every miss is a point where the pipeline bench found the cell losing data in the same run, and ``signoff/pending`` lists them.
+The tables come from ``make energy``, which runs ``python -m herecov.sim.energy grid``, the recomputation on every measured point and the coupling check, followed by ``make energy-table``. The figures are per cycle of the power clock, which is one evaluation of the cell. Every miss is a point where the pipeline bench found the cell losing data in the same run, and ``signoff/pending`` lists them. The last table gives the coupling check's largest difference between pfal_xor2 at 0.25 V and at 0.1 V at each point, as a share of the delivered energy.
 
 .. include:: energy_table.rst
 
@@ -57,7 +59,7 @@ Net energy has a part that grows with frequency, which is the adiabatic loss in 
 DCDB against PFAL
 ~~~~~~~~~~~~~~~~~
 
-The DCDB-PFAL paper reports its cells at 65 nm with a 1 V power clock, and finds that the DCDB version takes less power than the PFAL one at every VDC from 0.1 to 0.3 V, with a minimum near 0.25 V, and that its inverter takes 48% less power (section 4). The table above prints the paper's XOR/XNOR figures of its table 5 beside ours, converted to energy per cycle. They are never pass marks, and the paper's inverter has no counterpart here until dcdb_buf is drawn.
+The DCDB-PFAL paper reports its cells at 65 nm with a 1 V power clock, and finds that the DCDB version takes less power than the PFAL one at every VDC from 0.1 to 0.3 V, with a minimum near 0.25 V, and that its inverter takes 48% less power (section 4). The table above prints the paper's XOR/XNOR figures of its table 5 beside ours, converted to energy per cycle. Its pfal_xor2 column holds the cell's figure at 0.25 V in every row, since the coupling check shows that VDC does not change it. They are never pass marks, and the paper's inverter has no counterpart here until dcdb_buf is drawn.
 
 Our dcdb_xor2 saves nothing against pfal_xor2. As a gate between drivers of its own kind, it takes the same to 3% more at tt and 100 MHz, rising with VDC, and 16% to 19% more at ss, with no minimum near 0.25 V. At 500 MHz and 1 GHz it loses data. Its VDC energy is negative at every point, so its feet return charge into VDC, which a regulator would have to sink.
 

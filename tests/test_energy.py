@@ -87,9 +87,13 @@ def test_a_chain_point_is_refused():
     assert result.error and result.delivered is None
 
 
-def test_pfal_points_at_another_vdc_run_in_their_own_folders():
-    names = {energy.folder_of(point) for point in energy.grid()}
-    assert len(names) == len(energy.grid()) == 4 * 2 * 3 * 4
+def test_pfal_cells_run_at_the_library_vdc_and_the_coupling_cell_at_two():
+    points = energy.grid()
+    assert len({energy.folder_of(point) for point in points}) == len(points) == 2 * 3 * (4 + 1 + 2 + 1)
+    for cell in ("pfal_buf", "pfal_maj3"):
+        assert {point.vdc for point in points if point.cell == cell} == {swing.VDC}
+    assert {point.vdc for point in points if point.cell == "pfal_xor2"} == {swing.VDC, energy.COUPLING_VDC}
+    assert {point.vdc for point in points if point.cell == "dcdb_xor2"} == set(energy.VDCS)
 
 
 # time-step test
@@ -209,6 +213,17 @@ def test_the_family_table_gives_dcdb_over_pfal():
     assert row.split()[3:6] == ["4.000", "6.000", "1.50"]
 
 
+def test_pfal_tables_and_pending_rows_show_the_library_vdc_only():
+    records = [_record("pfal_xor2", "tt", frequency, vdc, net=4e-15) for frequency in (100e6, 500e6)
+               for vdc in (0.1, 0.25)]
+    records += [_record("pfal_xor2", "tt", 1e9, vdc, misses=["cycle 2"]) for vdc in (0.1, 0.25)]
+    rows = [line.split()[:3] for line in energy.cell_table(records, "pfal_xor2").splitlines() if line.startswith("tt")]
+    assert rows == [["tt", "100", "0.25"], ["tt", "500", "0.25"], ["tt", "1000", "0.25"]]
+    pending = energy.pending_rows(records)
+    assert len(pending) == 1
+    assert "no energy figure at 1000 MHz, where pfal_xor2 loses data in the energy bench at VDC 0.25 V" in pending[0]
+
+
 def test_pending_rows_list_every_point_without_a_figure():
     records = [_record("dcdb_xor2", "ss", 100e6, vdc, net=4e-15) for vdc in (0.1, 0.2, 0.25)]
     records += [_record("dcdb_xor2", "ss", 100e6, 0.3, misses=["cycle 2"])]
@@ -235,3 +250,120 @@ def test_node_levels_follow_the_evaluating_side():
     levels = energy.node_levels(data, [(0, 1), (0, 1), (0, 1)], [2], period)
     assert levels["inner node at the peak"] == pytest.approx(0.1)
     assert levels["high rail at the peak"] == pytest.approx(0.3)
+
+
+# coupling of the VDC rail
+
+def _coupling_records(changes=None):
+    """pfal_xor2 at every corner and frequency at both VDC values, equal but for the changes given by
+    (corner, frequency, vdc)."""
+    records = []
+    for corner in energy.CORNERS:
+        for frequency in energy.FREQUENCIES:
+            for vdc in (swing.VDC, energy.COUPLING_VDC):
+                record = _record("pfal_xor2", corner, frequency, vdc, net=4e-15, vdc_energy=1e-19)
+                record.update((changes or {}).get((corner, frequency, vdc), {}))
+                records.append(record)
+    return records
+
+
+def _failures(records):
+    return energy.coupling_failures(energy.coupling(records))
+
+
+def test_equal_figures_at_both_vdc_values_pass():
+    pairs = energy.coupling(_coupling_records())
+    assert all(pair.compared and pair.share == 0 for pair in pairs)
+    assert energy.coupling_failures(pairs) == []
+
+
+@pytest.mark.parametrize("name", ["delivered", "recovered", "net", "vdc"])
+@pytest.mark.parametrize("vdc", [0.25, 0.1], ids=["larger_at_0.25", "larger_at_0.1"])
+def test_a_figure_just_past_the_limit_fails_in_either_order(name, vdc):
+    # delivered is 10 fJ at both points, or at the smaller one where delivered itself moves
+    base = _record("pfal_xor2", "ss", 500e6, vdc, net=4e-15, vdc_energy=1e-19)[name]
+    past = {("ss", 500e6, vdc): {name: base + 1.01e-4 * 10e-15}}
+    failures = _failures(_coupling_records(past))
+    assert len(failures) == 1
+    assert failures[0].startswith("pfal_xor2 at ss, 500 MHz:") and f"{name} energy differs by 0.0101%" in failures[0]
+
+    within = {("ss", 500e6, vdc): {name: base + 0.99e-4 * 10e-15}}
+    assert _failures(_coupling_records(within)) == []
+
+
+@pytest.mark.parametrize("vdc", [0.25, 0.1])
+def test_the_smaller_delivered_energy_sets_the_limit_in_either_order(vdc):
+    # A net difference of 0.999995e-4 of 10 fJ is within the limit of 10 fJ and just past that of
+    # 10 fJ less 0.1 aJ, whichever point has the smaller delivered energy.
+    changes = {("tt", 100e6, vdc): {"delivered": 10e-15 - 1e-19, "net": 4e-15 + 0.999995e-4 * 10e-15}}
+    pairs = energy.coupling(_coupling_records(changes))
+    assert pairs[0].figure == "net"
+    assert pairs[0].share == pytest.approx(1.000005e-4, rel=1e-7)
+    assert len(energy.coupling_failures(pairs)) == 1
+
+
+@pytest.mark.parametrize("vdc", [0.25, 0.1])
+def test_a_missing_point_fails(vdc):
+    records = [record for record in _coupling_records()
+               if (record["point"]["corner"], record["point"]["frequency"], record["point"]["vdc"]) != ("ss", 1e9, vdc)]
+    assert _failures(records) == [f"pfal_xor2 at ss, 1000 MHz: no point at VDC {vdc:g} V"]
+
+
+@pytest.mark.parametrize("vdc", [0.25, 0.1])
+def test_a_point_that_loses_data_at_one_vdc_only_fails(vdc):
+    records = _coupling_records({("tt", 1e9, vdc): {"misses": ["cycle 3"]}})
+    assert _failures(records) == [f"pfal_xor2 at tt, 1000 MHz: loses data at VDC {vdc:g} V only"]
+
+
+def test_a_failed_run_fails():
+    records = _coupling_records({("tt", 500e6, 0.1): {"error": "transient aborted"}})
+    assert "failed: transient aborted" in _failures(records)[0]
+
+
+def test_a_point_that_loses_data_at_both_values_is_listed_without_a_figure():
+    lost = {("ss", 1e9, vdc): {"misses": ["cycle 3"]} for vdc in (0.25, 0.1)}
+    pairs = energy.coupling(_coupling_records(lost))
+    assert [pair.compared for pair in pairs] == [True] * 5 + [False]
+    assert energy.coupling_failures(pairs) == []
+    assert "loses data at both VDC values" in energy.coupling_table(pairs)
+
+
+def test_no_point_with_figures_at_both_values_fails():
+    lost = {(corner, frequency, vdc): {"misses": ["cycle 3"]} for corner in energy.CORNERS
+            for frequency in energy.FREQUENCIES for vdc in (0.25, 0.1)}
+    assert _failures(_coupling_records(lost)) == ["pfal_xor2 has no corner and frequency with figures at both VDC values"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda records: records.append({"name": "pfal_xor2_gate_tt_100MHz"}),
+    lambda records: records[0].pop("misses"),
+    lambda records: records[1].update(net="3.9e-15"),
+    lambda records: records.append(dict(records[0])),
+], ids=["no_point", "no_misses", "figure_not_a_number", "point_twice"])
+def test_a_garbled_report_fails(garble):
+    records = _coupling_records()
+    garble(records)
+    with pytest.raises(energy.CouplingError):
+        energy.coupling(records)
+
+
+@pytest.mark.parametrize("text", ["", "[]", "{\"point\": 1}", "[{\"point\": "])
+def test_a_report_that_does_not_read_fails(tmp_path, text):
+    report = tmp_path / "energy.json"
+    report.write_text(text)
+    assert energy.main(["coupling", str(report)]) == 1
+
+
+def test_a_missing_report_fails(tmp_path, capsys):
+    assert energy.main(["coupling", str(tmp_path / "energy.json")]) == 1
+    assert "cannot read" in capsys.readouterr().out
+
+
+def test_the_check_passes_a_good_report_and_fails_a_bad_one(tmp_path, capsys):
+    report = tmp_path / "energy.json"
+    report.write_text(json.dumps(_coupling_records()))
+    assert energy.main(["coupling", str(report)]) == 0
+    assert "coupling check passes: 6 of 6 points" in capsys.readouterr().out
+    report.write_text(json.dumps(_coupling_records({("tt", 100e6, 0.1): {"vdc": 1e-19 + 2e-18}})))
+    assert energy.main(["coupling", str(report)]) == 1
+    assert "vdc energy differs by 0.0200%" in capsys.readouterr().out

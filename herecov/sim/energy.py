@@ -7,6 +7,7 @@ pattern after the settling cycles, and writes the raw vectors for herecov.sim.re
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -25,6 +26,13 @@ BUILD = ROOT / "build" / "energy"
 FREQUENCIES = [100e6, 500e6, 1e9]
 VDCS = [0.1, 0.2, 0.25, 0.3]
 CORNERS = ["tt", "ss"]
+
+# VDC is not connected in a PFAL cell, so PFAL cells run at the library's VDC only. pfal_xor2 also
+# runs at the lowest VDC of the grid, the farthest from the library's, and the coupling check wants
+# every figure there within a ten-thousandth of the delivered energy of its twin.
+COUPLING_CELL = "pfal_xor2"
+COUPLING_VDC = 0.1
+COUPLING_LIMIT = 1e-4
 
 # Run the energy points at a quarter of the pipeline bench's time step. At the full step, halving
 # it moved pfal_buf's net energy by 0.68%, since that is only 6% of what PCK delivers.
@@ -148,7 +156,7 @@ def mean(figures, name):
 
 
 def folder_of(point):
-    """The run folder of a point. PFAL points carry VDC in their name here, since the grid sweeps it for every cell."""
+    """The run folder of a point. PFAL points carry VDC in their name here, since the coupling check runs one at two values."""
     name = point.name if pipeline.CELLS[point.cell].dcdb else f"{point.name}_vdc{point.vdc:g}"
     return BUILD / name
 
@@ -177,10 +185,19 @@ def measure(point, netlists=None, folder=None):
     return energy
 
 
+def vdcs_of(cell):
+    """The VDC values at which a cell's energy runs."""
+    if pipeline.CELLS[cell].dcdb:
+        return VDCS
+    if cell == COUPLING_CELL:
+        return sorted([COUPLING_VDC, pipeline.swing.VDC])
+    return [pipeline.swing.VDC]
+
+
 def grid():
     return [pipeline.Point(cell, corner, frequency, vdc=vdc, well=True, step_fraction=STEP_FRACTION,
                            wire=pipeline.ENERGY_WIRE_LOAD)
-            for cell in pipeline.CELLS for corner in CORNERS for frequency in FREQUENCIES for vdc in VDCS]
+            for cell in pipeline.CELLS for corner in CORNERS for frequency in FREQUENCIES for vdc in vdcs_of(cell)]
 
 
 def measure_all(points, workers):
@@ -215,6 +232,130 @@ def summary(energy):
             f"net {energy.net * 1e15:.3f} fJ, VDC {energy.vdc * 1e15:+.4f} fJ")
 
 
+# coupling of the VDC rail in a PFAL cell
+
+FIGURES = ("delivered", "recovered", "net", "vdc")
+
+
+class CouplingError(ValueError):
+    """A report that the coupling check cannot read."""
+
+
+@dataclass
+class Pair:
+    """The coupling cell at one corner and frequency, at the library's VDC and at the coupling VDC."""
+
+    corner: str
+    frequency: float
+    library: dict | None = None
+    other: dict | None = None
+
+    # largest difference of a figure, as a share of the smaller delivered energy, and that figure
+    share: float | None = None
+    figure: str | None = None
+    failure: str | None = None
+
+    @property
+    def label(self):
+        return f"{COUPLING_CELL} at {self.corner}, {self.frequency / 1e6:g} MHz"
+
+    @property
+    def compared(self):
+        return self.share is not None
+
+
+def read_report(path):
+    path = Path(path)
+    try:
+        records = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise CouplingError(f"cannot read {path}: {error}") from None
+    if not isinstance(records, list) or not records:
+        raise CouplingError(f"{path} holds no points")
+    return records
+
+
+def by_point(records):
+    """The records keyed by cell, corner, frequency and VDC. A record without its point or figures fails."""
+    found = {}
+    for record in records:
+        try:
+            point = record["point"]
+            key = (point["cell"], point["corner"], float(point["frequency"]), float(point["vdc"]))
+            if not isinstance(record["misses"], list) or not all(name in record for name in ("error", *FIGURES)):
+                raise KeyError("misses, error or a figure")
+        except (KeyError, TypeError, ValueError) as error:
+            raise CouplingError(f"garbled record {str(record)[:80]}: {error}") from None
+        if key in found:
+            raise CouplingError(f"the report holds {key[0]} at {key[1]}, {key[2] / 1e6:g} MHz, VDC {key[3]:g} V twice")
+        found[key] = record
+    return found
+
+
+def difference(library, other):
+    """The largest difference of any figure between two points, over the smaller delivered energy, and its figure."""
+    values = [[record[name] for name in FIGURES] for record in (library, other)]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for row in values for value in row):
+        raise CouplingError(f"a figure that is not a number: {values}")
+    delivered = min(library["delivered"], other["delivered"])
+    if delivered <= 0:
+        raise CouplingError(f"delivered energy of {delivered:g} J")
+    shares = {name: abs(library[name] - other[name]) / delivered for name in FIGURES}
+    name = max(shares, key=shares.get)
+    return shares[name], name
+
+
+def judge(pair):
+    """Compare one pair, or say why it fails. A pair that loses data at both VDC values has no figure to
+    compare, and the cell's pending row lists that point."""
+    vdcs = (pipeline.swing.VDC, COUPLING_VDC)
+    for vdc, record in zip(vdcs, (pair.library, pair.other)):
+        if record is None:
+            pair.failure = f"no point at VDC {vdc:g} V"
+            return pair
+        if record["error"]:
+            pair.failure = f"the run at VDC {vdc:g} V failed: {record['error']}"
+            return pair
+    lost = [vdc for vdc, record in zip(vdcs, (pair.library, pair.other)) if record["misses"]]
+    if len(lost) == 1:
+        pair.failure = f"loses data at VDC {lost[0]:g} V only"
+        return pair
+    if lost:
+        return pair
+    pair.share, pair.figure = difference(pair.library, pair.other)
+    if pair.share >= COUPLING_LIMIT:
+        pair.failure = (f"{pair.figure} energy differs by {pair.share:.4%} of the delivered energy, "
+                        f"at least {COUPLING_LIMIT:.2%}")
+    return pair
+
+
+def coupling(records):
+    """Every corner and frequency of the coupling cell, judged."""
+    found = by_point(records)
+    pairs = []
+    for corner in CORNERS:
+        for frequency in FREQUENCIES:
+            pair = Pair(corner, frequency, found.get((COUPLING_CELL, corner, frequency, pipeline.swing.VDC)),
+                        found.get((COUPLING_CELL, corner, frequency, COUPLING_VDC)))
+            pairs.append(judge(pair))
+    return pairs
+
+
+def coupling_failures(pairs):
+    failures = [f"{pair.label}: {pair.failure}" for pair in pairs if pair.failure]
+    if not any(pair.compared for pair in pairs):
+        failures.append(f"{COUPLING_CELL} has no corner and frequency with figures at both VDC values")
+    return failures
+
+
+def coupling_line(pair):
+    if pair.failure:
+        return f"{pair.label}: fails, {pair.failure}"
+    if not pair.compared:
+        return f"{pair.label}: loses data at both VDC values, no figure"
+    return f"{pair.label}: largest difference {pair.share:.5%} of the delivered energy, in {pair.figure}"
+
+
 # tables for doc/energy.rst
 
 TABLE = ROOT / "doc" / "energy_table.rst"
@@ -233,11 +374,16 @@ def femtojoules(value):
     return f"{value * 1e15:.3f}"
 
 
+def shown(point):
+    """Whether a point belongs in the tables. The coupling cell's point at the coupling VDC goes to the coupling table."""
+    return pipeline.CELLS[point["cell"]].dcdb or point["vdc"] == pipeline.swing.VDC
+
+
 def cell_table(records, cell):
     rows = []
     for record in records:
         point = record["point"]
-        if point["cell"] != cell:
+        if point["cell"] != cell or not shown(point):
             continue
         row = [point["corner"], f"{point['frequency'] / 1e6:g}", f"{point['vdc']:g}"]
         if record["error"]:
@@ -258,14 +404,15 @@ def lost(record):
 
 
 def family_table(records):
-    """dcdb_xor2 against pfal_xor2 per VDC, beside the paper's XOR/XNOR."""
+    """dcdb_xor2 per VDC against pfal_xor2 at the library's VDC, beside the paper's XOR/XNOR."""
     found = {(record["point"]["cell"], record["point"]["corner"], record["point"]["frequency"], record["point"]["vdc"]): record
              for record in records}
     rows = []
     for corner in CORNERS:
         for frequency in FREQUENCIES:
             for vdc in VDCS:
-                pfal, dcdb = found.get(("pfal_xor2", corner, frequency, vdc)), found.get(("dcdb_xor2", corner, frequency, vdc))
+                pfal = found.get(("pfal_xor2", corner, frequency, pipeline.swing.VDC))
+                dcdb = found.get(("dcdb_xor2", corner, frequency, vdc))
                 if pfal is None or dcdb is None:
                     continue
                 ours = [femtojoules(lost(record)) if record_measured(record) else "loses data" for record in (pfal, dcdb)]
@@ -307,34 +454,60 @@ def split_table(records):
     return rst_table(header, rows)
 
 
+def coupling_table(pairs):
+    """The coupling check's figures at each corner and frequency."""
+    rows = []
+    for pair in pairs:
+        row = [pair.corner, f"{pair.frequency / 1e6:g}"]
+        if pair.failure:
+            rows.append(row + ["", "", "", f"fails, {pair.failure}"])
+        elif not pair.compared:
+            rows.append(row + ["", "", "", "loses data at both VDC values"])
+        else:
+            rows.append(row + [femtojoules(pair.library["delivered"]), pair.figure,
+                               f"{pair.share * pair.library['delivered'] * 1e15:.6f}", f"{pair.share:.5%}"])
+    header = ["corner", "f (MHz)", f"delivered at {pipeline.swing.VDC:g} V (fJ)", "largest difference in",
+              "difference (fJ)", "share of delivered"]
+    return rst_table(header, rows)
+
+
 def tables(records):
     text = HEADER
     for cell in pipeline.CELLS:
         text += f"\n{cell}\n{'~' * len(cell)}\n\n" + cell_table(records, cell) + "\n"
     text += "\nFixed and adiabatic parts\n~~~~~~~~~~~~~~~~~~~~~~~~~\n\n" + split_table(records) + "\n"
     text += "\nDCDB against PFAL\n~~~~~~~~~~~~~~~~~\n\n" + family_table(records) + "\n"
+    title = f"{COUPLING_CELL} at VDC {pipeline.swing.VDC:g} V and {COUPLING_VDC:g} V"
+    text += f"\n{title}\n{'~' * len(title)}\n\n" + coupling_table(coupling(records)) + "\n"
     return text
 
 
 def pending_rows(records):
-    """A row for signoff/pending for each cell and corner with points that lose data. A failed run is no row, it fails make energy."""
+    """A row for signoff/pending for each cell and corner with points that lose data. A failed run is no row, it fails make energy.
+
+    A PFAL row names the frequencies at the library's VDC, where the tables show the cell.
+    """
     rows = []
     for cell in pipeline.CELLS:
+        dcdb = pipeline.CELLS[cell].dcdb
         for corner in CORNERS:
             lost = [record["point"] for record in records
                     if record["point"]["cell"] == cell and record["point"]["corner"] == corner and record["misses"]
-                    and not record["error"]]
+                    and not record["error"] and shown(record["point"])]
             if not lost:
                 continue
             places = []
             for frequency in FREQUENCIES:
                 vdcs = [point["vdc"] for point in lost if point["frequency"] == frequency]
-                if vdcs:
+                if vdcs and dcdb:
                     where = "every VDC" if len(vdcs) == len(VDCS) else "VDC " + ", ".join(f"{vdc:g}" for vdc in vdcs) + " V"
                     places.append(f"{frequency / 1e6:g} MHz with {where}")
+                elif vdcs:
+                    places.append(f"{frequency / 1e6:g}")
+            where = "; ".join(places) if dcdb else f"{' and '.join(places)} MHz"
+            bench = "the energy bench" if dcdb else f"the energy bench at VDC {pipeline.swing.VDC:g} V"
             key = f"herecov-brief:energy:{cell}_{corner}"
-            rows.append(f"{key:<40} no energy figure at {'; '.join(places)}, where {cell} loses data in the "
-                        f"energy bench (doc/energy.rst)")
+            rows.append(f"{key:<40} no energy figure at {where}, where {cell} loses data in {bench} (doc/energy.rst)")
     return rows
 
 
@@ -408,6 +581,8 @@ def main(argv=None):
     every.add_argument("--corner", action="append", choices=CORNERS)
     every.add_argument("--frequency", action="append", type=runs.megahertz, help="in MHz, from 1")
     every.add_argument("--vdc", action="append", type=float)
+    check = commands.add_parser("coupling", help=f"compare {COUPLING_CELL} at its two VDC values in a report")
+    check.add_argument("report", type=Path, nargs="?", default=BUILD / "energy.json")
     commands.add_parser("step", help="halve the time step at one point")
     commands.add_parser("well", help="the same points with and without the n-well junction")
     commands.add_parser("nodes", help="pfal_xor2's output rails and inner nodes where its fixed loss stays")
@@ -417,11 +592,34 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.command == "table":
-        records = json.loads(args.report.read_text())
-        args.out.write_text(tables(records))
+        try:
+            records = read_report(args.report)
+            text = tables(records)
+        except CouplingError as error:
+            print(f"table: {error}", file=sys.stderr)
+            return 1
+        args.out.write_text(text)
         for row in pending_rows(records):
             print(f"pending: {row}")
         return 0
+
+    if args.command == "coupling":
+        try:
+            pairs = coupling(read_report(args.report))
+        except CouplingError as error:
+            print(f"coupling check: {error}")
+            return 1
+        for pair in pairs:
+            print(coupling_line(pair))
+        failures = coupling_failures(pairs)
+        compared = sum(pair.compared for pair in pairs)
+        verdict = "fails" if failures else "passes"
+        print(f"coupling check {verdict}: {compared} of {len(pairs)} points of {COUPLING_CELL} compared at VDC "
+              f"{pipeline.swing.VDC:g} V and {COUPLING_VDC:g} V against a limit of {COUPLING_LIMIT:.2%} of the "
+              f"delivered energy")
+        for line in failures:
+            print(f"  {line}")
+        return 1 if failures else 0
 
     if args.command == "nodes":
         try:
