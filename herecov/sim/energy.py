@@ -28,8 +28,8 @@ VDCS = [0.1, 0.2, 0.25, 0.3]
 CORNERS = ["tt", "ss"]
 
 # VDC is not connected in a PFAL cell, so PFAL cells run at the library's VDC only. pfal_xor2 also
-# runs at the lowest VDC of the grid, the farthest from the library's, and the coupling check wants
-# every figure there within a ten-thousandth of the delivered energy of its twin.
+# runs at the grid's lowest VDC, the farthest from the library's, for the coupling check to compare
+# its figures at both.
 COUPLING_CELL = "pfal_xor2"
 COUPLING_VDC = 0.1
 COUPLING_LIMIT = 1e-4
