@@ -34,7 +34,7 @@ Checks of the figures
 
 **Hand check.** ``tests/test_energy.py`` puts an ideal 1 kOhm and 100 fF on PCK2 and pushes 1 uA into the VDC source. Each ramp of length T loses C V^2 (RC/T)(1 - (RC/T)(1 - e^(-T/RC))), so delivered, recovered and net energy have closed forms, and the VDC energy must be -0.25 V times 1 uA times the period. The report and the recomputation both land within 1% of them. ``doc/hand_checks.rst`` compares pfal_buf's delivered energy with a hand sum of the capacitance it charges.
 
-**VDC coupling.** Only DCDB cells connect to VDC. In a PFAL cell the VDC rail of the row template passes through on Metal2 and reaches the cell's nets through wiring capacitance alone, so the grid runs PFAL cells at 0.25 V only and halves its runs. pfal_xor2 also runs at 0.1 V, the farthest value of the DCDB sweep from 0.25 V, at every corner and frequency. ``python -m herecov.sim.energy coupling``, which ``make energy`` runs after the recomputation, compares the two points. It fails when delivered, recovered, net or VDC energy differs between them by 0.01% of the smaller delivered energy or more, when a point is missing, has failed or is garbled, when the cell loses data at one VDC only, and when no corner and frequency has figures at both. Where the cell loses data at both values there is nothing to compare, and the table says so. The recomputation covers the 0.1 V points too.
+**VDC coupling.** Only DCDB cells connect to VDC. In a PFAL cell the VDC rail of the row template passes through on Metal2 and reaches the cell's nets through wiring capacitance alone, so the grid runs PFAL cells at 0.25 V only and halves its runs. pfal_xor2 also runs at 0.1 V, the farthest value of the DCDB sweep from 0.25 V, at every corner and frequency. ``python -m herecov.sim.energy coupling``, which ``make energy`` runs after the recomputation, compares the two points. It fails when delivered, recovered, net or VDC energy differs between them by 0.01% of the smaller delivered energy or more, when a point is missing, has failed or is garbled, when the cell loses data at one VDC only, and when no corner and frequency has figures at both. Where the cell loses data at both values there is nothing to compare, and the table says so. The recomputation covers the 0.1 V points too. At every point with figures at both values, ``make energy`` gives the same delivered, recovered and net energy to the last bit. A rail at a steady voltage drives no current through linear wiring capacitance, so only the VDC energy moves, as the rail's voltage times the small charge that crosses it in a cycle.
 
 **Time step.** At pfal_buf, tt, 100 MHz and VDC 0.25 V, halving the time step must move delivered, recovered and net energy by less than 0.5%. We test there because pfal_buf's net energy is the smallest share of its delivered energy of all points, so an error in the delivered energy weighs most in it. ``python -m herecov.sim.energy step``, which ``make energy`` runs, gives both figures. At the pipeline bench's own step, halving it moves that net energy by 0.68%. At a quarter of that step, which the grid uses, halving it moves the net energy by 0.29%.
 
@@ -61,7 +61,7 @@ DCDB against PFAL
 
 The DCDB-PFAL paper reports its cells at 65 nm with a 1 V power clock, and finds that the DCDB version takes less power than the PFAL one at every VDC from 0.1 to 0.3 V, with a minimum near 0.25 V, and that its inverter takes 48% less power (section 4). The table above prints the paper's XOR/XNOR figures of its table 5 beside ours, converted to energy per cycle. Its pfal_xor2 column holds the cell's figure at 0.25 V in every row, since the coupling check shows that VDC does not change it. They are never pass marks, and the paper's inverter has no counterpart here until dcdb_buf is drawn.
 
-Our dcdb_xor2 saves nothing against pfal_xor2. As a gate between drivers of its own kind, it takes the same to 3% more at tt and 100 MHz, rising with VDC, and 16% to 19% more at ss, with no minimum near 0.25 V. At 500 MHz and 1 GHz it loses data. Its VDC energy is negative at every point, so its feet return charge into VDC, which a regulator would have to sink.
+Our dcdb_xor2 saves nothing against pfal_xor2. As a gate between drivers of its own kind it gives a figure at one point only, tt, 100 MHz and VDC 0.3 V, where it takes 3% more. The pipeline bench now judges the DCDB driver stages as well (design review finding 19), and at 100 MHz with VDC 0.1 to 0.25 V those drivers lose data at tt and ss while the cell under test keeps every hold of its own, so these points give no figure. At ss, 100 MHz and VDC 0.3 V, and at 500 MHz and 1 GHz, the cell under test loses data too. Its VDC energy is negative at the one point, so its feet return charge into VDC, which a regulator would have to sink.
 
 A probe also found a six-stage chain of dcdb_xor2 taking 29% to 53% more than the same chain of pfal_xor2, each stage used as a buffer with B at 0. ``make chains`` runs both chains at tt and ss with every VDC, at 100 MHz, each stage with its own PCK and VDC source, and integrates every stage again in numpy. At tt the dcdb_xor2 chain takes 4.56 fJ per stage and cycle with VDC at 0.25 V and 4.59 fJ at 0.3 V, against 3.17 fJ for the pfal_xor2 chain, which is 44% and 45% more. That is the nearest figure we have to the paper's inverter, whose DCDB-PFAL version takes 48% less than its PFAL one. At VDC 0.1 and 0.2 V, and at ss at every VDC, the dcdb_xor2 chain loses data and gives no figure. The DCDB chain's energy alternates from stage to stage, 5.3 fJ in the odd stages and 3.8 fJ in the even ones at tt and VDC 0.25 V, where the PFAL chain varies by less than 10%. ``make chains`` also gives each DCDB stage's foot voltage, averaged over the judged part of its hold quarters, and the feet alternate too, 0.61 to 0.63 V in the odd stages and 0.38 to 0.39 V in the even ones. A foot under VDC floats, since both diode-connected devices are then off, so a stage's foot and low rail follow from how much charge the stage before left on its inputs, and the chain settles into a pattern that repeats every two stages. The stages with the high foot are the dear ones. Why they take 1.5 fJ more we have not traced, and ``signoff/pending`` keeps that open.
 

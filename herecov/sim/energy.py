@@ -464,10 +464,11 @@ def coupling_table(pairs):
         elif not pair.compared:
             rows.append(row + ["", "", "", "loses data at both VDC values"])
         else:
-            rows.append(row + [femtojoules(pair.library["delivered"]), pair.figure,
-                               f"{pair.share * pair.library['delivered'] * 1e15:.6f}", f"{pair.share:.5%}"])
-    header = ["corner", "f (MHz)", f"delivered at {pipeline.swing.VDC:g} V (fJ)", "largest difference in",
-              "difference (fJ)", "share of delivered"]
+            size = abs(pair.library[pair.figure] - pair.other[pair.figure])
+            rows.append(row + [femtojoules(pair.library["delivered"]), pair.figure, f"{size * 1e18:.3f}",
+                               f"{pair.share:.5%}"])
+    header = ["corner", "f (MHz)", f"delivered at {pipeline.swing.VDC:g} V (fJ)", "figure that differs most",
+              "difference (aJ)", "share of delivered"]
     return rst_table(header, rows)
 
 
