@@ -34,7 +34,7 @@ The other targets rerun one study or rewrite one view or page.
 | `make swing` | the DCDB swing report of `doc/dcdb_xor2_swing.rst` |
 | `make bench` | the operating range of `doc/operating_range.rst` in the four-phase pipeline bench, about 6 minutes on 8 cores |
 | `make dcdb-study` | the study of dcdb_xor2's sizes and VDC in `doc/dcdb_study.rst` |
-| `make energy`, `make energy-table` | the energy grid of `doc/energy.rst` with its recomputation, time-step test and comparison with the kit's XOR, about 12 minutes on 8 cores in CI, and its tables |
+| `make energy`, `make energy-table` | the energy grid of `doc/energy.rst` with its recomputation, VDC coupling check, time-step test and comparison with the kit's XOR, about 12 minutes on 8 cores in CI, and its tables |
 | `make chains` | the pfal_xor2 and dcdb_xor2 chains of `doc/energy.rst` |
 | `make static-reference` | the kit's sg13g2_xor2_1 against C VDD^2 (`doc/static_reference.rst`) |
 | `make nwell` | the n-well junction tables of `doc/nwell.rst` |
