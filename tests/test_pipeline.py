@@ -698,3 +698,14 @@ def test_every_command_refuses_a_frequency_outside_the_span(capsys, command):
         command()
     assert ended.value.code == 2
     assert "frequencies are given in MHz" in capsys.readouterr().err
+
+
+def test_a_dcdb_gate_judges_only_itself_when_its_drivers_are_left_out(tmp_path):
+    point = pipeline.Point("dcdb_xor2", "tt", 100e6, drivers=False)
+    vectors = pipeline.settle(pipeline.sequence("dcdb_xor2"))
+    _, stages, *_ = pipeline.build(point, vectors, _netlists(tmp_path), 1.2)
+    assert [stage.output for stage in stages] == ["y"]
+
+
+def test_the_energy_grid_judges_the_cell_under_test_only():
+    assert not any(point.drivers for point in energy.grid())

@@ -194,9 +194,11 @@ def vdcs_of(cell):
     return [pipeline.swing.VDC]
 
 
+# Judge only the cell under test, whose energy a point gives. The pipeline bench's rows judge a
+# DCDB gate's drivers too.
 def grid():
     return [pipeline.Point(cell, corner, frequency, vdc=vdc, well=True, step_fraction=STEP_FRACTION,
-                           wire=pipeline.ENERGY_WIRE_LOAD)
+                           wire=pipeline.ENERGY_WIRE_LOAD, drivers=False)
             for cell in pipeline.CELLS for corner in CORNERS for frequency in FREQUENCIES for vdc in vdcs_of(cell)]
 
 

@@ -114,6 +114,9 @@ class Point:
     # wire on every stage output, in F
     wire: float = WIRE_LOAD
 
+    # whether a DCDB gate's drivers are judged beside it
+    drivers: bool = True
+
     @property
     def name(self):
         mode = f"chain{self.stages}" if self.mode == "chain" else self.mode
@@ -366,7 +369,7 @@ def build(point, vectors, netlists, vdd, own_vdc=(), control=(), extra=()):
 
             # Judge a DCDB driver too, because it sits where a chain's foot is high and the cell
             # under test where it is low.
-            if spec.dcdb:
+            if spec.dcdb and point.drivers:
                 judged.append(Judged(f"x{pin.lower()}", 1, buffer, f"{buffer} driving {pin}", None, input=index))
         deck.stage("dut", point.cell, 2, {pin: f"x{pin.lower()}" for pin in spec.inputs}, "y")
         judged.append(Judged("y", 2, point.cell, point.cell, None, whole=True))
