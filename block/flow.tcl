@@ -115,14 +115,21 @@ make_tracks Metal3 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 make_tracks Metal5 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42
 
-# one voltage domain per phase over its rows
-for {set phase 1} {$phase <= $phases} {incr phase} {
-  set y0 [expr {$margin_y + ($phase - 1) * $rows_per_phase * $row_height}]
-  set y1 [expr {$y0 + $rows_per_phase * $row_height}]
-  create_voltage_domain PHASE$phase -area [list $margin_x $y0 [expr {$margin_x + $core_width}] $y1]
+# one voltage domain per row, and each instance in the row that block/rows.tcl picks for it
+set stage_rows [herecov::stage_rows $block $rows]
+for {set index 0} {$index < $rows} {incr index} {
+  set phase [herecov::row_phase $index $phases]
+  set y [expr {$margin_y + $index * $row_height}]
+  create_voltage_domain PHASE${phase}_ROW_$index \
+    -area [list $margin_x $y [expr {$margin_x + $core_width}] [expr {$y + $row_height}]]
 }
 foreach inst [$block getInsts] {
-  [$block findGroup PHASE[phase_of $inst]] addInst $inst
+  set index [dict get $stage_rows [$inst getName]]
+  set phase [phase_of $inst]
+  if {[herecov::row_phase $index $phases] != $phase} {
+    fail "[$inst getName] on PCK$phase falls in row $index of PCK[herecov::row_phase $index $phases]"
+  }
+  [$block findGroup PHASE${phase}_ROW_$index] addInst $inst
 }
 
 # supply nets
@@ -137,7 +144,7 @@ foreach name {PCK1 PCK2 PCK3 PCK4 VDC VSS} {
 
 # Draw the straps before the signal pins, so that the supply ports keep their pins on the straps.
 step "power"
-herecov::straps $block $margin_x $margin_y $core_width $row_height $rows $rows_per_phase $die_height
+herecov::straps $block $margin_x $margin_y $core_width $row_height $rows $phases $die_height
 
 # taps
 step "taps"
@@ -149,7 +156,7 @@ place_pins -hor_layers Metal3 -ver_layers Metal4 -exclude top:* -exclude bottom:
 
 # placement
 step "place"
-global_placement -skip_initial_place -density $utilisation
+herecov::place_stages $block $stage_rows $margin_x $margin_y $core_width $row_height $site_width
 detailed_placement
 
 # Place the pins again, now next to the cells that drive or take them. This shortens the
@@ -172,7 +179,7 @@ foreach inst [$block getInsts] {
   }
   set y [lindex [$inst getOrigin] 1]
   set row [expr {int(round(($y / double($dbu) - $margin_y) / $row_height))}]
-  set phase [expr {$row / $rows_per_phase + 1}]
+  set phase [herecov::row_phase $row $phases]
   foreach {pin net} [list PCK PCK$phase VSS VSS VDC VDC] {
     [$inst findITerm $pin] connect [$block findNet $net]
   }

@@ -46,7 +46,7 @@ namespace eval herecov {
     via $swire Via3_XY_s $x $y
   }
 
-  proc straps {block margin_x margin_y core_width row_height rows rows_per_phase die_height} {
+  proc straps {block margin_x margin_y core_width row_height rows phases die_height} {
     variable nets
     variable strap_width
     variable strap_pitch
@@ -74,7 +74,7 @@ namespace eval herecov {
 
         for {set row 0} {$row < $rows} {incr row} {
           set y [expr {$margin_y + $row * $row_height}]
-          set phase [expr {$row / $rows_per_phase + 1}]
+          set phase [row_phase $row $phases]
           switch -glob $name {
             VSS { stack_from_metal1 $swire $x [expr {$y + $vss_rail}] }
             VDC { stack_from_metal2 $swire $x [expr {$y + $vdc_rail}] }

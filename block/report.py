@@ -44,9 +44,10 @@ def figures(log_text, def_text, lef_paths):
     placed_rows, cells = taps.placed(def_text, macros, sites)
     if len(placed_rows) != PHASES * ROWS_PER_PHASE:
         raise ValueError(f"the DEF has {len(placed_rows)} rows, expected {PHASES * ROWS_PER_PHASE}")
+    # The phases repeat up the block, PCK1 in the lowest row (block/rows.tcl).
     ordered = sorted(placed_rows, key=lambda row: row.y)
     for phase in range(1, PHASES + 1):
-        region = ordered[(phase - 1) * ROWS_PER_PHASE:phase * ROWS_PER_PHASE]
+        region = ordered[phase - 1::PHASES]
         width = sum(float(row.right - row.left) for row in region)
         used = sum(float(cell.right - cell.left) for row in region for cell in cells[row.name]
                    if cell.master != taps.FILL)

@@ -102,3 +102,53 @@ def test_stream_takes_every_cell_from_its_gds(tmp_path):
         streamed = layout.cell(name)
         assert streamed is not None, name
         assert streamed.bbox() == drawn.top_cell().bbox(), name
+
+
+# rows of the stages
+
+ROWS_SCRIPT = """
+foreach lef {{{lefs}}} {{ read_lef $lef }}
+read_verilog {netlist}
+link_design stages
+source {rows}
+if {{[catch {{herecov::stage_rows [ord::get_db_block] 8}} rows]}} {{
+  puts "error: $rows"
+}} else {{
+  dict for {{name row}} $rows {{ puts "row: $name $row" }}
+}}
+"""
+
+
+def stage_rows(tmp_path, body):
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on the PATH")
+    netlist = ("module stages (D, D_b, Y, Y_b, PCK1, PCK2, PCK3, PCK4);\n  input D, D_b;\n  output Y, Y_b;\n"
+               "  inout PCK1, PCK2, PCK3, PCK4;\n" + body + "endmodule\n")
+    (tmp_path / "stages.v").write_text(netlist)
+    script = ROWS_SCRIPT.format(lefs=" ".join(map(str, LEFS)), netlist=tmp_path / "stages.v", rows=ROOT / "block" / "rows.tcl")
+    (tmp_path / "rows.tcl").write_text(script)
+    result = subprocess.run(["openroad", "-exit", "-no_init", str(tmp_path / "rows.tcl")],
+                            capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    errors = [line[len("error: "):] for line in result.stdout.splitlines() if line.startswith("error: ")]
+    rows = dict(line.split()[1:] for line in result.stdout.splitlines() if line.startswith("row: "))
+    return errors, {name: int(row) for name, row in rows.items()}
+
+
+def buffer(name, source, out, phase):
+    return f"  pfal_buf {name} (.A({source}), .A_b({source}_b), .Y({out}), .Y_b({out}_b), .PCK(PCK{phase}));\n"
+
+
+def test_each_stage_sits_under_the_one_it_drives(tmp_path):
+    # a branch of four from D into A of a gate on PCK1, whose B takes D itself
+    body = (buffer("late_1", "D", "n1", 1) + buffer("late_2", "n1", "n2", 2) + buffer("late_3", "n2", "n3", 3)
+            + buffer("late_4", "n3", "n4", 4)
+            + "  pfal_xor2 gate (.A(n4), .A_b(n4_b), .B(D), .B_b(D_b), .Y(Y), .Y_b(Y_b), .PCK(PCK1));\n")
+    assert stage_rows(tmp_path, body) == ([], {"late_1": 0, "late_2": 1, "late_3": 2, "late_4": 3, "gate": 4})
+
+
+def test_an_output_into_two_inputs_has_no_row(tmp_path):
+    body = (buffer("first", "D", "n1", 1) + buffer("second", "n1", "Y", 2)
+            + "  pfal_buf spare (.A(n1), .A_b(n1_b), .PCK(PCK2));\n")
+    errors, _ = stage_rows(tmp_path, body)
+    assert errors == ["first drives second, spare; the rows need one load an output"]

@@ -69,15 +69,18 @@ def test_wire_length_per_layer_agrees_with_the_def(run):
 
 
 def test_utilisation_agrees_with_the_netlist(run):
-    # Logic cells of each phase from the netlist's own table, plus the two endcap taps of each
-    # row, over the two rows of the phase.
+    # Logic cells of each phase from the netlist's own table, plus the taps that the DEF places in
+    # the phase's rows, over the two rows of the phase. The phases repeat up the block from PCK1.
     figures = dict(report.figures(*run, LEFS))
     width = {cell: float(re.search(r"SIZE ([\d.]+) BY", (ROOT / "lef" / f"{cell}.lef").read_text())[1])
              for cell in ROW_CELLS}
     row_width = float(figures["die"].split()[0]) - 2 * 4.80
+    tap_rows = [round((int(y) / 1000 - 4.20) / 4.20) for y in
+                re.findall(r"^\s*- \S+ pfal_tap .*?(?:PLACED|FIXED) \( -?\d+ (-?\d+) \)", run[1], re.M)]
+    assert tap_rows, "the DEF places no pfal_tap"
     for phase in range(1, report.PHASES + 1):
         logic = sum(width[cell] for _, cell, stage_phase, _ in netlist.STAGES if stage_phase == phase)
-        taps = 2 * report.ROWS_PER_PHASE * width["pfal_tap"]
+        taps = sum(row % report.PHASES + 1 == phase for row in tap_rows) * width["pfal_tap"]
         expected = (logic + taps) / (report.ROWS_PER_PHASE * row_width)
         assert float(figures[f"utilisation of PHASE{phase}"]) == pytest.approx(expected, abs=0.005), phase
 
