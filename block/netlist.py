@@ -31,16 +31,38 @@ DCDB_LOADS = [cell for cell in INPUTS if cell.startswith("dcdb_")] + ["pfal_buf"
 DATA = "D"
 DATA_PHASE = PHASES
 
-# instance, cell, phase, and for each dual-rail input pin the instance or port that drives it
-CHAIN = [(f"chain_{k}", "pfal_buf", (k - 1) % PHASES + 1, [f"chain_{k - 1}" if k > 1 else DATA])
-         for k in range(1, 9)]
-STAGES = CHAIN + [
-    ("xor_1", "pfal_xor2", 2, ["chain_1", "chain_5"]),
-    ("dcdb_1", "dcdb_xor2", 4, ["chain_3", "chain_7"]),
-    ("dcdb_2", "dcdb_xor2", 1, ["dcdb_1", "chain_4"]),
-    ("restore_1", "pfal_buf", 1, ["dcdb_1"]),
-    ("restore_2", "pfal_buf", 2, ["dcdb_2"]),
-    ("maj_1", "pfal_maj3", 3, ["chain_2", "chain_6", "restore_2"]),
+
+def delay(name: str, stages: int) -> list:
+    """A branch of pfal_bufs from D, one a phase, named after the input it ends at."""
+    return [(f"{name}_{k}", "pfal_buf", (k - 1) % PHASES + 1, [f"{name}_{k - 1}" if k > 1 else DATA])
+            for k in range(1, stages + 1)]
+
+
+# instance, cell, phase, and for each dual-rail input pin the instance or port that drives it.
+# Every output drives one input or one port, since the bench proves each output with one fanout
+# (doc/characterisation.rst).
+#
+# B of pfal_xor2 and dcdb_xor2 and A and B of pfal_maj3 take about 4 fF, which leaves less than
+# 1.3 fF of wire to a pfal_buf. So these inputs hang on D, which the bench drives, on a pfal_maj3 or
+# dcdb_xor2, whose limit takes them with the whole wire load, or, for B of maj_1, on a pfal_xor2.
+# maj_0 repeats D with the drive of a pfal_maj3.
+STAGES = [
+    *delay("chain", 8),
+    *delay("xor_1_a", 4),
+    ("xor_1", "pfal_xor2", 1, ["xor_1_a_4", DATA]),
+    ("maj_0", "pfal_maj3", 1, [DATA, DATA, DATA]),
+    *delay("xor_2_a", 4),
+    ("xor_2", "pfal_xor2", 1, ["xor_2_a_4", DATA]),
+    *delay("maj_1_c", 5),
+    ("maj_1", "pfal_maj3", 2, ["maj_0", "xor_2", "maj_1_c_5"]),
+    *delay("dcdb_1_a", 4),
+    ("dcdb_1", "dcdb_xor2", 1, ["dcdb_1_a_4", DATA]),
+    ("restore_1", "pfal_buf", 2, ["dcdb_1"]),
+    *delay("dcdb_2_a", 4),
+    ("dcdb_2", "dcdb_xor2", 1, ["dcdb_2_a_4", DATA]),
+    *delay("dcdb_3_a", 1),
+    ("dcdb_3", "dcdb_xor2", 2, ["dcdb_3_a_1", "dcdb_2"]),
+    ("restore_2", "pfal_buf", 3, ["dcdb_3"]),
 ]
 
 # dual-rail output ports and the instance that drives each
@@ -220,12 +242,16 @@ def check(ports: dict, instances: dict) -> list[str]:
                 found.append(f"{name}: {pin} comes from {first} on PCK{first_phase}, "
                              f"not from PCK{phase_before(phase(pins))}")
 
-    # every output used, and DCDB outputs only into DCDB inputs or a pfal_buf
+    # every output into one input or one port, and DCDB outputs only into DCDB inputs or a pfal_buf
     for net, (name, _, cell) in drivers.items():
         if name == DATA:
             continue
-        if net not in loads and net not in outputs:
+        fanout = [f"{load_cell} {load}" for load, load_cell in loads.get(net, [])]
+        fanout += [f"port {net}"] * (net in outputs)
+        if not fanout:
             found.append(f"{name}: {net} drives nothing")
+        elif len(fanout) > 1:
+            found.append(f"{name}: {net} drives {len(fanout)} loads, {', '.join(fanout)}, where one is proven")
         if cell.startswith("dcdb_"):
             if net in outputs:
                 found.append(f"{name}: DCDB output {net} leaves the block")

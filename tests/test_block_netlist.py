@@ -30,13 +30,13 @@ def majority(a, b, c):
 
 
 # output port, quarters after D, and its value from bit(k), the bit that D held k cycles earlier.
-# maj_1 takes restore_2 as it holds the bit of the cycle before, so its third input is bit(2).
+# maj_1 takes D through maj_0, D ^ bit(1) from xor_2 and bit(1) from maj_1_c_5, which makes it an OR.
 OUTPUTS = {
     "CHAIN": (8, lambda bit: bit(0)),
-    "XOR": (2, lambda bit: bit(0) ^ bit(1)),
-    "MAJ": (3, lambda bit: majority(bit(0), bit(1), bit(2))),
-    "DCDB1": (5, lambda bit: bit(0) ^ bit(1)),
-    "DCDB2": (6, lambda bit: (bit(0) ^ bit(1)) ^ bit(0)),
+    "XOR": (1, lambda bit: bit(0) ^ bit(1)),
+    "MAJ": (2, lambda bit: majority(bit(0), bit(0) ^ bit(1), bit(1))),
+    "DCDB1": (2, lambda bit: bit(0) ^ bit(1)),
+    "DCDB2": (3, lambda bit: (bit(0) ^ bit(1)) ^ bit(0)),
 }
 
 
@@ -148,8 +148,8 @@ def test_generated_netlist_follows_the_pattern(tmp_path):
 WRONG = [
     ("chain_5 on PCK2", ".PCK(PCK1), .VSS(VSS), .VDC(VDC), .Y(chain_5_Y)", ".PCK(PCK2), .VSS(VSS), .VDC(VDC), .Y(chain_5_Y)"),
     ("DCDB2 inverted", ".Y(DCDB2), .Y_b(DCDB2_b)", ".Y(DCDB2_b), .Y_b(DCDB2)"),
-    ("maj_1 A from chain_6", "maj_1 (.A(chain_2_Y), .A_b(chain_2_Y_b)", "maj_1 (.A(chain_6_Y), .A_b(chain_6_Y_b)"),
-    ("dcdb_2 B from chain_8", ".B(chain_4_Y), .B_b(chain_4_Y_b)", ".B(CHAIN), .B_b(CHAIN_b)"),
+    ("maj_1 C from chain_1", ".C(maj_1_c_5_Y), .C_b(maj_1_c_5_Y_b)", ".C(chain_1_Y), .C_b(chain_1_Y_b)"),
+    ("dcdb_3 A from chain_5", ".A(dcdb_3_a_1_Y), .A_b(dcdb_3_a_1_Y_b)", ".A(chain_5_Y), .A_b(chain_5_Y_b)"),
 ]
 
 
@@ -177,8 +177,7 @@ def test_reader_names_a_bit_never_held():
                             for port, (latency, _) in OUTPUTS.items()}
     assert mismatches(perfect) == []
     cut = {quarter: pairs for quarter, pairs in perfect.items() if quarter < 4 * len(DATA)}
-    assert mismatches(cut) == ["CHAIN: bits [18, 19] never held", "MAJ: bits [19] never held",
-                               "DCDB1: bits [19] never held", "DCDB2: bits [19] never held"]
+    assert mismatches(cut) == ["CHAIN: bits [18, 19] never held", "DCDB2: bits [19] never held"]
 
 
 # power pins of the models
@@ -217,17 +216,19 @@ def replaced(old, new):
 
 
 RULES = [
-    ("gate two phases after its input", ".B(chain_5_Y), .B_b(chain_5_Y_b), .PCK(PCK2)",
-     ".B(chain_5_Y), .B_b(chain_5_Y_b), .PCK(PCK3)", "not from PCK"),
-    ("rails from two drivers", ".A(chain_1_Y), .A_b(chain_1_Y_b), .B", ".A(chain_1_Y), .A_b(chain_5_Y_b), .B",
+    ("gate two phases after its input", ".C_b(maj_1_c_5_Y_b), .PCK(PCK2)", ".C_b(maj_1_c_5_Y_b), .PCK(PCK3)",
+     "not from PCK"),
+    ("rails from two drivers", ".A(chain_1_Y), .A_b(chain_1_Y_b), .PCK", ".A(chain_1_Y), .A_b(chain_5_Y_b), .PCK",
      "not the two rails of one driver"),
-    ("DCDB output into pfal_xor2", "pfal_xor2 xor_1 (.A(chain_1_Y), .A_b(chain_1_Y_b)",
+    ("DCDB output into pfal_xor2", "pfal_xor2 xor_1 (.A(xor_1_a_4_Y), .A_b(xor_1_a_4_Y_b)",
      "pfal_xor2 xor_1 (.A(dcdb_2_Y), .A_b(dcdb_2_Y_b)", "drives pfal_xor2 xor_1"),
-    ("VSS on another net", ".C_b(DCDB2_b), .PCK(PCK3), .VSS(VSS)", ".C_b(DCDB2_b), .PCK(PCK3), .VSS(VDC)",
+    ("VSS on another net", ".C_b(maj_1_c_5_Y_b), .PCK(PCK2), .VSS(VSS)", ".C_b(maj_1_c_5_Y_b), .PCK(PCK2), .VSS(VDC)",
      "VSS is on VDC"),
     ("PCK on no phase", ".PCK(PCK4), .VSS(VSS), .VDC(VDC), .Y(chain_4_Y)", ".PCK(PCK5), .VSS(VSS), .VDC(VDC), .Y(chain_4_Y)",
      "PCK is on PCK5"),
     ("unknown cell", "pfal_buf restore_2", "nokit_buf restore_2", "unknown cell nokit_buf"),
+    ("output into two inputs", "pfal_xor2 xor_1 (.A(xor_1_a_4_Y), .A_b(xor_1_a_4_Y_b)",
+     "pfal_xor2 xor_1 (.A(chain_4_Y), .A_b(chain_4_Y_b)", "chain_4_Y drives 2 loads"),
 ]
 
 
@@ -237,9 +238,29 @@ def test_check_names_a_broken_rule(old, new, message):
 
 
 def test_check_names_an_unused_output():
-    stages = netlist.STAGES + [("spare_1", "pfal_buf", 1, ["chain_4"])]
+    stages = netlist.STAGES + [("spare_1", "pfal_buf", 1, [netlist.DATA])]
     problems = netlist.check(*netlist.read(netlist.verilog(stages)))
     assert problems == ["spare_1: spare_1_Y drives nothing", "spare_1: spare_1_Y_b drives nothing"]
+
+
+def test_check_names_an_output_that_drives_two_inputs():
+    stages = [stage if stage[0] != "xor_1" else ("xor_1", "pfal_xor2", 1, ["chain_4", netlist.DATA])
+              for stage in netlist.STAGES if not stage[0].startswith("xor_1_a_")]
+    problems = netlist.check(*netlist.read(netlist.verilog(stages)))
+    assert problems == [
+        "chain_4: chain_4_Y drives 2 loads, pfal_buf chain_5, pfal_xor2 xor_1, where one is proven",
+        "chain_4: chain_4_Y_b drives 2 loads, pfal_buf chain_5, pfal_xor2 xor_1, where one is proven",
+    ]
+
+
+def test_check_names_an_output_that_drives_an_input_and_a_port():
+    stages = [stage if stage[0] != "maj_1" else ("maj_1", "pfal_maj3", 2, ["maj_0", "xor_2", "xor_1"])
+              for stage in netlist.STAGES if not stage[0].startswith("maj_1_c_")]
+    problems = netlist.check(*netlist.read(netlist.verilog(stages)))
+    assert problems == [
+        "xor_1: XOR drives 2 loads, pfal_maj3 maj_1, port XOR, where one is proven",
+        "xor_1: XOR_b drives 2 loads, pfal_maj3 maj_1, port XOR_b, where one is proven",
+    ]
 
 
 def test_check_names_a_dcdb_output_that_leaves_the_block():
@@ -249,9 +270,12 @@ def test_check_names_a_dcdb_output_that_leaves_the_block():
     assert problems == ["dcdb_1: DCDB output DCDB1 leaves the block", "dcdb_1: DCDB output DCDB1_b leaves the block"]
 
 
-def test_generator_refuses_a_table_that_breaks_a_rule(tmp_path, monkeypatch):
-    stages = [stage if stage[0] != "xor_1" else ("xor_1", "pfal_xor2", 3, ["chain_1", "chain_5"])
-              for stage in netlist.STAGES]
+@pytest.mark.parametrize("xor_1", [
+    ("xor_1", "pfal_xor2", 2, ["xor_1_a_4", netlist.DATA]),
+    ("xor_1", "pfal_xor2", 1, ["chain_4", netlist.DATA]),
+], ids=["wrong phase", "output into two inputs"])
+def test_generator_refuses_a_table_that_breaks_a_rule(tmp_path, monkeypatch, xor_1):
+    stages = [stage if stage[0] != "xor_1" else xor_1 for stage in netlist.STAGES]
     monkeypatch.setattr(netlist, "STAGES", stages)
     out = tmp_path / "herecov_block.v"
     assert netlist.main([str(out)]) == 1
