@@ -3,28 +3,28 @@
 ==============================================  ====================
 figure                                          value
 ==============================================  ====================
-die                                             27.84 um by 42.00 um
-utilisation of PHASE1                           0.61
-utilisation of PHASE2                           0.57
-utilisation of PHASE3                           0.54
-utilisation of PHASE4                           0.51
-logic cells                                     14
-taps                                            16
-fillers                                         135
-taps inserted by tapcell                        0 and 16 endcaps
-largest device-to-tap distance                  8.64 um (ROW_6)
-wire on Metal2                                  35 um
-wire on Metal3                                  259 um
-wire on Metal4                                  173 um
+die                                             78.72 um by 42.00 um
+utilisation of PHASE1                           0.56
+utilisation of PHASE2                           0.37
+utilisation of PHASE3                           0.25
+utilisation of PHASE4                           0.23
+logic cells                                     39
+taps                                            34
+fillers                                         743
+taps inserted by tapcell                        18 and 16 endcaps
+largest device-to-tap distance                  17.76 um (ROW_4)
+wire on Metal2                                  155 um
+wire on Metal3                                  628 um
+wire on Metal4                                  71 um
 wire on Metal5                                  0 um
-vias                                            173
-Metal2 global-route capacity with the VDC rail  87
+vias                                            368
+Metal2 global-route capacity with the VDC rail  92
 read step                                       0.0 s
-floorplan step                                  0.0 s
+floorplan step                                  0.1 s
 power step                                      0.0 s
 taps step                                       0.0 s
 pins step                                       0.0 s
-place step                                      0.4 s
-route step                                      6.4 s
-write step                                      0.0 s
+place step                                      0.0 s
+route step                                      10.7 s
+write step                                      0.1 s
 ==============================================  ====================
