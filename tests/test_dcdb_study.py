@@ -22,6 +22,8 @@ RERUN_TOLERANCE = 0.005
 
 def test_default_size_is_the_generators():
     defaults = {name: parameter.default for name, parameter in inspect.signature(dcdb.dcdb_xor2).parameters.items()}
+    # The study draws uniform trees, which the default first_width of None gives.
+    assert defaults.pop("first_width") is None
     assert study.Size().__dict__ == defaults
 
 

@@ -25,15 +25,15 @@ def run_build(tmp_path, *cells):
     ("pfal_buf:gate_length=0.2", "unknown parameter"),
     ("pfal_xor2:tree_width=1.052", "off the 5 nm grid"),
     ("pfal_xor2:pmos_width=0.295", "below the least contacted width"),
-    ("pfal_xor2:tree_width=1.1", "does not fit"),
-    ("pfal_xor2:nmos_width=0.865", "does not fit"),
+    ("pfal_xor2:tree_width=1.155", "does not fit"),
+    ("pfal_xor2:nmos_width=1.025", "does not fit"),
     ("pfal_xor2:pmos_width=0.915", "does not fit"),
     ("pfal_xor2:gate_length=0.2", "unknown parameter"),
     ("pfal_maj3:tree_width=1.147", "off the 5 nm grid"),
     ("pfal_maj3:nmos_width=0.295", "below the least contacted width"),
     ("pfal_maj3:tree_width=1.155", "does not fit"),
-    ("pfal_maj3:nmos_width=0.865", "does not fit"),
-    ("pfal_maj3:pmos_width=1.005", "does not fit"),
+    ("pfal_maj3:nmos_width=1.025", "does not fit"),
+    ("pfal_maj3:pmos_width=0.915", "does not fit"),
     ("pfal_maj3:gate_length=0.2", "unknown parameter"),
     ("dcdb_xor2:foot_width=0.305", "does not fit"),
     ("dcdb_xor2:nmos_width=0.625", "does not fit"),
@@ -50,12 +50,12 @@ def test_bad_request_writes_nothing(tmp_path, request_text, message):
 
 def test_limits_are_accepted_exactly():
     pfal.pfal_buf(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
-    pfal.pfal_buf(tree_width=0.86, nmos_width=0.86, pmos_width=1.0)
-    pfal.pfal_xor2(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
-    pfal.pfal_xor2(tree_width=1.095, nmos_width=0.86, pmos_width=0.91)
-    pfal.pfal_maj3(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
-    pfal.pfal_maj3(tree_width=1.15, nmos_width=0.86, pmos_width=1.0)
-    dcdb.dcdb_xor2(tree_width=1.095, nmos_width=0.62, pmos_width=0.91, foot_width=0.62)
+    pfal.pfal_buf(tree_width=1.15, nmos_width=1.02, pmos_width=0.91)
+    pfal.pfal_xor2(tree_width=t.MIN_WIDTH, first_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
+    pfal.pfal_xor2(tree_width=1.15, first_width=1.15, nmos_width=1.02, pmos_width=0.91)
+    pfal.pfal_maj3(tree_width=t.MIN_WIDTH, first_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH)
+    pfal.pfal_maj3(tree_width=1.15, first_width=1.15, nmos_width=1.02, pmos_width=0.91)
+    dcdb.dcdb_xor2(tree_width=1.15, nmos_width=0.62, pmos_width=0.91, foot_width=0.62)
     dcdb.dcdb_xor2(tree_width=t.MIN_WIDTH, nmos_width=t.MIN_WIDTH, pmos_width=t.MIN_WIDTH, foot_width=t.MIN_WIDTH)
 
 
@@ -206,7 +206,7 @@ def test_stack_puts_fillers_beside_cells_with_devices():
     (stack.LOWER_ROW, [cell for cell in stack.UPPER_ROW if cell[0] != "pfal_fill"] + [("pfal_fill", False)],
      "row 1: no filler between two cells with devices"),
     (stack.LOWER_ROW[:-1], stack.UPPER_ROW, "no row ends in a filler"),
-    (stack.LOWER_ROW, stack.UPPER_ROW[:-2], "row 0: the filler at x = 30720 nm faces no cell with devices across the joint"),
+    (stack.LOWER_ROW, stack.UPPER_ROW[:-2], "row 0: the filler at x = 33120 nm faces no cell with devices across the joint"),
 ])
 def test_filler_check_finds_each_missing_neighbour(monkeypatch, lower, upper, problem):
     monkeypatch.setattr(stack, "LOWER_ROW", lower)
@@ -217,22 +217,22 @@ def test_filler_check_finds_each_missing_neighbour(monkeypatch, lower, upper, pr
 # Signal pins that hold no Via1 on a vertical Metal2 track, with the distance in um from the pin's
 # centre to the nearest track.
 OFF_TRACK = {
-    ("pfal_buf", "A"): 0.055,
-    ("pfal_buf", "A_b"): 0.045,
-    ("pfal_xor2", "A"): 0.055,
-    ("pfal_xor2", "A_b"): 0.025,
-    ("pfal_xor2", "B"): 0.025,
-    ("pfal_xor2", "B_b"): 0.165,
-    ("pfal_maj3", "A"): 0.11,
-    ("pfal_maj3", "A_b"): 0.11,
-    ("pfal_maj3", "B"): 0.14,
-    ("pfal_maj3", "B_b"): 0.14,
-    ("pfal_maj3", "C"): 0.17,
-    ("pfal_maj3", "C_b"): 0.17,
-    ("dcdb_xor2", "A"): 0.055,
-    ("dcdb_xor2", "A_b"): 0.085,
-    ("dcdb_xor2", "B"): 0.025,
-    ("dcdb_xor2", "B_b"): 0.225,
+    ("pfal_buf", "A"): 0.165,
+    ("pfal_buf", "A_b"): 0.165,
+    ("pfal_xor2", "A"): 0.17,
+    ("pfal_xor2", "A_b"): 0.17,
+    ("pfal_xor2", "B"): 0.01,
+    ("pfal_xor2", "B_b"): 0.07,
+    ("pfal_maj3", "A"): 0.025,
+    ("pfal_maj3", "A_b"): 0.135,
+    ("pfal_maj3", "B"): 0.025,
+    ("pfal_maj3", "B_b"): 0.135,
+    ("pfal_maj3", "C"): 0.165,
+    ("pfal_maj3", "C_b"): 0.165,
+    ("dcdb_xor2", "A"): 0.14,
+    ("dcdb_xor2", "A_b"): 0.14,
+    ("dcdb_xor2", "B"): 0.04,
+    ("dcdb_xor2", "B_b"): 0.1,
 }
 SUPPLIES = ("PCK", "VSS", "VDC")
 

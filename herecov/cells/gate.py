@@ -126,13 +126,14 @@ def expand(tree, source: str, drain: str, first: bool, label: str, counter: iter
 
 
 def vectors(gate: Gate):
-    """Every valid dual-rail input vector as {rail: value}, and the null vector last."""
+    """Every valid dual-rail input vector as {rail: value}, and the null vector last if there are inputs."""
     for bits in itertools.product((0, 1), repeat=len(gate.inputs)):
         values = {}
         for name, bit in zip(gate.inputs, bits):
             values[name], values[f"{name}_b"] = bit, 1 - bit
         yield bits, values
-    yield None, {rail: 0 for rail in gate.input_rails}
+    if gate.inputs:
+        yield None, {rail: 0 for rail in gate.input_rails}
 
 
 def connected(devices: list[Device], values: dict, start: str) -> set[str]:
@@ -181,27 +182,32 @@ def tree_devices(gate: Gate, output: Output) -> list[Device]:
     devices = expand(output.true, "PCK", y, True, "t", counter) + expand(output.complement, "PCK", y_b, True, "c", counter)
     wanted = output.shared
     done = set()
-    sources = ["PCK"]
+    sources, kept_apart = ["PCK"], set()
     while sources:
         source = sources.pop(0)
-        for true in [d for d in devices if d.source == source and d.trees == frozenset("t")]:
-            if wanted is not None and (source != "PCK" or true.gate not in wanted or true.gate in done):
-                continue
-            for other in [d for d in devices if d.source == source and d.trees == frozenset("c") and d.gate == true.gate]:
-                if true.drain in (y, y_b) or other.drain in (y, y_b):
-                    continue
-                rename = {other.drain: true.drain}
-                trial = [Device(d.gate, rename.get(d.source, d.source), rename.get(d.drain, d.drain), d.first,
-                                d.trees | (other.trees if d is true else frozenset())) for d in devices if d is not other]
-                problem = sneak(gate, trial, y, y_b, output.function)
-                if problem is None:
-                    devices = trial
-                    done.add(true.gate)
-                    sources.append(true.drain)
-                    break
-                if wanted is not None:
-                    raise DescriptionError(f"{gate.name}: sharing the first-level {true.gate} device between {y} and "
-                                           f"{y_b} makes a sneak path: {problem}")
+        while True:
+            pairs = [(true, other) for true in devices for other in devices
+                     if true.source == other.source == source and true.gate == other.gate
+                     and true.trees == frozenset("t") and other.trees == frozenset("c")
+                     and true.drain not in (y, y_b) and other.drain not in (y, y_b)
+                     and (true.drain, other.drain) not in kept_apart
+                     and (wanted is None or (source == "PCK" and true.gate in wanted and true.gate not in done))]
+            if not pairs:
+                break
+            true, other = pairs[0]
+            rename = {other.drain: true.drain}
+            trial = [Device(d.gate, rename.get(d.source, d.source), rename.get(d.drain, d.drain), d.first,
+                            d.trees | (other.trees if d is true else frozenset())) for d in devices if d is not other]
+            problem = sneak(gate, trial, y, y_b, output.function)
+            if problem is None:
+                devices = trial
+                done.add(true.gate)
+                sources.append(true.drain)
+            elif wanted is not None:
+                raise DescriptionError(f"{gate.name}: sharing the first-level {true.gate} device between {y} and "
+                                       f"{y_b} makes a sneak path: {problem}")
+            else:
+                kept_apart.add((true.drain, other.drain))
     missing = sorted(set(wanted or ()) - done)
     if missing:
         raise DescriptionError(f"{gate.name}: {', '.join(missing)} has no first-level device in both trees to share")
@@ -348,6 +354,7 @@ class Column:
     fixed: float | None = None  # pitch from the column before, inside the latch
     items: list = field(default_factory=list)
     contacted: bool = True
+    narrow: float = 0.0         # the narrower of the two devices beside a diffusion column
 
 
 SPACE = {
@@ -394,6 +401,9 @@ def place(columns: list[Column]) -> tuple[list[float], float]:
                         pitch = max(pitch, EDGE + t.RULES["Gat.d"] + t.GATE_LENGTH / 2)
                 else:
                     pitch = (t.RULES["Gat.b"] + t.GATE_LENGTH) / 2
+                    # Without contacts the wider device's Activ ends at the column, Act.c past its gate.
+                    if gate.width > sd.narrow + 1e-9:
+                        pitch = max(pitch, t.GATE_LENGTH / 2 + t.RULES["Act.c"])
                 least = max(least, xs[i] + pitch)
             for a in other.items:
                 for b in column.items:
@@ -444,11 +454,12 @@ def columns_of(order: tuple, side: str, own: str, widths: Widths) -> list[Column
         width = widths.first if device.first else widths.tree
         if near != end:
             strip = f"{side}{len(columns)}"
-            columns.append(Column("sd", near, strip, width))
+            columns.append(Column("sd", near, strip, width, narrow=width))
         elif columns:
             columns[-1].width = max(columns[-1].width, width)
+            columns[-1].narrow = min(columns[-1].narrow, width)
         columns.append(Column("gate", device.gate, strip, width))
-        columns.append(Column("sd", far, strip, width))
+        columns.append(Column("sd", far, strip, width, narrow=width))
         end = far
     return columns
 
@@ -854,7 +865,8 @@ def arrange(gate: Gate, output: Output, widths: Widths, left_order: tuple, right
 
     best = None
     for route in Router(columns, info).solve():
-        trial = [Column(c.kind, c.net, c.strip, c.width, c.latch, c.fixed, list(c.items), c.contacted) for c in columns]
+        trial = [Column(c.kind, c.net, c.strip, c.width, c.latch, c.fixed, list(c.items), c.contacted, c.narrow)
+                 for c in columns]
         add_items(trial, route)
         xs, used = place(trial)
         sites = math.ceil((used - 1e-9) / t.SITE_WIDTH)
@@ -1002,12 +1014,21 @@ def draw_latch(cell: RowCell, gate: Gate, output: Output, widths: Widths, column
              "y_b": bottom + max(widths.nmos, info["merged"]["right"])}
     nmos = {name: cell.contacts(x[name], bottom, outer[name]) for name in ("y", "y_b")}
     if gate.foot:
-        for left, right, width in (("y", "foot_left", widths.nmos), ("foot_left", "foot_right", widths.foot),
-                                   ("foot_right", "y_b", widths.nmos)):
-            cell.rect("Activ", x[left] - EDGE, bottom, x[right] + EDGE, bottom + width)
+        foot_top = bottom + widths.foot
+        left_end, right_start = x["foot_left"] + EDGE, x["foot_right"] - EDGE
+        contact_top = nmos_top
+        # Where the latch NMOS is wider than the foot, end its Activ Act.c past its gate, which keeps
+        # Gat.d from the diode gates, and give the FOOT columns contacts in the foot's height only.
+        if widths.nmos > widths.foot:
+            left_end = x["y_b_gate"] + half + t.RULES["Act.c"]
+            right_start = x["y_gate"] - half - t.RULES["Act.c"]
+            contact_top = foot_top
+        cell.rect("Activ", x["y"] - EDGE, bottom, left_end, nmos_top)
+        cell.rect("Activ", x["foot_left"] - EDGE, bottom, x["foot_right"] + EDGE, foot_top)
+        cell.rect("Activ", right_start, bottom, x["y_b"] + EDGE, nmos_top)
         for name in ("foot_left", "foot_right"):
-            nmos[name] = cell.contacts(x[name], bottom, nmos_top)
-        nmos["rails"] = cell.contacts(x["rails"], bottom, bottom + widths.foot)
+            nmos[name] = cell.contacts(x[name], bottom, contact_top)
+        nmos["rails"] = cell.contacts(x["rails"], bottom, foot_top)
     else:
         cell.rect("Activ", x["y"] - EDGE, bottom, x["y_b"] + EDGE, nmos_top)
         nmos["rails"] = cell.contacts(x["rails"], bottom, nmos_top)
