@@ -33,7 +33,7 @@ First review
    * - 4
      - serious
      - A Via1 on the VSS rail put its Metal2 pad 0.17 um from the VDC rail.
-     - VDC is 0.20 um wide at y 0.52 um to 0.72 um, and the track at y 1.05 um takes only the narrow Via1. The lowest signal pin pads, pfal_buf's A and A_b, start at y 1.455 um, just under the lowest pin track at 1.47 um.
+     - VDC is 0.20 um wide at y 0.52 um to 0.72 um, and the track at y 1.05 um takes only the narrow Via1. The lowest signal pins, the input bars of the logic cells, start at y 1.69 um, above the lowest pin track at 1.47 um.
      - ``violations()`` in the template, with a case just past Mn.b in ``tests/test_template.py``, and ``signoff`` drc on every cell and on the routed block of ``doc/block.rst``, whose VSS straps land a Via1 on every VSS rail.
    * - 5
      - serious

@@ -32,37 +32,70 @@ The n-well of one row ends at the cell's upper edge and the n-well of the next r
 
 VDC runs on Metal2 at the same height in every cell, so abutted cells make one VDC line along the row. Only DCDB cells connect to it, each with one Via1 on the source column of its diode-connected foot. The Metal1 pad under that Via1 starts at y 0.515 um, which keeps M1.b from the VSS rail. A Via1 centred on the VSS rail has a Metal2 pad that ends 0.21 um below VDC, which is Mn.b, so VSS straps can come down from upper metal. The Metal1 track at y 1.05 um takes only a Via1 with its Metal2 end caps running sideways. From the lowest pin track at y 1.47 um up, a Via1 with end caps in any direction keeps Mn.b to VDC. Metal2 is the kit's vertical routing layer, so the VDC rail stops vertical Metal2 at its height in every row, and a net that has to cross rows climbs to Metal3 and Metal4.
 
+Logic cells
+-----------
+
+Every PFAL and DCDB-PFAL gate is drawn by one function, ``draw()`` in ``herecov/cells/gate.py``, from a description of a few lines in ``herecov/cells/pfal.py`` or ``dcdb.py``. A description names the true inputs, each with its complement NAME_b, and for every output its function, the NMOS tree from PCK to the output and the tree to its complement. Trees are series and parallel groups of inputs, and a series group lists its parts from PCK outwards. A DCDB cell adds the foot. The schematics in ``cells`` stay written by hand, and lvs matches every drawn cell against its own.
+
+Before it draws anything, the drawer checks the description by enumeration. For every valid dual-rail vector the true tree must conduct exactly when the function is 1 and the complement tree exactly when it is 0, and with every input at 0 neither may conduct. It refuses an unknown input, an output without a tree, trees that miss the function, and widths off the grid or outside the band below. It then decides which first-level devices the trees share. A device on one input at PCK serves both trees only where no valid vector and not the null vector joins its inner node to both outputs, and below a shared device the same test decides for the next level. pfal_xor2 and dcdb_xor2 share A and A_b this way, and pfal_buf and pfal_maj3 share nothing.
+
+The latch sits in the middle as in the first generators, Y, the Y_b gate, the VSS and PCK column, the Y gate and Y_b, and a DCDB cell has its foot FOOT, MD, VDC, MD, FOOT between the latch gates. The tree devices go either side of the latch, with each inner node on one side, in diffusion strips from the latch outwards. A strip that starts on the latch's output shares the latch's diffusion column. Above the tree diffusion lie fixed tracks, and poly channels run along the lower and upper cell edges.
+
+=======================  ==============  ====================================================
+track                    y (um)          carries
+=======================  ==============  ====================================================
+lower poly channel       0.09 to 0.22    inputs with gates on both sides of the latch
+0                        2.015           Metal1 0.21 um wide
+1                        2.415           Metal1, or poly, such as a latch gate's branch
+2                        2.815           Metal1 or poly
+3                        3.215           Metal1 or poly
+4                        3.615           poly
+upper poly channel       3.98 to 4.11    inputs with gates on both sides of the latch
+=======================  ==============  ====================================================
+
+Every net with more than one column and every input gets one horizontal segment on a track. Diffusion columns climb in Metal1 and gates in poly, each to its own track, so a segment may pass over another net's column only where that column stops on a lower track. Metal1 and poly cross freely, and nothing else crosses. Each side reaches the latch's output column next to it in Metal1, and the other output through a poly branch of the latch gate on track 1. A PCK column under a Metal1 segment climbs to the rail through a poly leg. A search tries the likeliest strip orders on each side and the tracks of every connection, and keeps the narrowest cell. Every column then moves as far left as Act.b, Act.c, Gat.b, Gat.d, Cnt.f and M1.b allow from the shapes it carries. The tracks hold every vertical spacing and this compaction every horizontal one, so a cell is clean by construction at any width in the band.
+
+==========================  ==========  ======================================  ==========================================
+width                       least (um)  largest (um)                            what sets the largest
+==========================  ==========  ======================================  ==========================================
+tree_width, first_width     0.30        1.15                                    M1.b from the contacts to track 0
+nmos_width                  0.30        1.02, or 0.62 with a foot               M1.b and Cnt.e from the Y_b bar, or Cnt.e
+                                                                                from the FOOT link
+pmos_width                  0.30        0.91                                    Gat.b from the upper poly channel
+foot_width                  0.30        nmos_width                              Gat.d beside the latch gates
+==========================  ==========  ======================================  ==========================================
+
+first_width sets the devices at PCK and tree_width the others. In pfal_buf they are the same devices, so the drawer refuses the two with different values. pfal_buf takes 8 sites where the first generators drew 7, pfal_xor2 16 where they drew 14, pfal_maj3 20 where they drew 19 and dcdb_xor2 18 where they drew 17. The drawer places one latch per cell, so the descriptions of pfal_fa with its two outputs and of pfal_tie pass the checks but are not drawn yet.
+
 Signal pins
 -----------
 
-Pins are Metal1 shapes at least 0.21 um wide, which is a Via1 with V1.c on each side. An input pin is a pad 0.21 um wide and 0.45 um tall on the gate contact of its tree device. An output pin is the bar that cross-couples the latch, 0.22 um tall, which crosses several vertical Metal2 tracks.
+Pins are Metal1 shapes at least 0.21 um wide, which is a Via1 with V1.c on each side. An input pin is a bar 0.21 um wide and 0.43 um tall, which meets M1.d, hanging from the contact of one of its gates on track 0, from y 1.69 um to 2.12 um. Where track 0 is taken, it runs up from track 1 over track 2 instead, from y 2.31 um to 2.92 um. Every input pin of the four cells as committed hangs from track 0. An output pin is the bar that cross-couples the latch, 0.22 um tall, which crosses several vertical Metal2 tracks. A Via1 anywhere on these pins keeps its Metal2 pad more than 0.9 um above VDC.
 
-The pads are not centred on the pin tracks. The lowest are the A and A_b pads of pfal_buf, and its A pad runs from y 1.455 um to 1.905 um, so it starts below the lowest pin track. A Via1 anywhere on these pads still keeps its Metal2 pad more than 0.7 um above VDC.
-
-A router reaches a pin from the vertical Metal2 tracks at x = 0.24 um + k 0.48 um. We count a pin as on a track when a Via1 centred on the track fits in the pin shape with V1.c on two opposite sides and V1.c1 on the other two. Every output bar holds such a via. No input pad does, because a pad as wide as the via with its V1.c takes one only when it is centred on a track, and none is. The table gives the distance from each pad's centre to the nearest track.
+A router reaches a pin from the vertical Metal2 tracks at x = 0.24 um + k 0.48 um. We count a pin as on a track when a Via1 centred on the track fits in the pin shape with V1.c on two opposite sides and V1.c1 on the other two. Every output bar holds such a via. No input bar does, because a bar as wide as the via with its V1.c takes one only when it is centred on a track, and none is. The table gives the distance from each bar's centre to the nearest track.
 
 ==========  =====  =============
 cell        pin    offset (um)
 ==========  =====  =============
-pfal_buf    A      0.055
-pfal_buf    A_b    0.045
-pfal_xor2   A      0.055
-pfal_xor2   A_b    0.025
-pfal_xor2   B      0.025
-pfal_xor2   B_b    0.165
-pfal_maj3   A      0.110
-pfal_maj3   A_b    0.110
-pfal_maj3   B      0.140
-pfal_maj3   B_b    0.140
-pfal_maj3   C      0.170
-pfal_maj3   C_b    0.170
-dcdb_xor2   A      0.055
-dcdb_xor2   A_b    0.085
-dcdb_xor2   B      0.025
-dcdb_xor2   B_b    0.225
+pfal_buf    A      0.165
+pfal_buf    A_b    0.165
+pfal_xor2   A      0.170
+pfal_xor2   A_b    0.170
+pfal_xor2   B      0.010
+pfal_xor2   B_b    0.070
+pfal_maj3   A      0.025
+pfal_maj3   A_b    0.135
+pfal_maj3   B      0.025
+pfal_maj3   B_b    0.135
+pfal_maj3   C      0.165
+pfal_maj3   C_b    0.165
+dcdb_xor2   A      0.140
+dcdb_xor2   A_b    0.140
+dcdb_xor2   B      0.040
+dcdb_xor2   B_b    0.100
 ==========  =====  =============
 
-The routing probe of the plan gave every pin of these cells an access point and routed with zero violations. It reported ten of these pads as off the tracks, all but A, A_b and B of pfal_xor2 and dcdb_xor2, and reached each of the ten through a stacked Via1 and Via2 with a Metal3 jog. The probe did not report how it reached the other six.
+The routed block of ``doc/block.rst``, placed and routed again on these cells with ``make block``, reaches every pin and passes ``signoff run signoff/herecov.toml --only routed``.
 
 Tap policy
 ----------
@@ -79,4 +112,4 @@ pfal_fill is one site wide and draws nothing but the template's frame, which is 
 Checks
 ------
 
-``tests/test_template.py`` runs ``violations()`` on the template and on copies moved just past each check and exactly to its limit. Just past a limit, that check is the only one to fire, except when the NMOS band moves down and brings its contacts too close to the VSS rail as well. At each limit the template is clean. It also compares the site with ``lef/herecov_site.lef`` and the track pitches with the kit's technology LEF. ``test_pins_against_the_vertical_tracks`` in ``tests/test_generators.py`` draws every row cell and fails when a signal pin is off the tracks and not in the table above, when a listed pin holds a via on a track after all, or when a listed offset has changed. The kit's own DRC deck runs through ``signoff`` on every cell alone, between taps and side by side in rows that share rails. The joint where two R0 rows meet is in the herecov_stack slice, two rows on PCK1 and PCK2 that hold every row cell, which passes the same deck. Its bench shows that each row's buffers run from their own phase and stay low while it is low.
+``tests/test_template.py`` runs ``violations()`` on the template and on copies moved just past each check and exactly to its limit. Just past a limit, that check is the only one to fire, except when the NMOS band moves down and brings its contacts too close to the VSS rail as well. At each limit the template is clean. It also compares the site with ``lef/herecov_site.lef`` and the track pitches with the kit's technology LEF. ``tests/test_drawer.py`` refuses each kind of bad description and width before any file is written, and draws 19 sizes of the four logic cells, from the least contacted width to the largest of the band with tapered trees among them, which pass signoff's drc and lvs. ``test_pins_against_the_vertical_tracks`` in ``tests/test_generators.py`` draws every row cell and fails when a signal pin is off the tracks and not in the table above, when a listed pin holds a via on a track after all, or when a listed offset has changed. The kit's own DRC deck runs through ``signoff`` on every cell alone, between taps and side by side in rows that share rails. The joint where two R0 rows meet is in the herecov_stack slice, two rows on PCK1 and PCK2 that hold every row cell, which passes the same deck. Its bench shows that each row's buffers run from their own phase and stay low while it is low.

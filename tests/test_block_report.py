@@ -68,16 +68,26 @@ def test_wire_length_per_layer_agrees_with_the_def(run):
         assert reported == pytest.approx(summed.get(layer, 0.0), rel=0.05, abs=2.0), layer
 
 
+def taps_per_phase(def_text):
+    """Taps in the two rows of each phase, counted from the DEF's rows and components."""
+    rows = sorted({int(y) for y in re.findall(r"^ROW \S+ \S+ -?\d+ (-?\d+) ", def_text, re.M)})
+    ys = [int(y) for y in re.findall(r"^\s*- \S+ pfal_tap\b[^;]*?\(\s*-?\d+\s+(-?\d+)\s*\)", def_text, re.M)]
+    per_row = [ys.count(y) for y in rows]
+    return [sum(per_row[k:k + report.ROWS_PER_PHASE]) for k in range(0, len(rows), report.ROWS_PER_PHASE)]
+
+
 def test_utilisation_agrees_with_the_netlist(run):
-    # Logic cells of each phase from the netlist's own table, plus the two endcap taps of each
-    # row, over the two rows of the phase.
+    # Logic cells of each phase from the netlist's own table, plus the taps of its two rows from
+    # the DEF, the endcaps and those that tapcell put in, over the two rows of the phase.
     figures = dict(report.figures(*run, LEFS))
     width = {cell: float(re.search(r"SIZE ([\d.]+) BY", (ROOT / "lef" / f"{cell}.lef").read_text())[1])
              for cell in ROW_CELLS}
     row_width = float(figures["die"].split()[0]) - 2 * 4.80
+    counted = taps_per_phase(run[1])
+    assert sum(counted) == int(figures["taps"])
     for phase in range(1, report.PHASES + 1):
         logic = sum(width[cell] for _, cell, stage_phase, _ in netlist.STAGES if stage_phase == phase)
-        taps = 2 * report.ROWS_PER_PHASE * width["pfal_tap"]
+        taps = counted[phase - 1] * width["pfal_tap"]
         expected = (logic + taps) / (report.ROWS_PER_PHASE * row_width)
         assert float(figures[f"utilisation of PHASE{phase}"]) == pytest.approx(expected, abs=0.005), phase
 

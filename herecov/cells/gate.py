@@ -1,8 +1,6 @@
 """PFAL and DCDB-PFAL gates drawn from a short description of their NMOS trees.
 
-doc/drawer.rst describes the method: the trees become diffusion strips either side of the latch,
-every net and input is given a horizontal track, and the columns are then pushed apart until the
-kit's spacing rules hold.
+The section Logic cells of doc/template.rst describes the method.
 """
 
 import itertools

@@ -63,7 +63,7 @@ The generators draw with klayout.db on a layer table of our own, which a test ch
 
 | folder | holds |
 | --- | --- |
-| herecov/cells | the row template and one generator module per cell family |
+| herecov/cells | the row template, the drawer of every logic cell, the descriptions of the PFAL and DCDB gates, and the tap, the filler and the slice |
 | herecov/sim | ngspice benches, the run reader, the reader of extracted netlists and printed values, the sizing study, the hand checks, the pipeline bench, the DCDB study, the characteriser, the Verilog timing, the energy report and its recomputation, the n-well junction, the static reference and the second-opinion extraction |
 | block | the OpenROAD flow of the test block, its netlist generator, tap check, stream and report |
 | cells | CDL schematics, written apart from the layout |
