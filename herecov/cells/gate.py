@@ -421,23 +421,22 @@ def strips(devices: list[Device], own: str, other: str, keep: int) -> list[tuple
     scored = []
     every = itertools.product(itertools.permutations(devices), itertools.product((False, True), repeat=len(devices)))
     for order, flips in itertools.islice(every, ORDER_LIMIT):
-        if True:
-            placed = tuple(zip(order, flips))
-            nets, breaks, end = [], 0, own
-            for device, flipped in placed:
-                near, far = (device.drain, device.source) if flipped else (device.source, device.drain)
-                if near != end:
-                    breaks += 1
-                    nets.append(near)
-                nets.append(far)
-                end = far
-            score = 4 * breaks
-            for k, net in enumerate(nets):
-                score += k if net in (own, other) else -k if net == "PCK" else 0
-            for net in set(nets) - {own, other, "PCK"}:
-                ks = [k for k, n in enumerate(nets) if n == net]
-                score += max(ks) - min(ks)
-            scored.append((score, len(scored), placed))
+        placed = tuple(zip(order, flips))
+        nets, breaks, end = [], 0, own
+        for device, flipped in placed:
+            near, far = (device.drain, device.source) if flipped else (device.source, device.drain)
+            if near != end:
+                breaks += 1
+                nets.append(near)
+            nets.append(far)
+            end = far
+        score = 4 * breaks
+        for k, net in enumerate(nets):
+            score += k if net in (own, other) else -k if net == "PCK" else 0
+        for net in set(nets) - {own, other, "PCK"}:
+            ks = [k for k, n in enumerate(nets) if n == net]
+            score += max(ks) - min(ks)
+        scored.append((score, len(scored), placed))
     scored.sort(key=lambda item: item[:2])
     return [placed for _, _, placed in scored[:keep]]
 
@@ -754,8 +753,8 @@ def alone(gate: Gate, output: Output, widths: Widths, orders: list, side: str):
 
 
 def sides(devices: list[Device], output: Output) -> list[tuple]:
-    """Ways to split the devices between the two sides of the latch, keeping each inner node on one
-    side: first with every group on the side of the output it feeds most."""
+    """Ways to split the devices between the two sides of the latch with each inner node on one side,
+    the most even first, and among those the one that puts every group beside the output it feeds most."""
     y, y_b = output.rails
     groups = []
     for device in devices:
