@@ -53,7 +53,7 @@ lower poly channel       0.09 to 0.22    inputs with gates on both sides of the 
 upper poly channel       3.98 to 4.11    inputs with gates on both sides of the latch
 =======================  ==============  ====================================================
 
-Every net with more than one column and every input gets one horizontal segment on a track. Diffusion columns climb in Metal1 and gates in poly, each to its own track, so a segment may pass over another net's column only where that column stops on a lower track. Metal1 and poly cross freely, and nothing else crosses. Each side reaches the latch's output column next to it in Metal1, and the other output through a poly branch of the latch gate on track 1. A PCK column under a Metal1 segment climbs to the rail through a poly leg. A search tries the likeliest strip orders on each side and the tracks of every connection, and keeps the narrowest cell. Every column then moves as far left as Act.b, Act.c, Gat.b, Gat.d, Cnt.f and M1.b allow from the shapes it carries. The tracks hold every vertical spacing and this compaction every horizontal one, so a cell is clean by construction at any width in the band.
+Every input, and every net with more than one diffusion column save PCK, which climbs to its rail, gets one horizontal segment on a track or in a channel. Diffusion columns climb in Metal1 and gates in poly, each to its own track, so a segment may pass over another net's column only where that column stops on a lower track. Metal1 and poly cross freely, and nothing else crosses. Each side reaches the latch's output column next to it in Metal1, and the other output through a poly branch of the latch gate on track 1. A PCK column under a Metal1 segment climbs to the rail through a poly leg. A search tries the likeliest strip orders on each side and the tracks of every connection, and keeps the narrowest cell. Every column then moves as far left as Act.b, Act.c, Gat.b, Gat.d, Cnt.f and M1.b allow from the shapes it carries. The tracks hold every vertical spacing and this compaction every horizontal one, which is how the drawer keeps a cell clean at every width in the band without a DRC run of its own.
 
 ==========================  ==========  ======================================  ==========================================
 width                       least (um)  largest (um)                            what sets the largest
