@@ -149,7 +149,10 @@ place_pins -hor_layers Metal3 -ver_layers Metal4 -exclude top:* -exclude bottom:
 
 # placement
 step "place"
-global_placement -skip_initial_place -density $utilisation
+# Stop global placement at 20% overflow and let detailed placement legalise the rest. With the
+# drawer's cells, PHASE3 stalled at 11% overflow and RePlAce diverged (GPL-0305) on the way to the
+# default 10%.
+global_placement -skip_initial_place -density $utilisation -overflow 0.2
 detailed_placement
 filler_placement pfal_fill
 check_placement -verbose

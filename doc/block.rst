@@ -28,7 +28,7 @@ Floorplan
 
 ``block/flow.tcl`` makes eight rows, two for each phase, with PCK1 at the bottom. initialize_floorplan alternates its rows, so the flow replaces them with rows in R0, and it fails if a row or a cell stands upside down. The PCK rail and n-well of one row then face the VSS rail of the next, as the row template expects. Each phase has a voltage domain over its two rows, and every instance goes into its phase's group. The core is as wide as the busiest phase needs at a utilisation of 0.5, with 4.80 um on each side and 4.20 um above and below.
 
-tapcell puts pfal_tap at both ends of every row and, where a row is longer than its distance of 18 um, more taps inside it. In the block's rows of 20.16 um that is one more tap in every row. Global and detailed placement then fill each region, filler_placement closes every gap with pfal_fill, and the flow connects each tap and filler to the PCK net of its row. ``block/taps.py`` reads the placed DEF before DRC and fails when any device lies more than 20 um from a tap of its own row (LU.a and LU.b).
+tapcell puts pfal_tap at both ends of every row and, in rows longer than 36 um, one every 36 um in alternate rows. Global and detailed placement then fill each region, filler_placement closes every gap with pfal_fill, and the flow connects each tap and filler to the PCK net of its row. ``block/taps.py`` reads the placed DEF before DRC and fails when any device lies more than 20 um from a tap of its own row (LU.a and LU.b).
 
 Power straps
 ------------

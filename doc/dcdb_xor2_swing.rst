@@ -10,6 +10,6 @@ The run was ``python -m herecov.sim.swing dcdb_xor2``, with its folders in ``bui
 ======  ========  =============  ============  =====
 corner  PCK (V)   highest 0 (V)  lowest 1 (V)  holds
 ======  ========  =============  ============  =====
-tt      1.200     0.646          1.163         7
-ss      1.080     0.616          0.769         7
+tt      1.200     0.647          1.159         7
+ss      1.080     0.617          0.765         7
 ======  ========  =============  ============  =====

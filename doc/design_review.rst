@@ -24,7 +24,7 @@ First review
      - serious
      - A DCDB chain loses data changes at 500 MHz and 1 GHz, because its low rail sits at VDC plus the diode threshold.
      - The same frequency statement per VDC and corner, with dcdb_buf drivers and toggling data. DCDB cells state their output swing per corner.
-     - dcdb_xor2 states its swing in ``signoff/herecov.toml`` from the four-phase run of ``doc/dcdb_xor2_swing.rst`` at 100 MHz with VDC at 0.25 V. ``tests/test_dcdb_swing.py`` reruns that run at tt and ss and checks that every hold tells 0 from 1 and that the stated levels keep 10 mV from the fresh levels. ``tests/test_swing.py`` checks that the swing reader keeps the worst hold, and ``tests/test_hand_checks.py`` compares the highest 0 with VDC plus the foot's threshold. At ss the run leaves 153 mV between the highest 0 and the lowest 1 of the redrawn cell, and the stated levels, set on the first layout, leave 4 mV, which ``signoff/pending`` lists as unmet. The pipeline bench of ``doc/operating_range.rst`` states dcdb_xor2's highest working frequency per corner and VDC, as a gate between DCDB drivers, as a six-stage cascade and into a pfal_buf, and ``doc/dcdb_study.rst`` gives the sizes tried. In ``signoff run`` the rows pipeline_dcdb_xor2_mismatches, pipeline_dcdb_xor2_highest_zero and pipeline_dcdb_xor2_lowest_one judge it at 100 MHz, and all three are met. The drivers are dcdb_xor2 stages with B at 0, since dcdb_buf is not drawn yet.
+     - dcdb_xor2 states its swing in ``signoff/herecov.toml`` from the four-phase run of ``doc/dcdb_xor2_swing.rst`` at 100 MHz with VDC at 0.25 V. ``tests/test_dcdb_swing.py`` reruns that run at tt and ss and checks that every hold tells 0 from 1 and that the stated levels keep 10 mV from the fresh levels. ``tests/test_swing.py`` checks that the swing reader keeps the worst hold, and ``tests/test_hand_checks.py`` compares the highest 0 with VDC plus the foot's threshold. At ss the run leaves 148 mV between the highest 0 and the lowest 1 of the redrawn cell, and the stated levels, set on the first layout, leave 4 mV, which ``signoff/pending`` lists as unmet. The pipeline bench of ``doc/operating_range.rst`` states dcdb_xor2's highest working frequency per corner and VDC, as a gate between DCDB drivers, as a six-stage cascade and into a pfal_buf, and ``doc/dcdb_study.rst`` gives the sizes tried. In ``signoff run`` the rows pipeline_dcdb_xor2_mismatches, pipeline_dcdb_xor2_highest_zero and pipeline_dcdb_xor2_lowest_one judge it at 100 MHz, and all three are met. The drivers are dcdb_xor2 stages with B at 0, since dcdb_buf is not drawn yet.
    * - 3
      - serious
      - A DCDB low level is above the input threshold of a kit latch.

@@ -112,8 +112,8 @@ Results
 figure                         documented  hand estimate           ratio or difference  band           result
 =============================  ==========  ======================  ===================  =============  ======
 delivered energy, tt, 100 MHz  4.79 fJ     5.25 fJ                 ratio 0.91           0.7 to 1.4     pass
-highest 0, tt                  0.646 V     0.25 + 0.453 = 0.703 V  -0.057 V             within 0.10 V  pass
-highest 0, ss                  0.616 V     0.25 + 0.450 = 0.700 V  -0.084 V             within 0.10 V  pass
+highest 0, tt                  0.647 V     0.25 + 0.453 = 0.703 V  -0.056 V             within 0.10 V  pass
+highest 0, ss                  0.617 V     0.25 + 0.450 = 0.700 V  -0.083 V             within 0.10 V  pass
 =============================  ==========  ======================  ===================  =============  ======
 
 What the bands catch
@@ -128,8 +128,8 @@ estimate. A net energy reported in place of delivered, 0.52 fJ, fails.
 
 The swing band catches VDC left out or counted twice at both corners, as each
 moves the estimate by 0.25 V. It catches the high rail reported as the low
-one at tt, where the lowest 1 of 1.163 V lies 0.46 V above the estimate. At ss
-the lowest 1 of 0.769 V lies only 69 mV above the estimate, so there the band
+one at tt, where the lowest 1 of 1.159 V lies 0.46 V above the estimate. At ss
+the lowest 1 of 0.765 V lies only 65 mV above the estimate, so there the band
 cannot tell the two rails apart.
 
 How to reproduce

@@ -51,9 +51,9 @@ The tables come from ``make nwell``, which runs ``python -m herecov.sim.nwell --
 What the junction adds to a stage
 ---------------------------------
 
-In a row the junction's mean capacitance over the swing is 2.6 to 3.0 times the wiring that the extraction puts on PCK of each logic cell. The energy that PCK puts into it on a 1.2 V rise, the integral of V C(V) over the swing, is 2.31 fJ for pfal_buf. That is about 48% on top of the 4.79 fJ that ``doc/sizing.rst`` gives as a pfal_buf stage's delivered energy at tt and 100 MHz.
+In a row the junction's mean capacitance over the swing is 2.4 to 2.9 times the wiring that the extraction puts on PCK of each logic cell. The energy that PCK puts into it on a 1.2 V rise, the integral of V C(V) over the swing, is 2.02 fJ for pfal_buf. That is about 40% on top of the 4.79 fJ that ``doc/sizing.rst`` gives as a pfal_buf stage's delivered energy at tt and 100 MHz.
 
-In the energy bench nearly all of that comes back as PCK falls, because the capacitance card has no series resistance and the well follows PCK. We therefore expect the junction to raise the delivered and recovered energy by about the rise energy in the first table and to leave the net energy almost unchanged, since the leakage of 32 pA at 125 C costs pfal_buf about 0.2 aJ per cycle at 100 MHz. In silicon the junction charges through the well's own resistance to the nearest tap, which neither the extraction nor this model holds, and a ramp of length T through a resistance R loses about RC/T of CV^2. The energy bench of ``doc/energy.rst`` carries the junction of every stage. It last ran on the first generators' pfal_buf, whose well was 3.36 um long and took 2.02 fJ on a rise. At tt and 100 MHz the junction added 2.0 fJ to that cell's delivered and recovered energy and less than 0.01 fJ to its net energy, as we expected. The missing well resistance stands in ``signoff/pending``.
+In the energy bench nearly all of that comes back as PCK falls, because the capacitance card has no series resistance and the well follows PCK. We therefore expect the junction to raise the delivered and recovered energy by about the rise energy in the first table and to leave the net energy almost unchanged, since the leakage of 28 pA at 125 C costs pfal_buf about 0.2 aJ per cycle at 100 MHz. In silicon the junction charges through the well's own resistance to the nearest tap, which neither the extraction nor this model holds, and a ramp of length T through a resistance R loses about RC/T of CV^2. The energy bench of ``doc/energy.rst`` carries the junction of every stage. At tt and 100 MHz it adds 2.0 fJ to pfal_buf's delivered and recovered energy and less than 0.01 fJ to its net energy, as we expected. The missing well resistance stands in ``signoff/pending``.
 
 The tap and the filler
 ----------------------

@@ -206,7 +206,7 @@ def test_stack_puts_fillers_beside_cells_with_devices():
     (stack.LOWER_ROW, [cell for cell in stack.UPPER_ROW if cell[0] != "pfal_fill"] + [("pfal_fill", False)],
      "row 1: no filler between two cells with devices"),
     (stack.LOWER_ROW[:-1], stack.UPPER_ROW, "no row ends in a filler"),
-    (stack.LOWER_ROW, stack.UPPER_ROW[:-2], "row 0: the filler at x = 33120 nm faces no cell with devices across the joint"),
+    (stack.LOWER_ROW, stack.UPPER_ROW[:-2], "row 0: the filler at x = 31680 nm faces no cell with devices across the joint"),
 ])
 def test_filler_check_finds_each_missing_neighbour(monkeypatch, lower, upper, problem):
     monkeypatch.setattr(stack, "LOWER_ROW", lower)
@@ -217,22 +217,19 @@ def test_filler_check_finds_each_missing_neighbour(monkeypatch, lower, upper, pr
 # Signal pins that hold no Via1 on a vertical Metal2 track, with the distance in um from the pin's
 # centre to the nearest track.
 OFF_TRACK = {
-    ("pfal_buf", "A"): 0.165,
-    ("pfal_buf", "A_b"): 0.165,
-    ("pfal_xor2", "A"): 0.17,
-    ("pfal_xor2", "A_b"): 0.17,
-    ("pfal_xor2", "B"): 0.01,
-    ("pfal_xor2", "B_b"): 0.07,
-    ("pfal_maj3", "A"): 0.025,
-    ("pfal_maj3", "A_b"): 0.135,
-    ("pfal_maj3", "B"): 0.025,
-    ("pfal_maj3", "B_b"): 0.135,
-    ("pfal_maj3", "C"): 0.165,
-    ("pfal_maj3", "C_b"): 0.165,
-    ("dcdb_xor2", "A"): 0.14,
-    ("dcdb_xor2", "A_b"): 0.14,
-    ("dcdb_xor2", "B"): 0.04,
-    ("dcdb_xor2", "B_b"): 0.1,
+    ("pfal_buf", "A"): 0.05,
+    ("pfal_buf", "A_b"): 0.05,
+    ("pfal_xor2", "A"): 0.015,
+    ("pfal_xor2", "B"): 0.235,
+    ("pfal_xor2", "B_b"): 0.15,
+    ("pfal_maj3", "A_b"): 0.01,
+    ("pfal_maj3", "B_b"): 0.01,
+    ("pfal_maj3", "C"): 0.14,
+    ("pfal_maj3", "C_b"): 0.24,
+    ("dcdb_xor2", "A"): 0.035,
+    ("dcdb_xor2", "A_b"): 0.04,
+    ("dcdb_xor2", "B"): 0.215,
+    ("dcdb_xor2", "B_b"): 0.13,
 }
 SUPPLIES = ("PCK", "VSS", "VDC")
 

@@ -100,7 +100,7 @@ def test_wrong_vdc_fails(thresholds, corner, vdc):
 
 
 def test_high_rail_as_the_low_one_fails_at_tt(thresholds):
-    # At ss the lowest 1 lies 69 mV above the estimate, inside the band, so only tt can show this.
+    # At ss the lowest 1 lies 65 mV above the estimate, inside the band, so only tt can show this.
     estimate = hand_checks.swing_estimate(thresholds["tt"])
     high = swing.read_report(hand_checks.SWING_DOC)["tt"].lowest_high
     assert not hand_checks.compare_swing(high, estimate).passed

@@ -112,11 +112,11 @@ def test_garbled_gds_fails(tmp_path):
 
 
 def test_drawn_pfal_buf():
-    # The row template's well runs from y 2.40 to 4.20 um over the cell's 3.84 um.
+    # The row template's well runs from y 2.40 to 4.20 um over the cell's 3.36 um.
     drawn = nwell.well("pfal_buf")
-    assert drawn.area == pytest.approx(3.84 * 1.8, rel=1e-9)
-    assert drawn.perimeter == pytest.approx(2 * (3.84 + 1.8), rel=1e-9)
-    assert drawn.edge() == pytest.approx(2 * 3.84, rel=1e-9)
+    assert drawn.area == pytest.approx(3.36 * 1.8, rel=1e-9)
+    assert drawn.perimeter == pytest.approx(2 * (3.36 + 1.8), rel=1e-9)
+    assert drawn.edge() == pytest.approx(2 * 3.36, rel=1e-9)
 
 
 # model cards

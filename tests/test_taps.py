@@ -63,7 +63,7 @@ def buf(x, name="buf"):
 # the limit, with the device on either side of the tap and midway between two taps
 
 LIMITS = [
-    ("right of the tap", [tap(0), buf(16.64)], [tap(0), buf(16.645)], "buf (pfal_buf)"),
+    ("right of the tap", [tap(0), buf(17.12)], [tap(0), buf(17.125)], "buf (pfal_buf)"),
     ("left of the tap", [buf(1.0), tap(20.52)], [buf(1.0), tap(20.525)], "buf (pfal_buf)"),
     ("midway between taps", [tap(0), ("maj", "pfal_maj3", 15.92), tap(40.0, "right")],
      [tap(0), ("maj", "pfal_maj3", 15.925), tap(40.01, "right")], "maj (pfal_maj3)"),
@@ -85,9 +85,9 @@ def test_just_past_twenty_um_fails(tmp_path, capsys, at, past, cell):
 
 
 def test_units_of_the_def_are_read(tmp_path, capsys):
-    code, out, _ = judge(tmp_path, capsys, layout({"ROW_0": [tap(0), buf(16.645)]}, units=2000))
+    code, out, _ = judge(tmp_path, capsys, layout({"ROW_0": [tap(0), buf(17.125)]}, units=2000))
     assert code == 1
-    code, out, _ = judge(tmp_path, capsys, layout({"ROW_0": [tap(0), buf(16.64)]}, units=2000))
+    code, out, _ = judge(tmp_path, capsys, layout({"ROW_0": [tap(0), buf(17.12)]}, units=2000))
     assert (code, out) == (0, ["ROW_0: 20.000 um at buf (pfal_buf), 1 taps"])
 
 
@@ -95,7 +95,7 @@ def test_units_of_the_def_are_read(tmp_path, capsys):
 
 ORDERS = {
     "far cell first in the row": ([buf(2.0, "far"), buf(10.0, "near"), tap(20.0)], "18.480"),
-    "far cell last in the row": ([tap(0), buf(2.0, "near"), buf(12.0, "far")], "15.360"),
+    "far cell last in the row": ([tap(0), buf(2.0, "near"), buf(12.0, "far")], "14.880"),
 }
 
 
@@ -114,7 +114,7 @@ def test_rows_are_judged_apart(tmp_path, capsys):
         "ROW_1": [buf(2.0, "far"), tap(30.0, "far_tap")],
     }))
     assert code == 1
-    assert out == ["ROW_0: 5.360 um at near (pfal_buf), 1 taps"]
+    assert out == ["ROW_0: 4.880 um at near (pfal_buf), 1 taps"]
     assert err == ["error: ROW_1: far (pfal_buf) is 28.480 um from the nearest pfal_tap, past the 20 um of LU.a and LU.b"]
 
 
@@ -138,7 +138,7 @@ def test_nearer_tap_in_another_row_does_not_count(tmp_path, capsys):
 def test_fillers_have_no_devices(tmp_path, capsys):
     fills = [[(f"fill_{row}_{k}", taps.FILL, 40.0 + 0.48 * k) for k in range(20)] for row in (0, 1)]
     code, out, err = judge(tmp_path, capsys, layout({"ROW_0": [tap(0), buf(2.0)] + fills[0], "ROW_1": fills[1]}))
-    assert (code, out, err) == (0, ["ROW_0: 5.360 um at buf (pfal_buf), 1 taps", "ROW_1: no devices, 0 taps"], [])
+    assert (code, out, err) == (0, ["ROW_0: 4.880 um at buf (pfal_buf), 1 taps", "ROW_1: no devices, 0 taps"], [])
 
 
 # missing and garbled input
@@ -185,7 +185,7 @@ def test_missing_lef_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("SIZE 3.84 BY 4.20 ;", ""), "MACRO pfal_buf has no readable SIZE"),
+    (lambda text: text.replace("SIZE 3.36 BY 4.20 ;", ""), "MACRO pfal_buf has no readable SIZE"),
     (lambda text: text.replace("END pfal_buf", "END"), "has no matching END"),
 ], ids=["no size", "no end"])
 def test_garbled_lef_fails(tmp_path, capsys, edit, message):

@@ -270,9 +270,11 @@ VIA_PAD_END = 0.185
 
 # An input pin is a bar as wide as a Via1 with V1.c, which keeps it narrow beside the diffusion
 # columns. On the lowest track it hangs down from its contact, long enough for M1.d, and on the
-# next it runs up over the track above.
+# next it runs up over the track above. Its contact sits M1.c1 inside the bar's end, so the bar
+# alone encloses it, and on track 1 its poly pad then keeps poly on track 2 from passing.
 PIN_TRACKS = (0, 1)
 PIN_HEIGHT = round(math.ceil(t.RULES["M1.d"] / TRACK_METAL / t.GRID - 1e-9) * t.GRID, 3)
+PIN_REACH = {0: 0, 1: 2}
 
 EDGE = CONTACT / 2 + t.RULES["Cnt.c"]
 
@@ -554,31 +556,30 @@ class Router:
             yield from self.input_options(net, ks)
 
     def pin(self, net, k, track):
-        if track == 0:
-            return [Segment(net, "pad", track, k, k)]
-        return [Segment(net, "pad", track, k, k), Segment(net, "pin", track + 1, k, k)]
+        return [Segment(net, "pin", track, k, k)] + ([Segment(net, "pin", track + 1, k, k)] if track else [])
 
     def input_options(self, net, ks):
         low, high = min(ks), max(ks)
         if len(ks) == 1:
             for track in PIN_TRACKS:
-                yield Option(self.pin(net, low, track), {(low, "GatPoly"): track}, pins={net: (low, track)})
+                yield Option(self.pin(net, low, track), {(low, "GatPoly"): PIN_REACH[track]}, pins={net: (low, track)})
             return
         if len({self.side(k) for k in ks}) == 1:
             for track in PIN_TRACKS:
                 pads = [Segment(net, "pad", track, k, k) for k in ks if k != low]
+                reach = {(k, "GatPoly"): track for k in ks} | {(low, "GatPoly"): PIN_REACH[track]}
                 yield Option([Segment(net, "Metal1", track, low, high)] + pads + self.pin(net, low, track),
-                             {(k, "GatPoly"): track for k in ks}, pins={net: (low, track)}, cost=1)
+                             reach, pins={net: (low, track)}, cost=1)
             for track in POLY_TRACKS:
                 for k in ks:
                     for pin in PIN_TRACKS:
-                        if pin + 1 < track:
+                        if PIN_REACH[pin] < track and pin + 1 < track:
                             yield Option([Segment(net, "GatPoly", track, low, high)] + self.pin(net, k, pin),
                                          {(j, "GatPoly"): track for j in ks}, pins={net: (k, pin)}, cost=1)
         for k in ks:
             for pin in PIN_TRACKS:
                 yield Option([Segment(net, "GatPoly", BOTTOM, low, high)] + self.pin(net, k, pin),
-                             {(k, "GatPoly"): pin}, pins={net: (k, pin)}, down=tuple(ks), cost=2)
+                             {(k, "GatPoly"): PIN_REACH[pin]}, pins={net: (k, pin)}, down=tuple(ks), cost=2)
         for k in ks:
             for pin in PIN_TRACKS:
                 yield Option([Segment(net, "GatPoly", TOP, low, high)] + self.pin(net, k, pin),
@@ -877,8 +878,11 @@ def gate_span(route: Route, k: int, column: Column) -> tuple[float, float]:
     """Lower and upper end of a tree gate's poly."""
     bottom = BOTTOM_CHANNEL[0] if k in route.down else t.NMOS_BOTTOM - t.RULES["Gat.c"]
     top = route.reach.get((k, "GatPoly"), -1)
+    pin = next((track for gate, track in route.pins.values() if gate == k), None)
     if top == TOP:
         return bottom, TOP_CHANNEL[1]
+    if pin is not None and top == PIN_REACH[pin]:
+        return bottom, pin_contact(pin)
     if top >= 0:
         return bottom, TRACKS[top] + t.GATE_LENGTH / 2
     return bottom, t.NMOS_BOTTOM + column.width + t.RULES["Gat.c"]
@@ -888,6 +892,12 @@ def column_top(route: Route, k: int) -> float:
     """Upper end of a diffusion column's Metal1."""
     top = route.reach.get((k, "Metal1"), -1)
     return t.PCK_RAIL[1] if top == RAIL else TRACKS[top] + TRACK_METAL / 2
+
+
+def pin_contact(track: int) -> float:
+    """Centre of a pin's contact, M1.c1 inside the end of its bar."""
+    low, high = pin_bar(track)
+    return round(high - M1_END - CONTACT / 2, 3) if track == 0 else round(low + M1_END + CONTACT / 2, 3)
 
 
 def pin_bar(track: int) -> tuple[float, float]:
@@ -930,7 +940,9 @@ def add_items(columns: list[Column], route: Route) -> None:
                     columns[k].items.append(Item("GatPoly", s.net, y - t.GATE_LENGTH / 2, y + t.GATE_LENGTH / 2,
                                                  t.GATE_LENGTH / 2, t.GATE_LENGTH / 2))
     for net, (k, track) in route.pins.items():
+        y = pin_contact(track)
         columns[k].items.append(Item("Metal1", net, *pin_bar(track), half, half))
+        columns[k].items.append(Item("GatPoly", net, y - POLY_PAD / 2, y + POLY_PAD / 2, POLY_PAD / 2, POLY_PAD / 2))
     for k in route.legs:
         y0 = TRACKS[route.reach[(k, "Metal1")]]
         columns[k].items.append(Item("GatPoly", "PCK", y0, LEG_TOP, t.GATE_LENGTH / 2, t.GATE_LENGTH / 2))
@@ -943,7 +955,17 @@ def render(gate: Gate, output: Output, widths: Widths, columns, xs, sites, route
     cell.frame()
     half = t.GATE_LENGTH / 2
     half_metal = TRACK_METAL / 2
-    shift = snap((cell.width - info["used"]) / 2)
+    # Within the slack that the whole sites leave, shift the columns so that as many input pins as
+    # can sit centred on vertical Metal2 tracks, and otherwise keep the columns central.
+    slack = cell.width - info["used"]
+    pins = [xs[k] for k, _ in route.pins.values()]
+
+    def on_tracks(shift: float) -> int:
+        return sum(abs((x + shift - t.VERTICAL_TRACK_OFFSET) / t.SITE_WIDTH
+                       - round((x + shift - t.VERTICAL_TRACK_OFFSET) / t.SITE_WIDTH)) < 1e-6 for x in pins)
+
+    shifts = [snap(k * t.GRID) for k in range(int(round(slack / t.GRID)) + 1)]
+    shift = max(shifts, key=lambda shift: (on_tracks(shift), -abs(shift - slack / 2)))
     xs = [round(x + shift, 3) for x in xs]
 
     # tree diffusion, gates and contacts
@@ -989,6 +1011,7 @@ def render(gate: Gate, output: Output, widths: Widths, columns, xs, sites, route
     for net in gate.input_rails:
         k, track = route.pins[net]
         y0, y1 = pin_bar(track)
+        cell.gate_contact(xs[k], pin_contact(track), net)
         cell.pin(net, "Metal1", xs[k] - half_metal, y0, xs[k] + half_metal, y1, "INPUT")
 
     draw_latch(cell, gate, output, widths, columns, xs, info, heights)
