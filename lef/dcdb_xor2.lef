@@ -15,7 +15,7 @@ MACRO dcdb_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.56 2.96 0.77 3.41 ;
+        RECT 0.58 1.69 0.79 2.12 ;
     END
   END A
   PIN A_b
@@ -23,7 +23,7 @@ MACRO dcdb_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.94 2.96 7.15 3.41 ;
+        RECT 7.375 1.69 7.585 2.12 ;
     END
   END A_b
   PIN B
@@ -31,7 +31,7 @@ MACRO dcdb_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.07 2.96 1.28 3.41 ;
+        RECT 1.31 1.69 1.52 2.12 ;
     END
   END B
   PIN B_b
@@ -39,7 +39,7 @@ MACRO dcdb_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.16 1.69 5.37 2.14 ;
+        RECT 2.665 1.69 2.875 2.12 ;
     END
   END B_b
   PIN Y
@@ -47,7 +47,7 @@ MACRO dcdb_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.51 2.2 4.64 2.42 ;
+        RECT 3.055 2.2 5.185 2.42 ;
     END
   END Y
   PIN Y_b
@@ -55,7 +55,7 @@ MACRO dcdb_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.85 1.78 4.98 2 ;
+        RECT 3.395 1.78 5.525 2 ;
     END
   END Y_b
   PIN PCK
@@ -87,26 +87,28 @@ MACRO dcdb_xor2
   END VDC
   OBS
     LAYER Metal1 ;
-      RECT 3.56 0.515 3.93 0.725 ;
-      RECT 3.155 0.62 3.315 1.36 ;
-      RECT 4.175 0.62 4.335 1.52 ;
-      RECT 0.22 0.655 0.38 3.87 ;
-      RECT 0.84 0.655 1 2.62 ;
-      RECT 1.49 0.655 1.65 2.44 ;
-      RECT 2 0.655 2.16 2.62 ;
-      RECT 2.51 0.655 2.67 2.2 ;
-      RECT 4.82 0.655 4.98 1.78 ;
-      RECT 5.55 0.655 5.71 2.62 ;
-      RECT 6.06 0.655 6.22 2.44 ;
-      RECT 6.71 0.655 6.87 2.62 ;
-      RECT 7.33 0.655 7.49 3.87 ;
-      RECT 3.665 0.725 3.825 0.88 ;
-      RECT 3.155 1.36 4.175 1.52 ;
-      RECT 4.82 2 4.98 3.09 ;
-      RECT 2.51 2.42 2.67 3.09 ;
-      RECT 0.84 2.62 2.16 2.78 ;
-      RECT 5.55 2.62 6.87 2.78 ;
-      RECT 3.665 2.83 3.825 3.87 ;
+      RECT 4.105 0.515 4.475 0.725 ;
+      RECT 3.7 0.62 3.86 1.36 ;
+      RECT 4.72 0.62 4.88 1.52 ;
+      RECT 0.24 0.655 0.4 3.87 ;
+      RECT 0.97 0.655 1.13 2.71 ;
+      RECT 1.815 0.655 1.975 2.31 ;
+      RECT 2.325 0.655 2.485 2.71 ;
+      RECT 3.055 0.655 3.215 2.2 ;
+      RECT 5.365 0.655 5.525 1.78 ;
+      RECT 5.875 0.655 6.035 2.71 ;
+      RECT 6.385 0.655 6.545 2.31 ;
+      RECT 7.035 0.655 7.195 2.71 ;
+      RECT 7.765 0.655 7.925 3.87 ;
+      RECT 4.21 0.725 4.37 0.88 ;
+      RECT 3.7 1.36 4.72 1.52 ;
+      RECT 5.365 2 5.525 3.09 ;
+      RECT 1.765 2.31 2.025 2.52 ;
+      RECT 6.335 2.31 6.595 2.52 ;
+      RECT 3.055 2.42 3.215 3.09 ;
+      RECT 0.97 2.71 2.485 2.92 ;
+      RECT 5.875 2.71 7.195 2.92 ;
+      RECT 4.21 2.83 4.37 3.87 ;
   END
 END dcdb_xor2
 

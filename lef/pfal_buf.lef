@@ -15,7 +15,7 @@ MACRO pfal_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.56 1.455 0.77 1.905 ;
+        RECT 0.565 1.69 0.775 2.12 ;
     END
   END A
   PIN A_b
@@ -23,7 +23,7 @@ MACRO pfal_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.58 1.455 2.79 1.905 ;
+        RECT 2.585 1.69 2.795 2.12 ;
     END
   END A_b
   PIN Y
@@ -31,7 +31,7 @@ MACRO pfal_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.95 2.2 2.06 2.42 ;
+        RECT 0.955 2.2 2.065 2.42 ;
     END
   END Y
   PIN Y_b
@@ -39,7 +39,7 @@ MACRO pfal_buf
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.29 1.78 2.4 2 ;
+        RECT 1.295 1.78 2.405 2 ;
     END
   END Y_b
   PIN PCK
@@ -71,14 +71,14 @@ MACRO pfal_buf
   END VDC
   OBS
     LAYER Metal1 ;
-      RECT 1.595 0.33 1.755 0.88 ;
-      RECT 0.22 0.72 0.38 3.87 ;
-      RECT 0.95 0.72 1.11 2.2 ;
-      RECT 2.24 0.72 2.4 1.78 ;
-      RECT 2.97 0.72 3.13 3.87 ;
-      RECT 2.24 2 2.4 3.09 ;
-      RECT 0.95 2.42 1.11 3.09 ;
-      RECT 1.595 2.83 1.755 3.87 ;
+      RECT 1.6 0.33 1.76 0.88 ;
+      RECT 0.225 0.72 0.385 3.87 ;
+      RECT 0.955 0.72 1.115 2.2 ;
+      RECT 2.245 0.72 2.405 1.78 ;
+      RECT 2.975 0.72 3.135 3.87 ;
+      RECT 2.245 2 2.405 3.09 ;
+      RECT 0.955 2.42 1.115 3.09 ;
+      RECT 1.6 2.83 1.76 3.87 ;
   END
 END pfal_buf
 

@@ -7,7 +7,7 @@ MACRO pfal_xor2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN pfal_xor2 0 0 ;
-  SIZE 6.72 BY 4.20 ;
+  SIZE 7.20 BY 4.20 ;
   SYMMETRY Y ;
   SITE herecov_site ;
   PIN A
@@ -15,7 +15,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.56 2.96 0.77 3.41 ;
+        RECT 0.6 1.69 0.81 2.12 ;
     END
   END A
   PIN A_b
@@ -23,7 +23,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.92 2.96 6.13 3.41 ;
+        RECT 6.375 1.69 6.585 2.12 ;
     END
   END A_b
   PIN B
@@ -31,7 +31,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.07 2.96 1.28 3.41 ;
+        RECT 1.33 1.69 1.54 2.12 ;
     END
   END B
   PIN B_b
@@ -39,7 +39,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.14 1.69 4.35 2.14 ;
+        RECT 2.685 1.69 2.895 2.12 ;
     END
   END B_b
   PIN Y
@@ -47,7 +47,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.51 2.2 3.62 2.42 ;
+        RECT 3.075 2.2 4.185 2.42 ;
     END
   END Y
   PIN Y_b
@@ -55,7 +55,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.85 1.78 3.96 2 ;
+        RECT 3.415 1.78 4.525 2 ;
     END
   END Y_b
   PIN PCK
@@ -64,7 +64,7 @@ MACRO pfal_xor2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.87 6.72 4.11 ;
+        RECT 0 3.87 7.2 4.11 ;
     END
   END PCK
   PIN VSS
@@ -73,7 +73,7 @@ MACRO pfal_xor2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0.09 6.72 0.33 ;
+        RECT 0 0.09 7.2 0.33 ;
     END
   END VSS
   PIN VDC
@@ -82,27 +82,29 @@ MACRO pfal_xor2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 0.52 6.72 0.72 ;
+        RECT 0 0.52 7.2 0.72 ;
     END
   END VDC
   OBS
     LAYER Metal1 ;
-      RECT 3.155 0.33 3.315 0.88 ;
-      RECT 0.22 0.655 0.38 3.87 ;
-      RECT 0.84 0.655 1 2.62 ;
-      RECT 1.49 0.655 1.65 2.44 ;
-      RECT 2 0.655 2.16 2.62 ;
-      RECT 2.51 0.655 2.67 2.2 ;
-      RECT 3.8 0.655 3.96 1.78 ;
-      RECT 4.53 0.655 4.69 2.62 ;
-      RECT 5.04 0.655 5.2 2.44 ;
-      RECT 5.69 0.655 5.85 2.62 ;
-      RECT 6.31 0.655 6.47 3.87 ;
-      RECT 3.8 2 3.96 3.09 ;
-      RECT 2.51 2.42 2.67 3.09 ;
-      RECT 0.84 2.62 2.16 2.78 ;
-      RECT 4.53 2.62 5.85 2.78 ;
-      RECT 3.155 2.83 3.315 3.87 ;
+      RECT 3.72 0.33 3.88 0.88 ;
+      RECT 0.26 0.655 0.42 3.87 ;
+      RECT 0.99 0.655 1.15 2.71 ;
+      RECT 1.835 0.655 1.995 2.31 ;
+      RECT 2.345 0.655 2.505 2.71 ;
+      RECT 3.075 0.655 3.235 2.2 ;
+      RECT 4.365 0.655 4.525 1.78 ;
+      RECT 4.875 0.655 5.035 2.71 ;
+      RECT 5.385 0.655 5.545 2.31 ;
+      RECT 6.035 0.655 6.195 2.71 ;
+      RECT 6.765 0.655 6.925 3.87 ;
+      RECT 4.365 2 4.525 3.09 ;
+      RECT 1.785 2.31 2.045 2.52 ;
+      RECT 5.335 2.31 5.595 2.52 ;
+      RECT 3.075 2.42 3.235 3.09 ;
+      RECT 0.99 2.71 2.505 2.92 ;
+      RECT 4.875 2.71 6.195 2.92 ;
+      RECT 3.72 2.83 3.88 3.87 ;
   END
 END pfal_xor2
 
