@@ -37,7 +37,7 @@ Logic cells
 
 Every PFAL and DCDB-PFAL gate is drawn by one function, ``draw()`` in ``herecov/cells/gate.py``, from a description of a few lines in ``herecov/cells/pfal.py`` or ``dcdb.py``. A description names the true inputs, each with its complement NAME_b, and for every output its function, the NMOS tree from PCK to the output and the tree to its complement. Trees are series and parallel groups of inputs, and a series group lists its parts from PCK outwards. A DCDB cell adds the foot. The schematics in ``cells`` stay written by hand, and lvs matches every drawn cell against its own.
 
-Before it draws anything, the drawer checks the description by enumeration. For every valid dual-rail vector the true tree must conduct exactly when the function is 1 and the complement tree exactly when it is 0, and with every input at 0 neither may conduct. It refuses an unknown input, an output without a tree, trees that miss the function, and widths off the grid or outside the band below. It then decides which first-level devices the trees share. A device on one input at PCK serves both trees only where no valid vector and not the null vector joins its inner node to both outputs, and below a shared device the same test decides for the next level. pfal_xor2 and dcdb_xor2 share A and A_b this way, and pfal_buf and pfal_maj3 share nothing.
+Before it draws anything, the drawer checks the description by enumeration. For every valid dual-rail vector the true tree must conduct exactly when the function is 1 and the complement tree exactly when it is 0, and with every input at 0 neither may conduct. It refuses an unknown input, an output without a tree, trees that miss the function, and widths off the grid or outside the band below. It then decides which first-level devices the trees share. A device on one input at PCK serves both trees only where no valid vector and not the null vector joins its inner node to both outputs, and below a shared device the same test decides for the next level. pfal_xor2 and dcdb_xor2 share A and A_b this way, and pfal_buf and pfal_maj3 share nothing. An output may instead name the inputs whose first-level devices it shares, as a schematic fixes them, and the drawer then refuses one that makes a sneak path.
 
 The latch sits in the middle as in the first generators, Y, the Y_b gate, the VSS and PCK column, the Y gate and Y_b, and a DCDB cell has its foot FOOT, MD, VDC, MD, FOOT between the latch gates. The tree devices go either side of the latch, with each inner node on one side, in diffusion strips from the latch outwards. A strip that starts on the latch's output shares the latch's diffusion column. Above the tree diffusion lie fixed tracks, and poly channels run along the lower and upper cell edges.
 

@@ -1070,7 +1070,7 @@ def draw_latch(cell: RowCell, gate: Gate, output: Output, widths: Widths, column
     cell.pin(y_b, "Metal1", x["y_b_gate"] - reach, Y_B_BAR_Y - BAR_HEIGHT / 2, x["y_b"] + M1_WIDTH / 2,
              Y_B_BAR_Y + BAR_HEIGHT / 2, "OUTPUT")
 
-    # source and drain columns; the outer ones reach the highest track that a tree takes them to
+    # source and drain columns, the outer ones up to the highest track that a tree takes them to
     for name, net, k in (("y", y, first), ("y_b", y_b, last)):
         top = max(max(pmos[name]) + CONTACT / 2 + M1_END, heights.get(k, 0.0))
         cell.column(x[name], min(nmos[name]) - CONTACT / 2 - M1_END, top, net)
