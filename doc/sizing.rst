@@ -16,8 +16,8 @@ A PFAL cell's trees set most of its energy and its speed (architecture, section 
 therefore takes the size of least net energy per evaluation that loses no data at its stated
 frequency, at tt and at ss, as a gate and as a six-stage chain, with the stated wire load of 4 fF
 on every output rail (architecture, section 5). The stated frequency is 500 MHz for pfal_buf and
-200 MHz for pfal_xor2 and pfal_maj3, and no size may lower it. Where today's size cannot keep it at
-4 fF, the cell gets wider. dcdb_xor2 is not sized this way and keeps its 1.05 um trees.
+200 MHz for pfal_xor2 and pfal_maj3, and no size may lower it. Where the first-drawn size cannot
+keep it at 4 fF, the cell gets wider. dcdb_xor2 is not sized this way and keeps its 1.05 um trees.
 
 The sizes
 ~~~~~~~~~
@@ -35,7 +35,7 @@ pfal_maj3  MF1, MF2, MF4, MFB1, MFB2, MFB4         MF3, MF5, MFB3, MFB5
 =========  ======================================  ====================
 
 The sweep takes the sizes below, listed in ``SIZES`` of ``herecov/sim/cell_sizing.py``. Every
-tree runs from the least contacted width of 0.30 um up to today's, and each tapered pair is given
+tree runs from the least contacted width of 0.30 um up to the first-drawn width, and each tapered pair is given
 as the level at PCK and then the rest of the tree.
 
 =========  ===================================  =================================================  ====================================
@@ -49,14 +49,14 @@ pfal_maj3  0.30, 0.40, 0.50, 0.70, 0.90, 1.15   0.30 / 0.30, and 0.30 / 0.50 wit
                                                 0.70 trees, and 0.40 / 0.30 with the 0.50 tree
 =========  ===================================  =================================================  ====================================
 
-The tapered trees run with the latch of today's cell, 0.30 / 0.50 um in pfal_xor2 and
+The tapered trees run with the first-drawn latch, 0.30 / 0.50 um in pfal_xor2 and
 0.30 / 0.30 um in pfal_maj3. The wider sizes in ``WIDER`` run only for a cell of which no listed
-size keeps its stated frequency, and the choice table marks a pick among them. For pfal_buf they are latch PMOS of 0.80 um with trees of 0.30 to 0.70 um, 1.00 um with
-trees of 0.40 and 0.50 um, and trees of 0.60, 0.70 and 0.86 um with the 0.50 um PMOS, where
-0.86 um is the widest the template band allows. For pfal_xor2 they are trees of 1.095 um, the
-widest its band allows, and a 0.80 um latch PMOS with today's trees. pfal_maj3 has none, since its
-trees already take the widest that its leg pad allows and a wider latch PMOS lost its logic check
-at ss.
+size keeps its stated frequency, and the choice table marks a pick among them. For pfal_buf they
+are a latch PMOS of 0.80 um with trees of 0.30 to 0.70 um, 0.90 um with trees of 0.40 and 0.50 um,
+and trees of 0.60, 0.70, 0.90 and 1.15 um with the 0.50 um PMOS. The drawer takes trees up to
+1.15 um and a latch PMOS up to 0.91 um. For pfal_xor2 they are 1.15 um trees and a 0.80 um latch
+PMOS with the first-drawn trees. pfal_maj3 has none, since its first-drawn trees are already the
+widest the drawer takes.
 
 The cell's generator draws each size, and the sweep writes the cell's schematic from ``cells/``
 with the same widths. ``signoff extract`` then matches the two and extracts the size with the
@@ -74,7 +74,7 @@ bench                              corners     PCK frequency               wire 
 =================================  ==========  ==========================  ===============  ==============================================
 energy bench                       tt          100 MHz                     1 fF             net energy per evaluation and recovered share
 pipeline bench, gate and chain     tt and ss   100 MHz up to 1 GHz         4 fF             highest working frequency
-energy bench, pick and today's     tt          100 MHz                     4 fF             net energy per evaluation
+energy bench, pick and first      tt          100 MHz                     4 fF             net energy per evaluation
 =================================  ==========  ==========================  ===============  ==============================================
 
 The energy bench is the one of ``doc/energy.rst``, with VDC at 0.25 V, each stage's n-well
@@ -101,15 +101,16 @@ design may use and what it saves against the pick. That is the figure for a user
 100 MHz.
 
 The issue behind this sweep expects at most 0.45 fJ for pfal_buf, 2.4 fJ for pfal_xor2 and
-5.0 fJ for pfal_maj3 in the energy grid at tt and 100 MHz, where today's sizes take 0.448, 3.84 and
-7.90 fJ. The expected-energy table gives each pick against these. Where a pick stays above, it
+5.0 fJ for pfal_maj3 in the energy grid at tt and 100 MHz, where the first-drawn sizes took 0.448,
+3.84 and 7.90 fJ. The expected-energy table gives each pick against these. Where a pick stays above, it
 gives the shortfall and the size of least energy that misses the stated frequency, with the series
 in which it does.
 
-Today's sizes run in the sweep as well. The table writer compares their energy with the energy
-grid's figure in ``doc/energy_table.rst`` and fails when the two differ by more than 1%. Both come
-from the same bench, so the check shows that a size drawn, matched and extracted by the sweep is
-the library's cell.
+The first-drawn sizes run in the sweep as well, for the savings. The table writer also compares
+the energy of the size that each generator now draws by default with the energy grid's figure in
+``doc/energy_table.rst``, and fails when the two differ by more than 1%. Both come from the same
+bench, so the check shows that a size drawn, matched and extracted by the sweep is the library's
+cell.
 
 How to reproduce
 ~~~~~~~~~~~~~~~~
@@ -120,11 +121,12 @@ From the repository root::
 
 This runs ``python -m herecov.sim.cell_sizing sweep`` and then ``python -m herecov.sim.cell_sizing
 table``. The sweep needs ``make extracted`` for the drivers and runs four extractions or ngspice
-runs at a time, one ngspice thread each. It writes every size's layout, schematic, netlist and run
+runs at a time by default, one ngspice thread each. It writes every size's layout, schematic, netlist and run
 folders under ``build/cell_sizing/SIZE`` and its results to ``build/cell_sizing/results.json``. A
 generator that refuses a width, such as ``first_width`` on a generator from before the tree drawer,
 fails the sweep before anything is extracted. ``make cell-sizing CELL_SIZING=--uniform`` leaves out
-the tapered trees, and ``--cell`` limits the sweep to some cells. The table writer puts the tables
+the tapered trees, ``--cell`` limits the sweep to some cells, and ``--resume`` keeps every size that
+``results.json`` already holds with no failed run. The table writer puts the tables
 into ``doc/cell_sizing_table.rst`` only after a sweep of the whole list. After part of one it writes
 ``build/cell_sizing/cell_sizing_table.rst``, which says so in its first lines.
 
@@ -134,6 +136,8 @@ the tables, the schematics and the check of the extracted netlist on small cases
 
 Results
 ~~~~~~~
+
+The sweep ran on the cells of the tree drawer in two parts. ``make cell-sizing CELL_SIZING="--workers 6"`` ran the whole list in 1581 s and stopped at the wider sizes of pfal_buf, because the drawer refused their 1.00 um latch PMOS. With the wider list cut to the drawer's band, ``make cell-sizing CELL_SIZING="--workers 8 --resume"`` kept those results and ran the wider sizes in 372 s. The library's cells were then drawn at the picks.
 
 .. include:: cell_sizing_table.rst
 

@@ -36,18 +36,19 @@ def results(report=None):
 # sizes
 
 @pytest.mark.parametrize("cell", sizing.CELLS)
-def test_todays_size_is_the_generators_default(cell):
+def test_the_library_size_is_the_generators_default(cell):
     defaults = {name: parameter.default for name, parameter in inspect.signature(cell_build.GENERATORS[cell]).parameters.items()}
-    today = sizing.TODAY[cell]
-    assert defaults == {"tree_width": today.tree_width, "nmos_width": today.nmos_width, "pmos_width": today.pmos_width}
+    drawn = sizing.library_size(cell)
+    assert (drawn.tree_width, drawn.first, drawn.nmos_width, drawn.pmos_width) == (
+        defaults["tree_width"], defaults["first_width"] or defaults["tree_width"], defaults["nmos_width"], defaults["pmos_width"])
 
 
 @pytest.mark.parametrize("cell", sizing.CELLS)
-def test_size_list_runs_from_the_least_contacted_tree_to_todays(cell):
+def test_size_list_runs_from_the_least_contacted_tree_to_the_first_drawn(cell):
     sizes = sizing.SIZES[cell]
     trees = [size.tree_width for size in sizes if not size.tapered]
     assert min(trees) == 0.30
-    assert sizing.TODAY[cell] in sizes
+    assert sizing.FIRST[cell] in sizes
     assert {size.pmos_width for size in sizes} == {0.30, 0.50}
     assert {size.nmos_width for size in sizes} == {0.30, 0.40}
     assert len(set(sizes)) == len(sizes)
@@ -97,8 +98,8 @@ def test_first_tree_level_is_the_devices_on_pck():
 
 
 @pytest.mark.parametrize("cell", sizing.CELLS)
-def test_schematic_of_todays_size_is_the_committed_one(cell):
-    assert sizing.schematic(sizing.TODAY[cell]) == (ROOT / "cells" / f"{cell}.cdl").read_text()
+def test_schematic_of_the_library_size_is_the_committed_one(cell):
+    assert sizing.schematic(sizing.library_size(cell)) == (ROOT / "cells" / f"{cell}.cdl").read_text()
 
 
 def test_tapered_schematic_widens_the_level_at_pck():
@@ -291,7 +292,43 @@ def test_results_on_another_ladder_fail(tmp_path):
         sizing.read_results(path)
 
 
+# resuming a sweep
+
+def test_resume_keeps_only_records_that_ran_whole(tmp_path):
+    report = case()
+    record(report, NARROW)["error"] = "signoff extract failed"
+    runs = record(report, WIDER)["runs"]
+    last = max(index for index, run in enumerate(runs) if (run["corner"], run["mode"]) == ("tt", "gate"))
+    runs[last]["error"] = "transient aborted"
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(report))
+    kept = sizing.kept_records(path)
+    assert HOLDING in kept and NARROW not in kept and WIDER not in kept
+
+
+def test_resume_runs_only_the_sizes_it_does_not_hold(monkeypatch):
+    drawn = []
+    monkeypatch.setattr(sizing, "draw_all", lambda sizes: drawn.extend(sizes) or (_ for _ in ()).throw(RuntimeError("drawn")))
+    kept = {HOLDING: record(case(), HOLDING)}
+    assert sizing.sweep_sizes([HOLDING], 1, kept=kept) == [kept[HOLDING]]
+    assert drawn == []
+    with pytest.raises(RuntimeError, match="drawn"):
+        sizing.sweep_sizes([HOLDING, NARROW], 1, kept=kept)
+    assert drawn == [NARROW]
+
+
+def test_resume_without_results_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no sizing results"):
+        sizing.kept_records(tmp_path / "results.json")
+
+
 # tables
+
+@pytest.fixture
+def first_drawn_library(monkeypatch):
+    """The library as first drawn, whose pfal_xor2 the grid case holds."""
+    monkeypatch.setattr(sizing, "library_size", lambda cell: sizing.FIRST[cell])
+
 
 def test_highest_frequency_in_words():
     found = {result.size: result for result in results()}
@@ -299,7 +336,7 @@ def test_highest_frequency_in_words():
     assert sizing.series_text(found[HOLDING].runs[("tt", "gate")]) == "625"
 
 
-def test_tables_give_the_choice_the_shortfall_and_the_saving():
+def test_tables_give_the_choice_the_shortfall_and_the_saving(first_drawn_library):
     text = sizing.tables(case(), results(), GRID)
     assert text.splitlines()[0].startswith(".. Written by herecov/sim/cell_sizing.py")
     (choice,) = [line for line in text.splitlines() if line.startswith("pfal_xor2  200 ")]
@@ -318,14 +355,14 @@ def test_a_pick_over_its_target_says_by_how_much_and_what_limits_it(monkeypatch)
     assert "0.30 / 0.30 / 0.50 takes 1.810 fJ but the chain at ss works up to 100 MHz" in text
 
 
-def test_tables_need_the_stated_load_for_the_pick():
+def test_tables_need_the_stated_load_for_the_pick(first_drawn_library):
     report = case()
     record(report, HOLDING)["energy"].pop(1)
     with pytest.raises(sizing.SizingError, match="no energy at 4 fF"):
         sizing.tables(report, results(report), GRID)
 
 
-def test_a_partial_sweep_does_not_write_the_committed_table(tmp_path, monkeypatch):
+def test_a_partial_sweep_does_not_write_the_committed_table(first_drawn_library, tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "PARTIAL_TABLE", tmp_path / "partial.rst")
     assert sizing.write_tables(CASES / "results.json", energy_table=GRID) == tmp_path / "partial.rst"
     assert "part of the size list" in (tmp_path / "partial.rst").read_text()
@@ -333,7 +370,7 @@ def test_a_partial_sweep_does_not_write_the_committed_table(tmp_path, monkeypatc
 
 # against the energy grid
 
-def test_todays_size_agrees_with_the_energy_grid():
+def test_library_size_agrees_with_the_energy_grid(first_drawn_library):
     assert sizing.grid_energy("pfal_xor2", GRID) == pytest.approx(3.839e-15)
     (row,) = [line for line in sizing.grid_table(results(), ["pfal_xor2"], GRID).splitlines()
               if line.startswith("pfal_xor2")]
@@ -342,9 +379,9 @@ def test_todays_size_agrees_with_the_energy_grid():
 
 @pytest.mark.parametrize("factor, agrees", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)],
                          ids=["just under 1% above", "just over 1% above", "just under 1% below", "just over 1% below"])
-def test_sweep_and_grid_must_agree_within_one_percent(factor, agrees):
+def test_sweep_and_grid_must_agree_within_one_percent(first_drawn_library, factor, agrees):
     report = case()
-    record(report, sizing.TODAY["pfal_xor2"])["energy"][0]["net"] *= factor
+    record(report, sizing.FIRST["pfal_xor2"])["energy"][0]["net"] *= factor
     if agrees:
         sizing.grid_table(results(report), ["pfal_xor2"], GRID)
     else:

@@ -6,8 +6,8 @@ import pytest
 from herecov.sim import cell_sizing, variant
 
 CASES = Path(__file__).parent / "cases" / "variant"
-XOR2 = cell_sizing.TODAY["pfal_xor2"]
-MAJ3 = cell_sizing.TODAY["pfal_maj3"]
+XOR2 = cell_sizing.FIRST["pfal_xor2"]
+MAJ3 = cell_sizing.FIRST["pfal_maj3"]
 
 
 @pytest.mark.parametrize("value, text", [(0.3, "0.30u"), (1.24, "1.24u"), (0.305, "0.305u"), (2.0, "2.00u")])

@@ -2,6 +2,7 @@
 run as ``python -m herecov.sim.cell_sizing``."""
 
 import argparse
+import inspect
 import json
 import math
 import sys
@@ -37,7 +38,7 @@ ENERGY_VDC = 0.25
 # The issue's expected net energy per evaluation in the energy grid at tt and 100 MHz, in J.
 TARGETS = {"pfal_buf": 0.45e-15, "pfal_xor2": 2.4e-15, "pfal_maj3": 5.0e-15}
 
-# Today's sizes, drawn and extracted again, must give the energy grid's own figures within this share.
+# The library's sizes, drawn and extracted again, must give the energy grid's own figures within this share.
 GRID_AGREEMENT = 0.01
 
 
@@ -77,7 +78,7 @@ class Size:
         return f"{self.tree_label} / {self.nmos_width:.2f} / {self.pmos_width:.2f}"
 
     def request(self):
-        """The generator call. A uniform tree leaves first_width out, so that today's generators draw it."""
+        """The generator call. A uniform tree leaves first_width out."""
         widths = {"tree_width": self.tree_width, "nmos_width": self.nmos_width, "pmos_width": self.pmos_width}
         if self.tapered:
             widths["first_width"] = self.first
@@ -86,11 +87,19 @@ class Size:
 
 # sizes
 
-TODAY = {
+FIRST = {
     "pfal_buf": Size("pfal_buf", 0.50, 0.30, 0.50),
     "pfal_xor2": Size("pfal_xor2", 1.05, 0.30, 0.50),
     "pfal_maj3": Size("pfal_maj3", 1.15, 0.30, 0.30),
 }
+
+
+def library_size(cell):
+    """The size that the cell's generator draws by default, which is the library's."""
+    defaults = {name: parameter.default for name, parameter in inspect.signature(cell_build.GENERATORS[cell]).parameters.items()}
+    if defaults.get("first_width") not in (None, defaults["tree_width"]):
+        return Size(cell, defaults["tree_width"], defaults["nmos_width"], defaults["pmos_width"], defaults["first_width"])
+    return Size(cell, defaults["tree_width"], defaults["nmos_width"], defaults["pmos_width"])
 
 
 def uniform(cell, trees, nmos, pmos):
@@ -104,7 +113,7 @@ def tapered(cell, pairs, nmos, pmos):
 # Pairs of (level at PCK, rest of the tree), wider at PCK and narrower at PCK.
 TAPERS = ((0.70, 0.40), (0.50, 0.30), (0.40, 0.70), (0.30, 0.50))
 
-# Trees from the least contacted width up to today's, the latch PMOS at 0.30 and 0.50 um and the
+# Trees from the least contacted width up to the first-drawn ones, the latch PMOS at 0.30 and 0.50 um and the
 # latch NMOS at 0.40 um on a few of them.
 SIZES = {
     "pfal_buf": (
@@ -126,16 +135,16 @@ SIZES = {
     ),
 }
 
-# Sizes wider than today's in the tree or the latch PMOS, which run only for a cell that no size
+# Sizes wider than the first-drawn ones in the tree or the latch PMOS, which run only for a cell that no size
 # above keeps at its stated frequency. pfal_maj3's trees already take the widest that its leg pad
 # allows, and a wider latch PMOS lost its logic check at ss.
 WIDER = {
     "pfal_buf": (
         *uniform("pfal_buf", (0.30, 0.40, 0.50, 0.70), 0.30, 0.80),
-        *uniform("pfal_buf", (0.40, 0.50), 0.30, 1.00),
-        *uniform("pfal_buf", (0.60, 0.70, 0.86), 0.30, 0.50),
+        *uniform("pfal_buf", (0.40, 0.50), 0.30, 0.90),
+        *uniform("pfal_buf", (0.60, 0.70, 0.90, 1.15), 0.30, 0.50),
     ),
-    "pfal_xor2": (Size("pfal_xor2", 1.095, 0.30, 0.50), Size("pfal_xor2", 1.05, 0.30, 0.80)),
+    "pfal_xor2": (Size("pfal_xor2", 1.15, 0.30, 0.50), Size("pfal_xor2", 1.05, 0.30, 0.80)),
     "pfal_maj3": (),
 }
 
@@ -239,36 +248,42 @@ def climb(size, netlist, corner, mode, ladder=LADDER):
     return runs
 
 
-def sweep_sizes(sizes, workers, wider=False):
-    """Draw, extract and run every size, as one record each."""
+def sweep_sizes(sizes, workers, wider=False, kept=None):
+    """Draw, extract and run every size, as one record each. A size in kept keeps its record."""
+    kept = kept or {}
+    records = [kept[size] for size in sizes if size in kept]
+    sizes = [size for size in sizes if size not in kept]
+    if not sizes:
+        return records
     draw_all(sizes)
-    records = {size: {"size": asdict(size), "wider": wider, "error": None, "energy": [], "runs": []} for size in sizes}
+    fresh = {size: {"size": asdict(size), "wider": wider, "error": None, "energy": [], "runs": []} for size in sizes}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         extracted = {}
         for size, job in [(size, pool.submit(extract, size)) for size in sizes]:
             try:
                 extracted[size] = job.result()
             except (variant.VariantError, SizingError) as error:
-                records[size]["error"] = str(error)
+                fresh[size]["error"] = str(error)
         jobs = []
         for size, netlist in extracted.items():
             jobs.append((size, "energy", pool.submit(measure_energy, size, netlist, pipeline.ENERGY_WIRE_LOAD)))
             jobs += [(size, "runs", pool.submit(climb, size, netlist, corner, mode)) for corner in CORNERS for mode in MODES]
         for size, kind, job in jobs:
             found = job.result()
-            records[size][kind] += [found] if kind == "energy" else found
-    return list(records.values())
+            fresh[size][kind] += [found] if kind == "energy" else found
+    return records + list(fresh.values())
 
 
 def stated_energy(records, workers):
-    """Energy at the stated wire load for each cell's pick and today's size, added to their records."""
+    """Energy at the stated wire load for each cell's pick and first-drawn size, added to their records."""
     results = read_records(records)
     wanted = []
     for cell in dict.fromkeys(result.size.cell for result in results):
         picked = pick(results, cell, pipeline.STATED_FREQUENCY[cell])
-        wanted += [size for size in (picked.size if picked else None, TODAY[cell]) if size and size not in wanted]
+        wanted += [size for size in (picked.size if picked else None, FIRST[cell]) if size and size not in wanted]
     by_size = {Size(**record["size"]): record for record in records}
-    wanted = [size for size in wanted if size in by_size]
+    wanted = [size for size in wanted if size in by_size
+              and not any(figure["wire"] == pipeline.WIRE_LOAD for figure in by_size[size]["energy"])]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [(size, pool.submit(measure_energy, size, BUILD / size.name / "extracted" / f"{size.cell}.spice",
                                    pipeline.WIRE_LOAD)) for size in wanted]
@@ -276,15 +291,22 @@ def stated_energy(records, workers):
             by_size[size]["energy"].append(job.result())
 
 
-def sweep(cells=CELLS, uniform_only=False, workers=WORKERS):
+def kept_records(path=RESULTS):
+    """The records of a sweep that stopped, by size, for --resume."""
+    report, _ = read_results(path)
+    return {Size(**record["size"]): record for record in report["sizes"]
+            if record["error"] is None and not any(run["error"] for run in record["runs"])}
+
+
+def sweep(cells=CELLS, uniform_only=False, workers=WORKERS, kept=None):
     """Every chosen size, then the wider ones of a cell that none keeps at its stated frequency."""
     sizes = chosen_sizes(cells, uniform_only)
-    records = sweep_sizes(sizes, workers)
+    records = sweep_sizes(sizes, workers, kept=kept)
     write(records, cells, uniform_only)
     results = read_records(records)
     for cell in cells:
         if WIDER[cell] and pick(results, cell, pipeline.STATED_FREQUENCY[cell]) is None:
-            records += sweep_sizes(list(WIDER[cell]), workers, wider=True)
+            records += sweep_sizes(list(WIDER[cell]), workers, wider=True, kept=kept)
             write(records, cells, uniform_only)
     stated_energy(records, workers)
     write(records, cells, uniform_only)
@@ -587,13 +609,13 @@ def sweep_table(results, cell):
 def stated_energy_text(result):
     figure = result.energy(pipeline.WIRE_LOAD)
     need(figure is not None, f"{result.size.cell} {result.size.label} has no energy at "
-                             f"{pipeline.WIRE_LOAD * 1e15:g} fF; the sweep runs it for each pick and today's size")
+                             f"{pipeline.WIRE_LOAD * 1e15:g} fF; the sweep runs it for each pick and first-drawn size")
     return energy_text(result, pipeline.WIRE_LOAD)
 
 
-def today_result(results, cell):
-    found = [result for result in results if result.size == TODAY[cell]]
-    need(found, f"the results hold no run of today's {cell}, {TODAY[cell].label}")
+def size_result(results, size, what):
+    found = [result for result in results if result.size == size]
+    need(found, f"the results hold no run of the {what} {size.cell}, {size.label}")
     return found[0]
 
 
@@ -601,13 +623,13 @@ def choice_table(results, cells):
     rows = []
     for cell in cells:
         frequency = pipeline.STATED_FREQUENCY[cell]
-        picked, today = pick(results, cell, frequency), today_result(results, cell)
-        chosen = [picked.size.label + (" (wider than today's)" if picked.wider else ""), energy_text(picked),
+        picked, first = pick(results, cell, frequency), size_result(results, FIRST[cell], "first-drawn")
+        chosen = [picked.size.label + (" (wider than the first)" if picked.wider else ""), energy_text(picked),
                   stated_energy_text(picked)] if picked else ["no size holds it", "", ""]
-        rows.append([cell, megahertz(frequency), *chosen, today.size.label, energy_text(today),
-                     stated_energy_text(today)])
+        rows.append([cell, megahertz(frequency), *chosen, first.size.label, energy_text(first),
+                     stated_energy_text(first)])
     header = ["cell", "stated f (MHz)", "picked size (um)", "net at 1 fF (fJ)", "net at 4 fF (fJ)",
-              "today's size (um)", "today at 1 fF (fJ)", "today at 4 fF (fJ)"]
+              "first-drawn size (um)", "first at 1 fF (fJ)", "first at 4 fF (fJ)"]
     return rst_table(header, rows)
 
 
@@ -675,18 +697,18 @@ def grid_energy(cell, path=ENERGY_TABLE):
 
 
 def grid_table(results, cells, path=ENERGY_TABLE):
-    """Today's size of each cell in the sweep against the energy grid, which must agree."""
+    """The library's size of each cell in the sweep against the energy grid, which must agree."""
     rows = []
     for cell in cells:
-        today = today_result(results, cell)
-        need(today.net is not None, f"today's {cell} has no energy figure in the sweep")
+        drawn = size_result(results, library_size(cell), "library's")
+        need(drawn.net is not None, f"the library's {cell} has no energy figure in the sweep")
         grid = grid_energy(cell, path)
-        difference = (today.net - grid) / grid
-        need(abs(difference) <= GRID_AGREEMENT, f"today's {cell} takes {femtojoules(today.net)} fJ in the sweep and "
+        difference = (drawn.net - grid) / grid
+        need(abs(difference) <= GRID_AGREEMENT, f"the library's {cell} takes {femtojoules(drawn.net)} fJ in the sweep and "
                                                 f"{femtojoules(grid)} fJ in the energy grid, {difference:+.1%} apart")
-        rows.append([cell, today.size.label, femtojoules(today.net), femtojoules(grid),
+        rows.append([cell, drawn.size.label, femtojoules(drawn.net), femtojoules(grid),
                      f"{round(difference, 3) + 0.0:+.1%}"])
-    return rst_table(["cell", "today's size (um)", "sweep (fJ)", "energy grid (fJ)", "difference"], rows)
+    return rst_table(["cell", "library's size (um)", "sweep (fJ)", "energy grid (fJ)", "difference"], rows)
 
 
 def sweep_command(report):
@@ -742,6 +764,7 @@ def main(argv=None):
     run.add_argument("--cell", action="append", choices=CELLS, help="only this cell; may be given more than once")
     run.add_argument("--uniform", action="store_true", help="only the sizes whose tree is one width throughout")
     run.add_argument("--workers", type=int, default=WORKERS, help="extractions and ngspice runs at a time")
+    run.add_argument("--resume", action="store_true", help="keep the records of sizes that results.json already holds")
     table = commands.add_parser("table", help="write the tables from the results")
     table.add_argument("results", type=Path, nargs="?", default=RESULTS)
     table.add_argument("--out", type=Path, help="default: doc/cell_sizing_table.rst after a whole sweep, "
@@ -753,7 +776,7 @@ def main(argv=None):
             print(f"wrote {write_tables(args.results, args.out)}")
             return 0
         cells = tuple(cell for cell in CELLS if not args.cell or cell in args.cell)
-        records = sweep(cells, args.uniform, args.workers)
+        records = sweep(cells, args.uniform, args.workers, kept_records() if args.resume else None)
         failed = failures(read_records(records))
     except (SizingError, variant.VariantError) as error:
         print(f"error: {error}", file=sys.stderr)
