@@ -76,9 +76,9 @@ MACRO pfal_buf
       RECT 0.955 0.72 1.115 2.2 ;
       RECT 2.245 0.72 2.405 1.78 ;
       RECT 2.975 0.72 3.135 3.87 ;
-      RECT 2.245 2 2.405 3.09 ;
-      RECT 0.955 2.42 1.115 3.09 ;
-      RECT 1.6 2.83 1.76 3.87 ;
+      RECT 2.245 2 2.405 3.41 ;
+      RECT 0.955 2.42 1.115 3.41 ;
+      RECT 1.6 2.81 1.76 3.87 ;
   END
 END pfal_buf
 

@@ -23,7 +23,7 @@ MACRO pfal_maj3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.345 1.69 7.555 2.12 ;
+        RECT 6.87 1.69 7.08 2.12 ;
     END
   END A_b
   PIN B
@@ -39,7 +39,7 @@ MACRO pfal_maj3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.385 1.69 6.595 2.12 ;
+        RECT 8.11 1.69 8.32 2.12 ;
     END
   END B_b
   PIN C
@@ -47,7 +47,7 @@ MACRO pfal_maj3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.635 1.69 3.845 2.12 ;
+        RECT 3.495 1.69 3.705 2.12 ;
     END
   END C
   PIN C_b
@@ -55,7 +55,7 @@ MACRO pfal_maj3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.655 1.69 5.865 2.12 ;
+        RECT 5.515 1.69 5.725 2.12 ;
     END
   END C_b
   PIN Y
@@ -63,7 +63,7 @@ MACRO pfal_maj3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.025 2.2 5.135 2.42 ;
+        RECT 3.885 2.2 4.995 2.42 ;
     END
   END Y
   PIN Y_b
@@ -71,7 +71,7 @@ MACRO pfal_maj3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.365 1.78 5.475 2 ;
+        RECT 4.225 1.78 5.335 2 ;
     END
   END Y_b
   PIN PCK
@@ -103,29 +103,29 @@ MACRO pfal_maj3
   END VDC
   OBS
     LAYER Metal1 ;
-      RECT 4.67 0.33 4.83 0.88 ;
-      RECT 0.275 0.705 0.435 3.87 ;
-      RECT 1.485 0.705 1.645 2.71 ;
-      RECT 1.995 0.705 2.155 2.31 ;
-      RECT 2.645 0.705 2.805 1.91 ;
-      RECT 3.295 0.705 3.455 2.52 ;
-      RECT 4.025 0.705 4.185 2.2 ;
-      RECT 5.315 0.705 5.475 1.78 ;
-      RECT 6.045 0.705 6.205 2.31 ;
-      RECT 6.89 0.705 7.05 1.91 ;
-      RECT 7.735 0.705 7.895 2.52 ;
-      RECT 8.245 0.705 8.405 2.92 ;
-      RECT 9.065 0.705 9.225 3.87 ;
+      RECT 4.53 0.33 4.69 0.88 ;
+      RECT 1.485 0.62 1.645 2.71 ;
+      RECT 7.77 0.62 7.93 2.92 ;
+      RECT 0.275 0.72 0.435 3.87 ;
+      RECT 1.995 0.72 2.155 2.31 ;
+      RECT 2.645 0.72 2.805 1.91 ;
+      RECT 3.155 0.72 3.315 2.31 ;
+      RECT 3.885 0.72 4.045 2.2 ;
+      RECT 5.175 0.72 5.335 1.78 ;
+      RECT 5.905 0.72 6.065 2.31 ;
+      RECT 6.415 0.72 6.575 1.91 ;
+      RECT 7.26 0.72 7.42 2.52 ;
+      RECT 8.84 0.72 9 3.87 ;
       RECT 2.595 1.91 2.855 2.12 ;
-      RECT 6.84 1.91 7.1 2.12 ;
-      RECT 5.315 2 5.475 2.71 ;
-      RECT 1.995 2.31 3.295 2.52 ;
-      RECT 6.045 2.31 7.735 2.52 ;
-      RECT 4.025 2.42 4.185 2.99 ;
-      RECT 1.485 2.71 4.025 2.92 ;
-      RECT 5.315 2.71 5.475 2.99 ;
-      RECT 5.475 2.71 8.245 2.92 ;
-      RECT 4.67 2.73 4.83 3.87 ;
+      RECT 6.365 1.91 6.625 2.12 ;
+      RECT 5.175 2 5.335 2.71 ;
+      RECT 1.995 2.31 3.315 2.52 ;
+      RECT 5.905 2.31 7.26 2.52 ;
+      RECT 3.885 2.42 4.045 2.99 ;
+      RECT 1.485 2.71 3.885 2.92 ;
+      RECT 5.175 2.71 5.335 2.99 ;
+      RECT 5.335 2.71 7.77 2.92 ;
+      RECT 4.53 2.73 4.69 3.87 ;
   END
 END pfal_maj3
 

@@ -15,7 +15,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.6 1.69 0.81 2.12 ;
+        RECT 0.57 1.69 0.78 2.12 ;
     END
   END A
   PIN A_b
@@ -31,7 +31,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.33 1.69 1.54 2.12 ;
+        RECT 1.3 1.69 1.51 2.12 ;
     END
   END B
   PIN B_b
@@ -39,7 +39,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.685 1.69 2.895 2.12 ;
+        RECT 2.655 1.69 2.865 2.12 ;
     END
   END B_b
   PIN Y
@@ -47,7 +47,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.075 2.2 4.185 2.42 ;
+        RECT 3.045 2.2 4.155 2.42 ;
     END
   END Y
   PIN Y_b
@@ -55,7 +55,7 @@ MACRO pfal_xor2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.415 1.78 4.525 2 ;
+        RECT 3.385 1.78 4.495 2 ;
     END
   END Y_b
   PIN PCK
@@ -87,24 +87,24 @@ MACRO pfal_xor2
   END VDC
   OBS
     LAYER Metal1 ;
-      RECT 3.72 0.33 3.88 0.88 ;
-      RECT 0.26 0.655 0.42 3.87 ;
-      RECT 0.99 0.655 1.15 2.71 ;
-      RECT 1.835 0.655 1.995 2.31 ;
-      RECT 2.345 0.655 2.505 2.71 ;
-      RECT 3.075 0.655 3.235 2.2 ;
-      RECT 4.365 0.655 4.525 1.78 ;
-      RECT 4.875 0.655 5.035 2.71 ;
-      RECT 5.385 0.655 5.545 2.31 ;
-      RECT 6.035 0.655 6.195 2.71 ;
-      RECT 6.765 0.655 6.925 3.87 ;
-      RECT 4.365 2 4.525 3.09 ;
-      RECT 1.785 2.31 2.045 2.52 ;
-      RECT 5.335 2.31 5.595 2.52 ;
-      RECT 3.075 2.42 3.235 3.09 ;
-      RECT 0.99 2.71 2.505 2.92 ;
-      RECT 4.875 2.71 6.195 2.92 ;
-      RECT 3.72 2.83 3.88 3.87 ;
+      RECT 3.69 0.33 3.85 0.88 ;
+      RECT 1.805 0.62 1.965 2.31 ;
+      RECT 2.315 0.62 2.475 2.71 ;
+      RECT 3.045 0.62 3.205 2.2 ;
+      RECT 4.335 0.62 4.495 1.78 ;
+      RECT 4.845 0.62 5.005 2.71 ;
+      RECT 5.355 0.62 5.515 2.31 ;
+      RECT 0.23 0.72 0.39 3.87 ;
+      RECT 0.96 0.72 1.12 2.71 ;
+      RECT 6.035 0.72 6.195 2.71 ;
+      RECT 6.765 0.72 6.925 3.87 ;
+      RECT 4.335 2 4.495 3.09 ;
+      RECT 1.755 2.31 2.015 2.52 ;
+      RECT 5.305 2.31 5.565 2.52 ;
+      RECT 3.045 2.42 3.205 3.09 ;
+      RECT 0.96 2.71 2.475 2.92 ;
+      RECT 4.845 2.71 6.195 2.92 ;
+      RECT 3.69 2.83 3.85 3.87 ;
   END
 END pfal_xor2
 

@@ -16,8 +16,8 @@ module dcdb_xor2 (A, A_b, B, B_b, PCK, Y, Y_b
   // Least time in ns that an input must be steady before the rise of PCK and after it: of each
   // pin's setup and hold, the largest that lies within its Liberty tables at tt and at ss, and of
   // those the largest over the pins.
-  parameter real SETUP = 0.1124;
-  parameter real HOLD = 0.8959;
+  parameter real SETUP = 0.0735;
+  parameter real HOLD = 0.9089;
 
   realtime rise = -1.0e9, change = -1.0e9;
   reg notifier;
@@ -54,9 +54,9 @@ module dcdb_xor2 (A, A_b, B, B_b, PCK, Y, Y_b
   always @(notifier) {Y, Y_b} = 2'bxx;
 
   specify
-    (PCK => Y) = (0.3524, 0.3784);
-    (PCK => Y_b) = (0.3683, 0.3973);
-    $setuphold(posedge PCK, A, 0.1124, 0.8124, notifier);
-    $setuphold(posedge PCK, B, 0.0475, 0.8959, notifier);
+    (PCK => Y) = (0.3599, 0.3851);
+    (PCK => Y_b) = (0.3578, 0.3852);
+    $setuphold(posedge PCK, A, 0.0735, 0.8081, notifier);
+    $setuphold(posedge PCK, B, 0.0259, 0.9089, notifier);
   endspecify
 endmodule

@@ -16,8 +16,8 @@ module pfal_buf (A, A_b, PCK, Y, Y_b
   // Least time in ns that an input must be steady before the rise of PCK and after it: of each
   // pin's setup and hold, the largest that lies within its Liberty tables at tt and at ss, and of
   // those the largest over the pins.
-  parameter real SETUP = 0.0863;
-  parameter real HOLD = 0.2146;
+  parameter real SETUP = 0.1625;
+  parameter real HOLD = 0.1873;
 
   realtime rise = -1.0e9, change = -1.0e9;
   reg notifier;
@@ -53,8 +53,8 @@ module pfal_buf (A, A_b, PCK, Y, Y_b
   always @(notifier) {Y, Y_b} = 2'bxx;
 
   specify
-    (PCK => Y) = (0.1642, 0.0753);
-    (PCK => Y_b) = (0.1672, 0.0756);
-    $setuphold(posedge PCK, A, 0.0863, 0.2146, notifier);
+    (PCK => Y) = (0.1749, 0.0552);
+    (PCK => Y_b) = (0.1778, 0.0554);
+    $setuphold(posedge PCK, A, 0.1625, 0.1873, notifier);
   endspecify
 endmodule

@@ -16,8 +16,8 @@ module pfal_maj3 (A, A_b, B, B_b, C, C_b, PCK, Y, Y_b
   // Least time in ns that an input must be steady before the rise of PCK and after it: of each
   // pin's setup and hold, the largest that lies within its Liberty tables at tt and at ss, and of
   // those the largest over the pins.
-  parameter real SETUP = 0.1512;
-  parameter real HOLD = 0.4552;
+  parameter real SETUP = 0.1700;
+  parameter real HOLD = 0.2924;
 
   realtime rise = -1.0e9, change = -1.0e9;
   reg notifier;
@@ -57,10 +57,10 @@ module pfal_maj3 (A, A_b, B, B_b, C, C_b, PCK, Y, Y_b
   always @(notifier) {Y, Y_b} = 2'bxx;
 
   specify
-    (PCK => Y) = (0.3478, 0.2611);
-    (PCK => Y_b) = (0.3514, 0.2613);
-    $setuphold(posedge PCK, A, 0.0173, 0.3918, notifier);
-    $setuphold(posedge PCK, B, 0.1512, 0.4552, notifier);
-    $setuphold(posedge PCK, C, 0.1037, 0.4004, notifier);
+    (PCK => Y) = (0.5117, 0.2478);
+    (PCK => Y_b) = (0.5157, 0.2497);
+    $setuphold(posedge PCK, A, 0.0609, 0.2060, notifier);
+    $setuphold(posedge PCK, B, 0.1700, 0.2924, notifier);
+    $setuphold(posedge PCK, C, 0.1473, 0.2103, notifier);
   endspecify
 endmodule

@@ -16,8 +16,8 @@ module pfal_xor2 (A, A_b, B, B_b, PCK, Y, Y_b
   // Least time in ns that an input must be steady before the rise of PCK and after it: of each
   // pin's setup and hold, the largest that lies within its Liberty tables at tt and at ss, and of
   // those the largest over the pins.
-  parameter real SETUP = 0.0230;
-  parameter real HOLD = 0.4033;
+  parameter real SETUP = 0.1727;
+  parameter real HOLD = 0.1757;
 
   realtime rise = -1.0e9, change = -1.0e9;
   reg notifier;
@@ -54,9 +54,9 @@ module pfal_xor2 (A, A_b, B, B_b, PCK, Y, Y_b
   always @(notifier) {Y, Y_b} = 2'bxx;
 
   specify
-    (PCK => Y) = (0.3137, 0.2039);
-    (PCK => Y_b) = (0.3220, 0.2066);
-    $setuphold(posedge PCK, A, -0.0058, 0.2650, notifier);
-    $setuphold(posedge PCK, B, 0.0230, 0.4033, notifier);
+    (PCK => Y) = (0.4523, 0.1723);
+    (PCK => Y_b) = (0.4436, 0.1692);
+    $setuphold(posedge PCK, A, 0.1422, 0.1095, notifier);
+    $setuphold(posedge PCK, B, 0.1727, 0.1757, notifier);
   endspecify
 endmodule

@@ -19,25 +19,23 @@ PFAL_MAJ3 = Gate("pfal_maj3", ("A", "B", "C"), (
 ))
 
 
+# Sizes from the energy sizing of doc/sizing.rst: the least net energy that keeps each cell's
+# stated frequency at tt and ss, as a gate and as a chain, with 4 fF of wire per rail.
+
 def pfal_buf(tree_width: float = 0.50, first_width: float | None = None, nmos_width: float = 0.30,
-             pmos_width: float = 0.50) -> RowCell:
+             pmos_width: float = 0.80) -> RowCell:
+    # The latch PMOS is wider than its first 0.50 um, because a pfal_buf chain at ss lost data at
+    # 500 MHz with 4 fF per rail until the high rail got its 0.80 um pull-up.
     return draw(PFAL_BUF, Widths(tree_width, first_width, nmos_width, pmos_width))
 
 
-def pfal_xor2(tree_width: float = 1.05, first_width: float | None = None, nmos_width: float = 0.30,
+def pfal_xor2(tree_width: float = 0.30, first_width: float | None = 0.50, nmos_width: float = 0.30,
               pmos_width: float = 0.50) -> RowCell:
-    # The tree is 1.05 um wide because, with two devices in series, 0.90 um lost a data change in
-    # signoff's logic check at ss, where n1 or n2, still charged from the cycle before, lifts the
-    # output that has to go low.
     return draw(PFAL_XOR2, Widths(tree_width, first_width, nmos_width, pmos_width))
 
 
-def pfal_maj3(tree_width: float = 1.15, first_width: float | None = None, nmos_width: float = 0.30,
+def pfal_maj3(tree_width: float = 0.30, first_width: float | None = 0.50, nmos_width: float = 0.30,
               pmos_width: float = 0.30) -> RowCell:
-    # With A low and B and C high, Y rises through B, n1 and C, and B also hangs n2 on Y. Y_b does
-    # the same with A high and B and C low. In signoff's logic check at ss that output lost to the
-    # residue on the other one with 1.00 um trees and a 0.30 um latch PMOS, and with 1.15 um trees
-    # and a 0.50 um one. So the latch PMOS keeps the least width that takes a contact.
     return draw(PFAL_MAJ3, Widths(tree_width, first_width, nmos_width, pmos_width))
 
 
