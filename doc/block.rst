@@ -10,7 +10,7 @@ The design
 
 Each output drives one cell input or one port, because the pipeline bench proves every output with one fanout (``doc/characterisation.rst``). Where a value is needed twice, the table makes it twice, on a branch of pfal_bufs from the data input D. A branch is named after the input it ends at, so xor_1_a_1 to xor_1_a_4 carry D round the four phases into A of xor_1, one cycle late. D is a port and may feed any number of inputs, since what drives it lies outside the block.
 
-B of pfal_xor2 and dcdb_xor2 and A and B of pfal_maj3 take about 4 fF each. That leaves a pfal_buf about 1 fF of wire for such an input, too little to reach a neighbouring row with any margin. So the table hangs these inputs on D, on a dcdb_xor2, whose limit covers its own B with the whole wire load, or, for maj_1, on maj_0 and xor_2. maj_0 is a pfal_maj3 with D on all three inputs, which passes D on with the limit of a pfal_maj3. xor_2 leaves about 2 fF of wire to B of maj_1.
+The table was laid out when B of pfal_xor2 and dcdb_xor2 and A and B of pfal_maj3 took about 4 fF each, before the energy sizing of ``doc/sizing.rst`` narrowed the PFAL trees. That left a pfal_buf about 1 fF of wire for such an input, too little to reach a neighbouring row with any margin. So the table hangs these inputs on D, on a dcdb_xor2, whose limit covers its own B with the whole wire load, or, for maj_1, on maj_0 and xor_2. maj_0 is a pfal_maj3 with D on all three inputs, which passes D on with the limit of a pfal_maj3. xor_2 leaves about 2 fF of wire to B of maj_1.
 
 ==================  ==========  ======  =====================================================
 instance            cell        phase   inputs
@@ -87,7 +87,7 @@ Each output pin of a logic cell drives its own net, one rail of a dual-rail pair
 
 ``make block`` runs the check with ``signoff/pending``. A rail over its limit that stands there as herecov-brief:rail:NET is printed as open. One that does not fails the target, which prints the row it would need, and so does a row whose rail is within its limit.
 
-The wire capacitance agrees with the routed length where a rail has neighbours. For maj_0_Y_b the DEF gives 8.64 um on Metal3, 3.01 um on Metal2 and 2.52 um on Metal4. With the platform's 0.183, 0.169 and 0.166 fF per um from its setRC.tcl that comes to 2.51 fF, against 2.53 fF from OpenRCX. A rail that runs alone carries less, for instance DCDB1 with 30.18 um on Metal3, 5.52 fF by the platform's figure and 3.23 fF from OpenRCX. ``tests/test_block_rails.py`` makes the same comparison over all rails of every build and asks for a ratio between 0.7 and 1.4. This block's rails mostly run alone and sum to 0.69 of the platform's figure, so the test stands as an expected failure with that reason.
+We compare the wire capacitance with the routed length times the platform's 0.169 and 0.183 fF per um on Metal2 and Metal3, from its setRC.tcl. For maj_0_Y_b the DEF gives 2.10 um on Metal2 and 9.30 um on Metal3, which comes to 2.06 fF, against 1.72 fF from OpenRCX. A rail that runs alone carries less than the platform's figure, which is fitted to whole designs with their usual neighbours. DCDB1 has 32.10 um on Metal3, 5.87 fF by the platform's figure and 4.49 fF from OpenRCX. ``tests/test_block_rails.py`` makes the same comparison over all rails of every build and asks for a ratio between 0.7 and 1.4. On the block of the resized cells the ratio is 0.76. On the block of the first-drawn cells it was 0.69, just outside.
 
 Checks
 ------

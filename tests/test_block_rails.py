@@ -322,8 +322,6 @@ def routed_length(def_text, net):
     return lengths
 
 
-@pytest.mark.xfail(reason="the block's rails, mostly alone, sum to 0.69 of the platform's per-um figure (doc/block.rst)",
-                   strict=False)
 def test_wire_capacitance_of_the_rails_agrees_with_their_length(block):
     # The platform's per-layer figures are fitted to whole extracted designs with their usual share
     # of coupling, so single rails scatter by about 30% around them and the sum over all rails is
