@@ -50,20 +50,20 @@ The tables come from ``make energy``, which runs ``python -m herecov.sim.energy 
 PFAL cells
 ~~~~~~~~~~
 
-A probe on the first extracted netlists, before the n-well junction was in the bench, found 0.48 fJ net of 4.99 fJ delivered for pfal_buf, 3.9 fJ net with 63% recovered for pfal_xor2 and 7.9 fJ with 53% recovered for pfal_maj3, all at tt and 100 MHz. ``python -m herecov.sim.energy well`` runs the three cells at that point without the junction and with it. Without it our bench gives 0.45 fJ of 4.95 fJ, 3.84 fJ with 63% recovered and 7.89 fJ with 53% recovered, so it reproduces the probe.
+The energy sizing of ``doc/sizing.rst`` narrowed the trees of pfal_xor2 and pfal_maj3 and widened the latch PMOS of pfal_buf, and the grid above runs the resized cells. At tt and 100 MHz pfal_buf takes 0.455 fJ, pfal_xor2 1.939 fJ and pfal_maj3 3.557 fJ, against 0.448, 3.84 and 7.90 fJ for the first-drawn cells. The issue that asked for the sizing expects at most 0.45, 2.4 and 5.0 fJ. pfal_xor2 and pfal_maj3 meet that, and pfal_buf misses it by 0.005 fJ, because every narrower pfal_buf loses data at ss at its stated 500 MHz with 4 fF per rail (``doc/sizing.rst``). The expected-energy table of ``doc/sizing.rst`` gives the same three beside their figures at the stated 4 fF of wire.
 
-The n-well junction adds 2.0 fJ to the delivered and the recovered energy of pfal_buf, 4.0 fJ to those of pfal_xor2 and 5.5 fJ to those of pfal_maj3, and less than 0.01 fJ to the net energy of each. The well follows PCK through no resistance in our model, so nearly all of its charge comes back. In silicon the well charges through its own resistance to the nearest tap, which neither the extraction nor the model holds.
+The figures of this paragraph were measured on the first-drawn cells and are kept for what they show. A probe on the first extracted netlists, before the n-well junction was in the bench, found 0.48 fJ net of 4.99 fJ delivered for pfal_buf, 3.9 fJ net with 63% recovered for pfal_xor2 and 7.9 fJ with 53% recovered for pfal_maj3, all at tt and 100 MHz. ``python -m herecov.sim.energy well`` ran the three cells at that point without the junction and with it. Without it our bench gave 0.45 fJ of 4.95 fJ, 3.84 fJ with 63% recovered and 7.89 fJ with 53% recovered, so it reproduced the probe. The n-well junction added 2.0 fJ to the delivered and the recovered energy of pfal_buf, 4.0 fJ to those of pfal_xor2 and 5.5 fJ to those of pfal_maj3, and less than 0.01 fJ to the net energy of each. The well follows PCK through no resistance in our model, so nearly all of its charge comes back. In silicon the well charges through its own resistance to the nearest tap, which neither the extraction nor the model holds.
 
-Net energy has a part that grows with frequency, which is the adiabatic loss in the channel resistances, and a fixed part that does not. The table of fixed and adiabatic parts fits a straight line through 100 and 500 MHz. The fixed part is 61% of pfal_buf's net energy at 100 MHz and 89% and 95% of pfal_xor2's and pfal_maj3's. ``python -m herecov.sim.energy nodes`` runs pfal_xor2 at tt and 100 MHz with its output rails and inner nodes written out, and averages them over the pattern where PCK2 peaks and where it has fallen again. The high output rail follows PCK2 down only to 0.32 V, where the latch PMOS turns off, and pfal_buf has the same latch, so this is where its fixed part comes from. The inner node of the evaluating side of the tree reaches 0.82 V at the peak, a threshold under the input's 1.20 V. When PCK2 has fallen it still holds 0.28 V, because the inputs are back at 0.06 V by then and have cut the tree off from PCK2, so that charge never returns to PCK. pfal_xor2 has two such nodes and pfal_maj3 more. The per-cycle figures agree with this reading. pfal_xor2 takes 2.8 fJ net even in a cycle whose inputs equal those of the cycle before.
+Net energy has a part that grows with frequency, which is the adiabatic loss in the channel resistances, and a fixed part that does not. The table of fixed and adiabatic parts fits a straight line through 100 and 500 MHz. On the resized cells the fixed part is 62% of pfal_buf's net energy at 100 MHz and 81% and 89% of pfal_xor2's and pfal_maj3's at tt, where the first-drawn cells had 61%, 89% and 95%. ``python -m herecov.sim.energy nodes`` ran the first-drawn pfal_xor2 at tt and 100 MHz with its output rails and inner nodes written out, and averaged them over the pattern where PCK2 peaks and where it has fallen again. The high output rail followed PCK2 down only to 0.32 V, where the latch PMOS turns off, and pfal_buf has the same latch, so this is where its fixed part comes from. The inner node of the evaluating side of the tree reached 0.82 V at the peak, a threshold under the input's 1.20 V. When PCK2 had fallen it still held 0.28 V, because the inputs are back at 0.06 V by then and have cut the tree off from PCK2, so that charge never returns to PCK. pfal_xor2 has two such nodes and pfal_maj3 more. That fixed part scales with the tree's capacitance, which is what the sizing took away.
 
 DCDB against PFAL
 ~~~~~~~~~~~~~~~~~
 
 The DCDB-PFAL paper reports its cells at 65 nm with a 1 V power clock, and finds that the DCDB version takes less power than the PFAL one at every VDC from 0.1 to 0.3 V, with a minimum near 0.25 V, and that its inverter takes 48% less power (section 4). The table above prints the paper's XOR/XNOR figures of its table 5 beside ours, converted to energy per cycle. Its pfal_xor2 column holds the cell's figure at 0.25 V in every row, since the coupling check shows that VDC does not change it. They are never pass marks, and the paper's inverter has no counterpart here until dcdb_buf is drawn.
 
-Our dcdb_xor2 saves nothing against pfal_xor2. As a gate between drivers of its own kind it gives a figure at one point only, tt, 100 MHz and VDC 0.3 V, where it takes 3% more. The pipeline bench now judges the DCDB driver stages as well (design review finding 19), and at 100 MHz with VDC 0.1 to 0.25 V those drivers lose data at tt and ss while the cell under test keeps every hold of its own, so these points give no figure. At ss, 100 MHz and VDC 0.3 V, and at 500 MHz and 1 GHz, the cell under test loses data too. Its VDC energy is negative at the one point, so its feet return charge into VDC, which a regulator would have to sink.
+Our dcdb_xor2 saves nothing against pfal_xor2. It keeps its 1.05 um trees, since DCDB trees are not sized for energy (``doc/sizing.rst``), so beside the resized pfal_xor2 it takes about twice the energy, 1.95 to 2.00 times at tt and 100 MHz and 2.04 to 2.10 times at ss. At 500 MHz and 1 GHz it loses data, and at ss with VDC 0.3 V the stated levels cross. The grid judges the cell under test only, as its rule says. Its VDC energy is negative at every point with a figure, so its feet return charge into VDC, which a regulator would have to sink.
 
-A probe also found a six-stage chain of dcdb_xor2 taking 29% to 53% more than the same chain of pfal_xor2, each stage used as a buffer with B at 0. ``make chains`` runs both chains at tt and ss with every VDC, at 100 MHz, each stage with its own PCK and VDC source, and integrates every stage again in numpy. At tt the dcdb_xor2 chain takes 4.56 fJ per stage and cycle with VDC at 0.25 V and 4.59 fJ at 0.3 V, against 3.17 fJ for the pfal_xor2 chain, which is 44% and 45% more. That is the nearest figure we have to the paper's inverter, whose DCDB-PFAL version takes 48% less than its PFAL one. At VDC 0.1 and 0.2 V, and at ss at every VDC, the dcdb_xor2 chain loses data and gives no figure. The DCDB chain's energy alternates from stage to stage, 5.3 fJ in the odd stages and 3.8 fJ in the even ones at tt and VDC 0.25 V, where the PFAL chain varies by less than 10%. ``make chains`` also gives each DCDB stage's foot voltage, averaged over the judged part of its hold quarters, and the feet alternate too, 0.61 to 0.63 V in the odd stages and 0.38 to 0.39 V in the even ones. A foot under VDC floats, since both diode-connected devices are then off, so a stage's foot and low rail follow from how much charge the stage before left on its inputs, and the chain settles into a pattern that repeats every two stages. The stages with the high foot are the dear ones. Why they take 1.5 fJ more we have not traced, and ``signoff/pending`` keeps that open.
+The chain figures below were measured on the first-drawn cells and ``make chains`` has not run on the resized ones. A probe also found a six-stage chain of dcdb_xor2 taking 29% to 53% more than the same chain of pfal_xor2, each stage used as a buffer with B at 0. ``make chains`` runs both chains at tt and ss with every VDC, at 100 MHz, each stage with its own PCK and VDC source, and integrates every stage again in numpy. At tt the dcdb_xor2 chain takes 4.56 fJ per stage and cycle with VDC at 0.25 V and 4.59 fJ at 0.3 V, against 3.17 fJ for the pfal_xor2 chain, which is 44% and 45% more. That is the nearest figure we have to the paper's inverter, whose DCDB-PFAL version takes 48% less than its PFAL one. At VDC 0.1 and 0.2 V, and at ss at every VDC, the dcdb_xor2 chain loses data and gives no figure. The DCDB chain's energy alternates from stage to stage, 5.3 fJ in the odd stages and 3.8 fJ in the even ones at tt and VDC 0.25 V, where the PFAL chain varies by less than 10%. ``make chains`` also gives each DCDB stage's foot voltage, averaged over the judged part of its hold quarters, and the feet alternate too, 0.61 to 0.63 V in the odd stages and 0.38 to 0.39 V in the even ones. A foot under VDC floats, since both diode-connected devices are then off, so a stage's foot and low rail follow from how much charge the stage before left on its inputs, and the chain settles into a pattern that repeats every two stages. The stages with the high foot are the dear ones. Why they take 1.5 fJ more we have not traced, and ``signoff/pending`` keeps that open.
 
 Against the kit's own XOR
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -72,7 +72,7 @@ Against the kit's own XOR
 
 .. include:: kit_comparison_table.rst
 
-pfal_xor2 takes 63% of the kit cell's energy at tt and 72% at ss on equal work, a saving of 37% and 28%. The kit cell's energy has no n-well junction of ours in it, and pfal_xor2's includes its own.
+The resized pfal_xor2 takes 32% of the kit cell's energy at tt and 40% at ss on equal work, a saving of 68% and 60%. The first-drawn cell took 63% and 72%. The kit cell's energy has no n-well junction of ours in it, and pfal_xor2's includes its own.
 
 .. include:: static_reference.rst
 

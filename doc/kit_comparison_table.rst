@@ -3,6 +3,6 @@
 ======  ==================  ==============  ==========
 corner  sg13g2_xor2_1 (fJ)  pfal_xor2 (fJ)  PFAL / kit
 ======  ==================  ==============  ==========
-tt      6.160               3.901           0.63
-ss      4.951               3.567           0.72
+tt      6.160               1.988           0.32
+ss      4.951               1.959           0.40
 ======  ==================  ==============  ==========

@@ -7,8 +7,8 @@ cell       NWell area (um2)  perimeter alone (um)  perimeter in a row (um)  junc
 =========  ================  ====================  =======================  ====================  =============================  ===========================  ============================
 pfal_tap   1.728             5.52                  1.92                     1.03                  0.85                           0.58                         0.10
 pfal_fill  0.864             4.56                  0.96                     0.51                  0.42                           0.29                         0.05
-pfal_buf   6.048             10.32                 6.72                     3.59                  2.96                           2.02                         1.23
-pfal_xor2  12.960            18.00                 14.40                    7.70                  6.35                           4.33                         2.32
+pfal_buf   6.048             10.32                 6.72                     3.59                  2.96                           2.02                         1.34
+pfal_xor2  12.960            18.00                 14.40                    7.70                  6.35                           4.33                         2.30
 pfal_maj3  17.280            22.80                 19.20                    10.26                 8.46                           5.77                         3.25
 dcdb_xor2  14.688            19.92                 16.32                    8.72                  7.19                           4.90                         2.49
 =========  ================  ====================  =======================  ====================  =============================  ===========================  ============================

@@ -13,6 +13,8 @@ This release holds the row template and these cells. Everything else the library
 | pfal_tap | n-well tie to PCK and substrate tie to VSS | at most every 36 um of row |
 | pfal_fill | rails, n-well and VDC rail only, one site wide | fills gaps in a placed row |
 
+One drawer draws every logic cell from a short description of its trees (`doc/template.rst`), at the widths that the energy sizing of `doc/sizing.rst` picked for the PFAL cells. Every logic cell is judged at its stated frequency as a gate and as a six-stage chain with 4 fF of wire on every output rail, the library's stated wire load, which the Liberty views give as max_capacitance.
+
 herecov_stack is a verification slice of two rows on different phases, not a library cell.
 
 ## Set-up
@@ -31,7 +33,7 @@ The other targets rerun one study or rewrite one view or page.
 | `make lib-views` | copies both over the committed ones |
 | `make block`, `make block-report` | place and route the test block of `doc/block.rst` on the committed LEF views, check every output rail against its driver's max_capacitance, and write its figures into that page |
 | `make sizing` | the transistor sizing study of `doc/sizing.rst` |
-| `make cell-sizing` | the energy sizing of the PFAL cells on extracted sizes in `doc/sizing.rst`, 32 minutes on four workers for its uniform sizes |
+| `make cell-sizing` | the energy sizing of the PFAL cells on extracted sizes in `doc/sizing.rst`, about half an hour on six workers |
 | `make swing` | the DCDB swing report of `doc/dcdb_xor2_swing.rst` |
 | `make bench` | the operating range of `doc/operating_range.rst` in the four-phase pipeline bench, about 6 minutes on 8 cores |
 | `make dcdb-study` | the study of dcdb_xor2's sizes and VDC in `doc/dcdb_study.rst` |
