@@ -150,7 +150,7 @@ The record's third turn reviewed the plan to size every tree for energy and to d
    * - 17
      - Sizing against 1 fF of wire per rail picks a pfal_buf with 0.30 um trees whose chain loses 42 of 72 holds with 2 fF. The first routed block had about 3.5 fF per rail.
      - Every stated frequency and every sizing choice holds at the stated wire load of 4 fF per output rail, which the Liberty views give in max_capacitance together with the fanout the bench hangs on the output. The block flow checks every routed rail against it. The energy grid keeps 1 fF and gives the stated load beside it.
-     - ``herecov/sim/pipeline.py`` puts 4 fF on every stage output, and ``tests/test_pipeline.py`` checks it in the deck. The sweep of ``doc/sizing.rst`` judges every size at 4 fF. ``tests/test_characterise.py`` checks every output's max_capacitance in both Liberty files against the rule. ``block/rails.py`` checks every rail of the routed block after OpenRCX at tt and ss, and ``tests/test_block_rails.py`` fails a rail just past its limit. Every rail of ``doc/block.rst`` is within its limit. SIGNOFF_ROWS_17
+     - ``herecov/sim/pipeline.py`` puts 4 fF on every stage output, and ``tests/test_pipeline.py`` checks it in the deck. The sweep of ``doc/sizing.rst`` judges every size at 4 fF. ``tests/test_characterise.py`` checks every output's max_capacitance in both Liberty files against the rule. ``block/rails.py`` checks every rail of the routed block after OpenRCX at tt and ss, and ``tests/test_block_rails.py`` fails a rail just past its limit. Every rail of ``doc/block.rst`` is within its limit. In ``signoff run`` the rows pipeline_pfal_buf_mismatches, pipeline_pfal_xor2_mismatches and pipeline_pfal_maj3_mismatches judge each cell at that load as a gate and as a chain at tt and ss.
    * - 18
      - The chain bench held every other input at 0, so pfal_maj3 could not form a chain and a pfal_fa chain would never switch its carry latch.
      - Each cell names the constants that make it a buffer. pfal_maj3 passes A with B at 0 and C at 1, and pfal_fa is to be chained from CO to CI with A at 1 and B at 0.
@@ -158,11 +158,11 @@ The record's third turn reviewed the plan to size every tree for energy and to d
    * - 19
      - No DCDB size meets the energy rule, a narrower DCDB tree raises the low rail of a chain's high-foot stages, and the gate bench only ever judged the cell in the low-foot position.
      - DCDB trees are never narrower than the widths that hold as a gate at ss and never take a PFAL width. They are judged as a gate at tt and ss, with the driver stage judged too, and as a chain at tt with VDC at 0.25 V. The ss chain stays a pending row with its shortfall.
-     - dcdb_xor2 keeps 1.05 um trees. ``tests/test_pipeline.py`` checks that a DCDB gate judges its drivers and that its chain runs at tt only. SIGNOFF_ROWS_19 The sweep of dcdb_buf from 0.50 um upward waits for dcdb_buf.
+     - dcdb_xor2 keeps 1.05 um trees. ``tests/test_pipeline.py`` checks that a DCDB gate judges its drivers and that its chain runs at tt only. In ``signoff run`` the rows pipeline_dcdb_xor2_mismatches, pipeline_dcdb_xor2_highest_zero and pipeline_dcdb_xor2_lowest_one judge the gate with its drivers at tt and ss, the chain at tt and the gate into a pfal_buf. The chain at ss loses data in ``doc/operating_range.rst``, and its rows stand in ``signoff/pending``. The sweep of dcdb_buf from 0.50 um upward waits for dcdb_buf.
    * - 20
      - With twelve cells the energy grid and the characterisation would grow about threefold and CI would pass 60 minutes.
      - PFAL cells' energy runs at one VDC, one PFAL cell at two to show that the rail's coupling stays below 0.01% of the delivered energy, and the short-setup fault characterises one cell.
-     - ``herecov/sim/energy.py`` runs the PFAL cells at 0.25 V and pfal_xor2 also at 0.1 V, and ``python -m herecov.sim.energy coupling`` fails ``make energy`` when any figure differs by 0.01% of the delivered energy or more (``tests/test_energy.py``). The short-setup fault builds with ``make lib-views LIB_CELLS=pfal_buf``. CI_TIME_20
+     - ``herecov/sim/energy.py`` runs the PFAL cells at 0.25 V and pfal_xor2 also at 0.1 V, and ``python -m herecov.sim.energy coupling`` fails ``make energy`` when any figure differs by 0.01% of the delivered energy or more (``tests/test_energy.py``). The short-setup fault builds with ``make lib-views LIB_CELLS=pfal_buf``. ``.ci/run`` prints every stage's wall time, and the README gives those of the last run.
    * - 21
      - A pfal_fa at a third of a kit adder of about 23 fJ needs at most 7.7 fJ, and its trees put it at 7.3 to 9 fJ.
      - The goal stands, and the estimate is printed beside the measured figure.
