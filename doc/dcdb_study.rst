@@ -68,7 +68,7 @@ more run repeats the drawn size's chain at tt, 100 MHz and VDC 0.25 V with the
 FOOT nodes of its first three stages probed. Every run has its own folder
 under ``build/dcdb_study/SIZE``, one ngspice thread and a step limit, and four
 ran at a time. The command took 7 minutes and wrote the tables below into
-``doc/dcdb_study_table.rst``.
+``doc/dcdb_study_table.rst``. The last run was on the cells of the tree drawer.
 
 Results
 ~~~~~~~
@@ -86,12 +86,11 @@ highest 0 by 0.10 V, and at 0.1 V the wide foot holds with a lower highest 0
 than the drawn size. At 0.2 V and above the foot width changes little at tt,
 and at ss the wide foot narrows the gap between the levels.
 
-Narrower trees raise every low rail. Both lose data at ss at every VDC, and
-the 0.30 um tree also loses it in gate mode at tt.
+Narrower trees raise every low rail. Both lose data at ss at every VDC.
 
 The drawn size and the wide foot follow their data up to 150 MHz at tt and up
-to 100 MHz at ss, at every VDC, and lose it at 200 MHz and 150 MHz. None of
-the runs above 100 MHz holds.
+to 100 MHz at ss, at every VDC, and the drawn size at VDC 0.1 V and tt up to
+200 MHz, the highest we ran.
 
 Why the levels alternate
 ~~~~~~~~~~~~~~~~~~~~~~~~
