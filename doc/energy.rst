@@ -86,8 +86,8 @@ At the time-step test's point moved to pfal_xor2, tt, 100 MHz and VDC 0.25 V wit
 ===========  ==============  ==============  ========
 netlist      delivered (fJ)  recovered (fJ)  net (fJ)
 ===========  ==============  ==============  ========
-Magic        14.508          10.669          3.839
-klayout-pex  13.689          10.263          3.425
+Magic        11.680          9.741           1.939
+klayout-pex  10.939          9.434           1.505
 ===========  ==============  ==============  ========
 
-On the klayout-pex netlist pfal_xor2 takes 10.8% less net energy. That is what its smaller output and inner-node capacitance gives, since most of the net energy is the fixed part that those nodes keep, and the difference is almost all the sidewall coupling, which klayout-pex counts at half of Magic's value. Until that count is settled, the energy figures of this page rest on Magic's, which is the netlist signoff judges.
+On the klayout-pex netlist the resized pfal_xor2 takes 22.4% less net energy, where the first-drawn cell took 10.8% less. That is what its smaller output and inner-node capacitance gives, since most of the net energy is the fixed part that those nodes keep, and the difference is almost all the sidewall coupling, which klayout-pex counts at half of Magic's value. Until that count is settled, the energy figures of this page rest on Magic's, which is the netlist signoff judges.

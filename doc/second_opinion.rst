@@ -79,8 +79,9 @@ herecov.sim.second_opinion compare pfal_buf pfal_xor2 pfal_maj3 dcdb_xor2
 Why they differ
 ~~~~~~~~~~~~~~~
 
-klayout-pex finds less capacitance on every net, from 4% less on VDC to 38%
-less on the tree nodes of pfal_maj3. Most of the gap is sidewall coupling.
+klayout-pex finds less capacitance on every net but one, from 4% less on VDC
+to 39% less on the tree nodes of pfal_maj3. The exception is pfal_maj3's n2,
+a node of 0.012 fF. Most of the gap is sidewall coupling.
 Both tools take the kit's coefficient for a layer and compute the coupling of
 two parallel edges as that coefficient times their length over their spacing
 plus an offset. klayout-pex 0.6.12 puts half of that value on the pair of
@@ -88,12 +89,10 @@ nets. Its source gives the reason, that the kit's coefficient holds the value
 of both edges together, and notes that Magic counted the full value until
 8.3.679. The Magic that signoff runs is 8.3 revision 629, and our figures fit
 it counting the full value. Counting klayout-pex's sidewall part twice brings
-every net of pfal_buf, pfal_xor2 and dcdb_xor2 within 8% of Magic's figure,
-and every net of pfal_maj3 within 9% save C and C_b, which then lie 16% above
-it.
+every net within 7% of Magic's figure, save pfal_maj3's n2.
 
 The factor of two matters most on the outputs. On Y of pfal_xor2 Magic has
-1.670 fF and klayout-pex 1.161 fF, and 0.545 fF of klayout-pex's figure is
+1.690 fF and klayout-pex 1.190 fF, and 0.559 fF of klayout-pex's figure is
 sidewall coupling, most of it on Metal1 to n2, Y_b and n1. Which count is
 right depends on what the kit's coefficient stands for. The two public threads
 we read on it, klayout-pex issue 197 and Magic issue 557, disagree, and we

@@ -5,78 +5,78 @@ pfal_buf:
 ===  ==========  ================  =====  =============  =====================
 net  Magic (fF)  klayout-pex (fF)  ratio  sidewall (fF)  ratio, sidewall twice
 ===  ==========  ================  =====  =============  =====================
-A    0.369       0.265             0.72   0.118          1.04
-A_b  0.369       0.265             0.72   0.117          1.03
-Y    1.026       0.728             0.71   0.350          1.05
-Y_b  1.021       0.727             0.71   0.348          1.05
-PCK  1.224       0.965             0.79   0.263          1.00
-VSS  1.430       1.343             0.94   0.048          0.97
-VDC  0.341       0.327             0.96   0.000          0.96
+A    0.395       0.292             0.74   0.119          1.04
+A_b  0.395       0.293             0.74   0.119          1.04
+Y    1.088       0.769             0.71   0.377          1.05
+Y_b  1.084       0.771             0.71   0.374          1.06
+PCK  1.344       1.037             0.77   0.305          1.00
+VSS  1.455       1.369             0.94   0.048          0.97
+VDC  0.340       0.326             0.96   0.000          0.96
 ===  ==========  ================  =====  =============  =====================
 
-Largest difference on Y, -0.298 fF from Magic's figure.
+Largest difference on Y, -0.318 fF from Magic's figure.
 
 pfal_xor2:
 
 ===  ==========  ================  =====  =============  =====================
 net  Magic (fF)  klayout-pex (fF)  ratio  sidewall (fF)  ratio, sidewall twice
 ===  ==========  ================  =====  =============  =====================
-A    0.470       0.370             0.79   0.137          1.08
-A_b  0.428       0.354             0.83   0.105          1.07
-B    1.356       1.235             0.91   0.195          1.05
-B_b  0.722       0.594             0.82   0.165          1.05
-Y    1.670       1.161             0.69   0.545          1.02
-Y_b  1.629       1.148             0.70   0.529          1.03
-PCK  2.509       2.161             0.86   0.359          1.00
-VSS  2.888       2.593             0.90   0.113          0.94
-VDC  0.678       0.649             0.96   0.000          0.96
-n1   1.013       0.650             0.64   0.394          1.03
-n2   0.975       0.638             0.65   0.370          1.03
+A    0.395       0.292             0.74   0.123          1.05
+A_b  0.396       0.292             0.74   0.123          1.05
+B    1.503       1.367             0.91   0.161          1.02
+B_b  0.765       0.627             0.82   0.150          1.02
+Y    1.690       1.190             0.70   0.559          1.03
+Y_b  1.729       1.206             0.70   0.566          1.02
+PCK  2.303       2.014             0.87   0.307          1.01
+VSS  3.286       3.099             0.94   0.131          0.98
+VDC  0.717       0.684             0.95   0.000          0.95
+n1   1.127       0.716             0.64   0.454          1.04
+n2   1.069       0.674             0.63   0.422          1.03
 ===  ==========  ================  =====  =============  =====================
 
-Largest difference on Y, -0.510 fF from Magic's figure.
+Largest difference on Y_b, -0.523 fF from Magic's figure.
 
 pfal_maj3:
 
 ===  ==========  ================  =====  =============  =====================
 net  Magic (fF)  klayout-pex (fF)  ratio  sidewall (fF)  ratio, sidewall twice
 ===  ==========  ================  =====  =============  =====================
-A    1.112       0.919             0.83   0.281          1.08
-A_b  1.112       0.919             0.83   0.281          1.08
-B    0.779       0.659             0.85   0.188          1.09
-B_b  0.779       0.660             0.85   0.188          1.09
-C    0.438       0.349             0.80   0.160          1.16
-C_b  0.438       0.349             0.80   0.160          1.16
-Y    1.916       1.295             0.68   0.691          1.04
-Y_b  1.905       1.290             0.68   0.683          1.04
-PCK  3.868       3.151             0.81   0.771          1.01
-VSS  3.622       3.219             0.89   0.159          0.93
-VDC  0.904       0.868             0.96   0.000          0.96
-n1   1.100       0.680             0.62   0.468          1.04
-n2   0.220       0.145             0.66   0.087          1.06
-n3   1.100       0.680             0.62   0.468          1.04
-n4   0.220       0.145             0.66   0.087          1.06
+A    0.974       0.836             0.86   0.179          1.04
+A_b  1.010       0.862             0.85   0.193          1.04
+B    0.706       0.589             0.83   0.154          1.05
+B_b  0.699       0.596             0.85   0.136          1.05
+C    0.414       0.297             0.72   0.137          1.05
+C_b  0.414       0.298             0.72   0.137          1.05
+Y    1.893       1.281             0.68   0.682          1.04
+Y_b  1.942       1.309             0.67   0.704          1.04
+PCK  3.251       2.661             0.82   0.627          1.01
+VSS  4.135       3.876             0.94   0.124          0.97
+VDC  0.939       0.889             0.95   0.000          0.95
+n1   1.110       0.672             0.61   0.481          1.04
+n2   0.012       0.014             1.10   0.000          1.10
+n3   1.245       0.746             0.60   0.548          1.04
+n4   0.012       0.013             1.08   0.000          1.08
 ===  ==========  ================  =====  =============  =====================
 
-Largest difference on PCK, -0.717 fF from Magic's figure.
+Largest difference on Y_b, -0.633 fF from Magic's figure.
 
 dcdb_xor2:
 
 ====  ==========  ================  =====  =============  =====================
 net   Magic (fF)  klayout-pex (fF)  ratio  sidewall (fF)  ratio, sidewall twice
 ====  ==========  ================  =====  =============  =====================
-A     0.470       0.370             0.79   0.137          1.08
-A_b   0.428       0.355             0.83   0.105          1.07
-B     1.472       1.343             0.91   0.193          1.04
-B_b   0.848       0.702             0.83   0.169          1.03
-Y     1.933       1.332             0.69   0.639          1.02
-Y_b   2.009       1.370             0.68   0.698          1.03
-PCK   2.712       2.353             0.87   0.362          1.00
-VSS   3.467       3.104             0.90   0.165          0.94
-VDC   0.993       0.877             0.88   0.078          0.96
+A     0.344       0.246             0.71   0.119          1.06
+A_b   0.345       0.248             0.72   0.123          1.07
+B     1.489       1.376             0.92   0.157          1.03
+B_b   0.843       0.702             0.83   0.165          1.03
+Y     1.934       1.340             0.69   0.653          1.03
+Y_b   2.086       1.410             0.68   0.731          1.03
+PCK   2.495       2.190             0.88   0.310          1.00
+VSS   3.499       3.128             0.89   0.170          0.94
+VDC   0.996       0.876             0.88   0.078          0.96
 foot  0.739       0.513             0.69   0.268          1.06
-n1    1.013       0.649             0.64   0.396          1.03
-n2    0.975       0.638             0.65   0.370          1.03
+n1    1.139       0.736             0.65   0.461          1.05
+n2    1.082       0.691             0.64   0.437          1.04
 ====  ==========  ================  =====  =============  =====================
 
-Largest difference on Y_b, -0.639 fF from Magic's figure.
+Largest difference on Y_b, -0.676 fF from Magic's figure.
