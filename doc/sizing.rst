@@ -137,7 +137,7 @@ the tables, the schematics and the check of the extracted netlist on small cases
 Results
 ~~~~~~~
 
-The sweep ran on the cells of the tree drawer in two parts. ``make cell-sizing CELL_SIZING="--workers 6"`` ran the whole list in 1581 s and stopped at the wider sizes of pfal_buf, because the drawer refused their 1.00 um latch PMOS. With the wider list cut to the drawer's band, ``make cell-sizing CELL_SIZING="--workers 8 --resume"`` kept those results and ran the wider sizes in 372 s. The library's cells were then drawn at the picks.
+The sweep ran on the cells of the tree drawer in two parts. ``make cell-sizing CELL_SIZING="--workers 6"`` ran the whole list in 1581 s and stopped at the wider sizes of pfal_buf, because the drawer refused their 1.00 um latch PMOS. With the wider list cut to the drawer's band, ``make cell-sizing CELL_SIZING="--workers 8 --resume"`` kept those results and ran the wider sizes in 372 s. The library's cells were then drawn at the picks. The other cells' benches take the library's pfal_buf as their drivers, and with its wider latch PMOS the energy of pfal_xor2 and pfal_maj3 moved by about 3%, so the table writer's check against the energy grid refused those results. ``make cell-sizing CELL_SIZING="--workers 6 --resume"``, with only pfal_buf's records kept, then ran pfal_xor2 and pfal_maj3 again on the resized drivers, and the tables below come from that.
 
 .. include:: cell_sizing_table.rst
 

@@ -69,12 +69,13 @@ def test_tapered_trees_run_both_ways(cell):
     assert any(size.first < size.tree_width for size in tapers)
 
 
-def test_request_names_first_width_only_for_a_tapered_tree():
-    assert HOLDING.request() == "pfal_xor2:tree_width=0.5,nmos_width=0.3,pmos_width=0.5"
+def test_request_names_every_width_so_that_no_default_fills_one_in():
+    # The library's pfal_xor2 draws a tapered tree by default, so a uniform size must name its first level.
+    assert HOLDING.request() == "pfal_xor2:tree_width=0.5,first_width=0.5,nmos_width=0.3,pmos_width=0.5"
     tapered = sizing.Size("pfal_xor2", 0.40, 0.30, 0.50, first_width=0.70)
-    assert tapered.request() == "pfal_xor2:tree_width=0.4,nmos_width=0.3,pmos_width=0.5,first_width=0.7"
-    assert sizing.Size("pfal_xor2", 0.40, 0.30, 0.50, first_width=0.40).request() == \
-        "pfal_xor2:tree_width=0.4,nmos_width=0.3,pmos_width=0.5"
+    assert tapered.request() == "pfal_xor2:tree_width=0.4,first_width=0.7,nmos_width=0.3,pmos_width=0.5"
+    generator, parameters = cell_build.request(sizing.Size("pfal_xor2", 0.30, 0.30, 0.50).request())
+    assert parameters["first_width"] == 0.30
 
 
 def test_wider_sizes_are_apart_from_the_list():

@@ -78,10 +78,9 @@ class Size:
         return f"{self.tree_label} / {self.nmos_width:.2f} / {self.pmos_width:.2f}"
 
     def request(self):
-        """The generator call. A uniform tree leaves first_width out."""
-        widths = {"tree_width": self.tree_width, "nmos_width": self.nmos_width, "pmos_width": self.pmos_width}
-        if self.tapered:
-            widths["first_width"] = self.first
+        """The generator call, naming every width so that no default of the generator fills one in."""
+        widths = {"tree_width": self.tree_width, "first_width": self.first, "nmos_width": self.nmos_width,
+                  "pmos_width": self.pmos_width}
         return f"{self.cell}:" + ",".join(f"{key}={value:g}" for key, value in widths.items())
 
 
