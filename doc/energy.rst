@@ -63,7 +63,7 @@ The DCDB-PFAL paper reports its cells at 65 nm with a 1 V power clock, and finds
 
 Our dcdb_xor2 saves nothing against pfal_xor2. It keeps its 1.05 um trees, since DCDB trees are not sized for energy (``doc/sizing.rst``), so beside the resized pfal_xor2 it takes about twice the energy, 1.95 to 2.00 times at tt and 100 MHz and 2.04 to 2.10 times at ss. At 500 MHz and 1 GHz it loses data, and at ss with VDC 0.3 V the stated levels cross. The grid judges the cell under test only, as its rule says. Its VDC energy is negative at every point with a figure, so its feet return charge into VDC, which a regulator would have to sink.
 
-The chain figures below were measured on the first-drawn cells and ``make chains`` has not run on the resized ones. A probe also found a six-stage chain of dcdb_xor2 taking 29% to 53% more than the same chain of pfal_xor2, each stage used as a buffer with B at 0. ``make chains`` runs both chains at tt and ss with every VDC, at 100 MHz, each stage with its own PCK and VDC source, and integrates every stage again in numpy. At tt the dcdb_xor2 chain takes 4.56 fJ per stage and cycle with VDC at 0.25 V and 4.59 fJ at 0.3 V, against 3.17 fJ for the pfal_xor2 chain, which is 44% and 45% more. That is the nearest figure we have to the paper's inverter, whose DCDB-PFAL version takes 48% less than its PFAL one. At VDC 0.1 and 0.2 V, and at ss at every VDC, the dcdb_xor2 chain loses data and gives no figure. The DCDB chain's energy alternates from stage to stage, 5.3 fJ in the odd stages and 3.8 fJ in the even ones at tt and VDC 0.25 V, where the PFAL chain varies by less than 10%. ``make chains`` also gives each DCDB stage's foot voltage, averaged over the judged part of its hold quarters, and the feet alternate too, 0.61 to 0.63 V in the odd stages and 0.38 to 0.39 V in the even ones. A foot under VDC floats, since both diode-connected devices are then off, so a stage's foot and low rail follow from how much charge the stage before left on its inputs, and the chain settles into a pattern that repeats every two stages. The stages with the high foot are the dear ones. Why they take 1.5 fJ more we have not traced, and ``signoff/pending`` keeps that open.
+A probe on the first-drawn cells found a six-stage chain of dcdb_xor2 taking 29% to 53% more than the same chain of pfal_xor2, each stage used as a buffer with B at 0. ``make chains`` runs both chains at tt and ss with every VDC, at 100 MHz, each stage with its own PCK and VDC source, and integrates every stage again in numpy. On the resized pfal_xor2 and the drawer's dcdb_xor2, at tt the dcdb_xor2 chain takes 4.53 fJ per stage and cycle with VDC at 0.25 V and 4.56 fJ at 0.3 V, against 1.92 fJ for the pfal_xor2 chain, which is 2.4 times as much. The first-drawn pfal_xor2 chain took 3.17 fJ, and dcdb_xor2 44% and 45% more than that. That is the nearest figure we have to the paper's inverter, whose DCDB-PFAL version takes 48% less than its PFAL one. At ss with VDC 0.25 V the dcdb_xor2 chain now holds with 1 fF per rail and takes 4.66 fJ against 1.96 fJ. At VDC 0.1 V at tt, and at 0.1, 0.2 and 0.3 V at ss, it loses data and gives no figure. The DCDB chain's energy alternates from stage to stage, 5.3 fJ in the odd stages and 3.7 to 3.8 fJ in the even ones at tt and VDC 0.25 V, where the PFAL chain varies by less than 10%. ``make chains`` also gives each DCDB stage's foot voltage, averaged over the judged part of its hold quarters, and the feet alternate too, 0.61 to 0.62 V in the odd stages and 0.36 to 0.37 V in the even ones. A foot under VDC floats, since both diode-connected devices are then off, so a stage's foot and low rail follow from how much charge the stage before left on its inputs, and the chain settles into a pattern that repeats every two stages. The stages with the high foot are the dear ones. Why they take 1.5 fJ more we have not traced, and ``signoff/pending`` keeps that open.
 
 Against the kit's own XOR
 ~~~~~~~~~~~~~~~~~~~~~~~~~
