@@ -54,16 +54,16 @@ Delays and slews
 
 A delay run starts with PCK at 0 V and an input vector on every pair, which stays until the run ends. PCK rises, stays high for a ramp and 1 ns, falls and stays low for 1 ns. The rail that the vector makes rise gives the delay and slew of the rise, and then of the fall as PCK falls. Y's rise goes into its rising_edge arc and its fall into its clear arc. Y_b's edges go into its arc from PCK.
 
-Every vector runs twice at each grid point, with the table's load on the rising output and either the same load or none on the other one. An unloaded complement rises further with PCK before the latch decides, which slows the rising output. For pfal_buf at tt, a PCK slew of 150 ps and 5.04 fF, Y takes 67.8 ps with Y_b loaded like Y and 93.6 ps with Y_b unloaded. Each table entry is the slowest run of its grid point, with that run's slew. This is also the figure that ``signoff`` compares, which takes the slowest side state.
+Every vector runs twice at each grid point, with the table's load on the rising output and either the same load or none on the other one. An unloaded complement rises further with PCK before the latch decides, which slows the rising output. For the first-drawn pfal_buf at tt, a PCK slew of 150 ps and 5.04 fF, Y took 67.8 ps with Y_b loaded like Y and 93.6 ps with Y_b unloaded. Each table entry is the slowest run of its grid point, with that run's slew. This is also the figure that ``signoff`` compares, which takes the slowest side state.
 
-At ss, with four fanouts on the rising output, nothing on the other one and a PCK slew of 150 ps, pfal_maj3 with inputs 011 and 100 and dcdb_xor2 with inputs 00 do not settle before PCK falls. pfal_maj3's rails hang near half of the PCK peak, and dcdb_xor2's rising rail creeps to 0.83 V, short of 80% of the peak. A 150 ps slew is the ramp of a 1 GHz power clock, at which neither cell follows its data at ss (``doc/operating_range.rst``). At those two grid points the tables hold only the runs with equal loads, and the Liberty file lists the unsettled runs in a comment. This makes the four-fanout entry of that row lower than the three-fanout one, for instance 222.5 ps against 435.4 ps for pfal_maj3's Y.
+At ss, with a heavy load on the rising output and nothing on the other one, the resized PFAL cells do not settle before PCK falls at the fastest PCK slews. The Liberty file of ss lists each such run in a comment. pfal_buf misses at a slew of 150 ps with its largest load, pfal_xor2 at 150 ps with its two largest loads and at 300 ps with its largest, and pfal_maj3 at slews of 150 ps to 450 ps. A 20% to 80% slew of 150 ps is a quarter-period ramp of 250 ps, the ramp of a 1 GHz power clock, 300 ps that of 500 MHz and 450 ps that of 333 MHz. Each cell misses only above the frequency at which it follows its data at ss (``doc/operating_range.rst``). At those grid points the tables hold only the runs with equal loads, so an entry can be lower than the one for a smaller load, and the row is not monotonic there.
 
 The rail that starts from a residue
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A delay run keeps its inputs through the fall of PCK, so the high rail follows PCK to 0 V through its tree, and every run starts from both rails at 0 V. ``signoff``'s arcs check simulates the same state. In four-phase operation the inputs go null before PCK falls, and the high rail keeps a residue of about abs(Vtp) through the wait quarter (section 1.2 of the plan). When the next value is the opposite one, the new high rail rises against that residue, and the rise is slower than the table says.
 
-The tables leave this case out. ``tests/cases/characterise/pfal_buf_residue.sp`` shows its size for pfal_buf at tt, a PCK slew of 150 ps and 5.04 fF on both outputs. After a cycle of A = 0 with null inputs in hold, Y_b waits at 0.31 V, and Y then takes 104.4 ps, 12% more than the table's 93.6 ps. Whether a cell still follows its data with the residue is what the pipeline bench judges at each cell's stated frequency, and its [[spec]] rows in ``signoff/herecov.toml`` are part of every sign-off run. Static timing with these tables therefore holds only together with those rows.
+The tables leave this case out. ``tests/cases/characterise/pfal_buf_residue.sp`` shows its size for pfal_buf at tt, a PCK slew of 150 ps and 5.14 fF on both outputs. After a cycle of A = 0 with null inputs in hold, Y_b waits at 0.27 V, and Y then takes 96.1 ps, 5% more than the table's 91.6 ps. The first-drawn pfal_buf, whose latch PMOS was 0.50 um against today's 0.80 um, kept 0.31 V and took 12% more. Whether a cell still follows its data with the residue is what the pipeline bench judges at each cell's stated frequency, and its [[spec]] rows in ``signoff/herecov.toml`` are part of every sign-off run. Static timing with these tables therefore holds only together with those rows.
 
 Setup and hold
 ~~~~~~~~~~~~~~

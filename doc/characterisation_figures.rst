@@ -3,191 +3,191 @@
 pfal_buf at tt
 ~~~~~~~~~~~~~~
 
-Pin capacitances in fF: PCK 6.78, A 1.01, A_b 0.99. max_capacitance in fF: Y 5.01, Y_b 4.99. Loads from 2.01 fF to 5.04 fF.
+Pin capacitances in fF: PCK 7.37, A 1.04, A_b 1.02. max_capacitance in fF: Y 5.04, Y_b 5.02. Loads from 2.04 fF to 5.14 fF.
 
 ===================================  ===============  ================
 figure (ps)                          PCK slew 150 ps  PCK slew 1500 ps
 ===================================  ===============  ================
-PCK to Y rise, one fanout            58.6             115.4
-PCK to Y rise, largest load          93.6             164.2
-PCK to Y fall (clear), largest load  48.8             75.3
-PCK to Y_b rise, largest load        95.6             167.2
-PCK to Y_b fall, largest load        48.9             75.6
-Y rise slew, largest load            266.3            1522.0
-setup of A, data slew 150 ps         -8.9             -97.9
-setup of A, data slew 1500 ps        17.3             109.2
-hold of A, data slew 150 ps          16.4             214.6
-hold of A, data slew 1500 ps         28.8             -96.5
+PCK to Y rise, one fanout            53.6             123.7
+PCK to Y rise, largest load          91.6             174.9
+PCK to Y fall (clear), largest load  37.5             55.2
+PCK to Y_b rise, largest load        93.6             177.8
+PCK to Y_b fall, largest load        37.6             55.4
+Y rise slew, largest load            272.4            1508.7
+setup of A, data slew 150 ps         2.7              -86.4
+setup of A, data slew 1500 ps        31.7             172.7
+hold of A, data slew 150 ps          8.9              187.3
+hold of A, data slew 1500 ps         63.4             -157.4
 ===================================  ===============  ================
 
 pfal_buf at ss
 ~~~~~~~~~~~~~~
 
-Pin capacitances in fF: PCK 6.81, A 0.97, A_b 0.95. max_capacitance in fF: Y 4.97, Y_b 4.95. Loads from 1.97 fF to 4.97 fF.
+Pin capacitances in fF: PCK 7.41, A 1.00, A_b 0.98. max_capacitance in fF: Y 5.00, Y_b 4.98. Loads from 2.00 fF to 5.00 fF.
 
 ===================================  ===============  ================
 figure (ps)                          PCK slew 150 ps  PCK slew 1500 ps
 ===================================  ===============  ================
-PCK to Y rise, one fanout            86.6             218.4
-PCK to Y rise, largest load          135.9            335.3
-PCK to Y fall (clear), largest load  68.7             137.5
-PCK to Y_b rise, largest load        142.5            342.0
-PCK to Y_b fall, largest load        68.8             138.0
-Y rise slew, largest load            471.4            1560.1
-setup of A, data slew 150 ps         -21.9            -184.4
-setup of A, data slew 1500 ps        -89.3            86.3
-hold of A, data slew 150 ps          32.8             280.9
-hold of A, data slew 1500 ps         164.2            -55.9
+PCK to Y rise, one fanout            77.6             213.6
+PCK to Y rise, largest load          90.0             335.5
+PCK to Y fall (clear), largest load  53.7             96.3
+PCK to Y_b rise, largest load        91.0             341.4
+PCK to Y_b fall, largest load        53.8             96.6
+Y rise slew, largest load            221.2            1540.7
+setup of A, data slew 150 ps         -8.5             -149.8
+setup of A, data slew 1500 ps        -89.3            162.5
+hold of A, data slew 150 ps          26.7             231.9
+hold of A, data slew 1500 ps         218.9            -132.0
 ===================================  ===============  ================
 
 pfal_xor2 at tt
 ~~~~~~~~~~~~~~~
 
-Pin capacitances in fF: PCK 16.52, A 1.82, A_b 1.75, B 4.05, B_b 3.41. max_capacitance in fF: Y 5.82, Y_b 5.75. Loads from 5.05 fF to 17.19 fF.
+Pin capacitances in fF: PCK 10.96, A 1.04, A_b 1.02, B 2.30, B_b 1.56. max_capacitance in fF: Y 5.04, Y_b 5.02. Loads from 3.30 fF to 10.19 fF.
 
 ===================================  ===============  ================
 figure (ps)                          PCK slew 150 ps  PCK slew 1500 ps
 ===================================  ===============  ================
-PCK to Y rise, one fanout            90.3             167.8
-PCK to Y rise, largest load          148.4            313.7
-PCK to Y fall (clear), largest load  96.4             203.9
-PCK to Y_b rise, largest load        154.0            322.0
-PCK to Y_b fall, largest load        97.1             206.6
-Y rise slew, largest load            389.7            1595.7
-setup of A, data slew 150 ps         -27.3            -148.4
-setup of A, data slew 1500 ps        5.8              5.1
-hold of A, data slew 150 ps          34.9             266.5
-hold of A, data slew 1500 ps         40.3             20.3
-setup of B, data slew 150 ps         -28.0            -187.3
-setup of B, data slew 1500 ps        25.9             -15.2
-hold of B, data slew 150 ps          33.5             403.3
-hold of B, data slew 1500 ps         13.0             30.5
+PCK to Y rise, one fanout            110.6            286.1
+PCK to Y rise, largest load          124.1            452.3
+PCK to Y fall (clear), largest load  93.0             172.3
+PCK to Y_b rise, largest load        123.9            443.6
+PCK to Y_b fall, largest load        92.4             169.2
+Y rise slew, largest load            226.1            1514.5
+setup of A, data slew 150 ps         -6.5             -87.9
+setup of A, data slew 1500 ps        7.2              142.2
+hold of A, data slew 150 ps          12.3             109.5
+hold of A, data slew 1500 ps         60.5             -116.8
+setup of B, data slew 150 ps         0.7              -155.6
+setup of B, data slew 1500 ps        73.5             172.7
+hold of B, data slew 150 ps          4.4              175.7
+hold of B, data slew 1500 ps         0.0              -162.5
 ===================================  ===============  ================
 
 pfal_xor2 at ss
 ~~~~~~~~~~~~~~~
 
-Pin capacitances in fF: PCK 16.55, A 1.73, A_b 1.67, B 3.91, B_b 3.27. max_capacitance in fF: Y 5.73, Y_b 5.67. Loads from 4.91 fF to 16.62 fF.
+Pin capacitances in fF: PCK 11.06, A 1.00, A_b 0.99, B 2.25, B_b 1.52. max_capacitance in fF: Y 5.00, Y_b 4.99. Loads from 3.25 fF to 10.00 fF.
 
 ===================================  ===============  ================
 figure (ps)                          PCK slew 150 ps  PCK slew 1500 ps
 ===================================  ===============  ================
-PCK to Y rise, one fanout            118.9            296.6
-PCK to Y rise, largest load          233.4            516.8
-PCK to Y fall (clear), largest load  124.1            333.4
-PCK to Y_b rise, largest load        250.4            533.0
-PCK to Y_b fall, largest load        125.0            337.6
-Y rise slew, largest load            624.9            1746.0
-setup of A, data slew 150 ps         -38.3            -198.8
-setup of A, data slew 1500 ps        -5.8             -15.2
-hold of A, data slew 150 ps          50.6             265.0
-hold of A, data slew 1500 ps         69.1             55.9
-setup of B, data slew 150 ps         -41.0            -272.2
-setup of B, data slew 1500 ps        23.0             -50.8
-hold of B, data slew 150 ps          50.6             419.2
-hold of B, data slew 1500 ps         31.7             68.6
+PCK to Y rise, one fanout            153.2            489.9
+PCK to Y rise, largest load          176.3            733.1
+PCK to Y fall (clear), largest load  123.8            291.0
+PCK to Y_b rise, largest load        175.8            718.2
+PCK to Y_b fall, largest load        123.1            286.4
+Y rise slew, largest load            313.6            1723.5
+setup of A, data slew 150 ps         -17.1            -37.5
+setup of A, data slew 1500 ps        -34.6            142.2
+hold of A, data slew 150 ps          26.0             86.4
+hold of A, data slew 1500 ps         135.4            -106.6
+setup of B, data slew 150 ps         -7.5             -149.8
+setup of B, data slew 1500 ps        113.8            182.8
+hold of B, data slew 150 ps          16.4             177.2
+hold of B, data slew 1500 ps         23.0             -162.5
 ===================================  ===============  ================
 
 pfal_maj3 at tt
 ~~~~~~~~~~~~~~~
 
-Pin capacitances in fF: PCK 25.17, A 4.07, A_b 4.04, B 3.76, B_b 3.71, C 1.93, C_b 1.90. max_capacitance in fF: Y 8.07, Y_b 8.04. Loads from 5.07 fF to 17.28 fF.
+Pin capacitances in fF: PCK 14.42, A 2.26, A_b 2.29, B 1.74, B_b 1.73, C 0.80, C_b 0.80. max_capacitance in fF: Y 6.26, Y_b 6.29. Loads from 3.29 fF to 10.16 fF.
 
 ===================================  ===============  ================
 figure (ps)                          PCK slew 150 ps  PCK slew 1500 ps
 ===================================  ===============  ================
-PCK to Y rise, one fanout            115.0            190.7
-PCK to Y rise, largest load          247.8            347.8
-PCK to Y fall (clear), largest load  104.5            261.1
-PCK to Y_b rise, largest load        258.9            351.4
-PCK to Y_b fall, largest load        104.7            261.3
-Y rise slew, largest load            648.8            1685.2
-setup of A, data slew 150 ps         -51.3            -213.2
-setup of A, data slew 1500 ps        33.1             -101.6
-hold of A, data slew 150 ps          73.1             391.8
-hold of A, data slew 1500 ps         126.8            167.6
-setup of B, data slew 150 ps         -46.5            -231.9
-setup of B, data slew 1500 ps        158.4            -73.6
-hold of B, data slew 150 ps          95.7             455.2
-hold of B, data slew 1500 ps         265.0            193.0
-setup of C, data slew 150 ps         -46.5            -257.8
-setup of C, data slew 1500 ps        103.7            -55.9
-hold of C, data slew 150 ps          75.9             400.4
-hold of C, data slew 1500 ps         158.4            134.6
+PCK to Y rise, one fanout            151.5            320.3
+PCK to Y rise, largest load          150.2            511.7
+PCK to Y fall (clear), largest load  109.3            247.8
+PCK to Y_b rise, largest load        151.4            515.7
+PCK to Y_b fall, largest load        110.0            249.7
+Y rise slew, largest load            300.2            1582.4
+setup of A, data slew 150 ps         -17.8            -141.2
+setup of A, data slew 1500 ps        72.0             81.3
+hold of A, data slew 150 ps          37.6             206.0
+hold of A, data slew 1500 ps         170.0            -5.1
+setup of B, data slew 150 ps         -14.4            -135.4
+setup of B, data slew 1500 ps        170.0            93.9
+hold of B, data slew 150 ps          49.9             233.3
+hold of B, data slew 1500 ps         292.4            -30.5
+setup of C, data slew 150 ps         -11.6            -148.4
+setup of C, data slew 1500 ps        96.5             147.3
+hold of C, data slew 150 ps          33.2             178.6
+hold of C, data slew 1500 ps         210.3            -91.4
 ===================================  ===============  ================
 
 pfal_maj3 at ss
 ~~~~~~~~~~~~~~~
 
-Pin capacitances in fF: PCK 25.19, A 3.88, A_b 3.88, B 3.55, B_b 3.55, C 1.82, C_b 1.82. max_capacitance in fF: Y 7.88, Y_b 7.88. Loads from 4.88 fF to 16.52 fF.
+Pin capacitances in fF: PCK 14.54, A 2.18, A_b 2.22, B 1.68, B_b 1.67, C 0.78, C_b 0.78. max_capacitance in fF: Y 6.18, Y_b 6.22. Loads from 3.22 fF to 9.87 fF.
 
 ===================================  ===============  ================
 figure (ps)                          PCK slew 150 ps  PCK slew 1500 ps
 ===================================  ===============  ================
-PCK to Y rise, one fanout            186.8            379.7
-PCK to Y rise, largest load          222.5            656.5
-PCK to Y fall (clear), largest load  131.4            401.2
-PCK to Y_b rise, largest load        224.0            664.3
-PCK to Y_b fall, largest load        131.6            401.5
-Y rise slew, largest load            575.2            1927.4
-setup of A, data slew 150 ps         -67.7            -291.0
-setup of A, data slew 1500 ps        17.3             -149.8
-hold of A, data slew 150 ps          108.0            430.7
-hold of A, data slew 1500 ps         151.2            231.1
-setup of B, data slew 150 ps         -60.8            -311.1
-setup of B, data slew 1500 ps        151.2            -109.2
-hold of B, data slew 150 ps          162.0            567.5
-hold of B, data slew 1500 ps         410.5            299.6
-setup of C, data slew 150 ps         -60.8            -348.6
-setup of C, data slew 1500 ps        103.7            -88.9
-hold of C, data slew 150 ps          135.4            495.5
-hold of C, data slew 1500 ps         292.4            223.4
+PCK to Y rise, one fanout            157.2            605.1
+PCK to Y rise, largest load          240.5            906.1
+PCK to Y fall (clear), largest load  144.6            400.0
+PCK to Y_b rise, largest load        243.4            917.4
+PCK to Y_b fall, largest load        145.7            403.2
+Y rise slew, largest load            466.7            1894.6
+setup of A, data slew 150 ps         -31.4            -128.2
+setup of A, data slew 1500 ps        49.0             60.9
+hold of A, data slew 150 ps          58.8             218.9
+hold of A, data slew 1500 ps         256.4            35.5
+setup of B, data slew 150 ps         -27.3            -109.5
+setup of B, data slew 1500 ps        201.7            81.3
+hold of B, data slew 150 ps          86.8             280.9
+hold of B, data slew 1500 ps         458.1            20.3
+setup of C, data slew 150 ps         -24.6            -121.0
+setup of C, data slew 1500 ps        116.7            147.3
+hold of C, data slew 150 ps          65.6             204.5
+hold of C, data slew 1500 ps         388.9            -55.9
 ===================================  ===============  ================
 
 dcdb_xor2 at tt
 ~~~~~~~~~~~~~~~
 
-Pin capacitances in fF: PCK 16.41, A 1.82, A_b 1.75, B 4.17, B_b 3.53. max_capacitance in fF: Y 8.17, Y_b 7.53. Loads from 5.17 fF to 17.67 fF.
+Pin capacitances in fF: PCK 16.32, A 1.70, A_b 1.66, B 4.18, B_b 3.53. max_capacitance in fF: Y 8.18, Y_b 7.53. Loads from 5.18 fF to 17.72 fF.
 
 ===================================  ===============  ================
 figure (ps)                          PCK slew 150 ps  PCK slew 1500 ps
 ===================================  ===============  ================
-PCK to Y rise, one fanout            91.9             171.5
-PCK to Y rise, largest load          153.3            352.4
-PCK to Y fall (clear), largest load  123.4            378.4
-PCK to Y_b rise, largest load        162.6            368.3
-PCK to Y_b fall, largest load        125.4            397.3
-Y rise slew, largest load            589.1            1839.6
-setup of A, data slew 150 ps         -14.0            112.4
-setup of A, data slew 1500 ps        49.0             66.0
-hold of A, data slew 150 ps          99.8             812.4
-hold of A, data slew 1500 ps         109.5            218.4
-setup of B, data slew 150 ps         -14.0            -44.7
-setup of B, data slew 1500 ps        53.3             35.5
-hold of B, data slew 150 ps          99.8             895.9
-hold of B, data slew 1500 ps         54.7             213.3
+PCK to Y rise, one fanout            94.1             179.3
+PCK to Y rise, largest load          156.1            359.9
+PCK to Y fall (clear), largest load  125.0            385.1
+PCK to Y_b rise, largest load        156.0            357.8
+PCK to Y_b fall, largest load        124.6            385.2
+Y rise slew, largest load            613.5            1844.2
+setup of A, data slew 150 ps         -18.5            73.5
+setup of A, data slew 1500 ps        34.6             45.7
+hold of A, data slew 150 ps          99.1             816.7
+hold of A, data slew 1500 ps         103.7            218.4
+setup of B, data slew 150 ps         -17.1            -89.3
+setup of B, data slew 1500 ps        36.0             20.3
+hold of B, data slew 150 ps          100.5            908.9
+hold of B, data slew 1500 ps         43.2             213.3
 ===================================  ===============  ================
 
 dcdb_xor2 at ss
 ~~~~~~~~~~~~~~~
 
-Pin capacitances in fF: PCK 16.51, A 1.73, A_b 1.67, B 4.02, B_b 3.40. max_capacitance in fF: Y 8.02, Y_b 7.40. Loads from 5.02 fF to 17.09 fF.
+Pin capacitances in fF: PCK 16.41, A 1.61, A_b 1.58, B 4.02, B_b 3.40. max_capacitance in fF: Y 8.02, Y_b 7.40. Loads from 5.02 fF to 17.10 fF.
 
 ===================================  ===============  ================
 figure (ps)                          PCK slew 150 ps  PCK slew 1500 ps
 ===================================  ===============  ================
-PCK to Y rise, one fanout            120.6            310.4
-PCK to Y rise, largest load          175.1            555.3
-PCK to Y fall (clear), largest load  137.6            520.1
-PCK to Y_b rise, largest load        179.2            582.9
-PCK to Y_b fall, largest load        139.8            543.0
-Y rise slew, largest load            414.5            1952.9
-setup of A, data slew 150 ps         -19.8            123.9
-setup of A, data slew 1500 ps        43.2             60.9
-hold of A, data slew 150 ps          142.9            812.4
-hold of A, data slew 1500 ps         174.3            309.8
-setup of B, data slew 150 ps         -21.9            -86.4
-setup of B, data slew 1500 ps        47.5             20.3
-hold of B, data slew 150 ps          152.4            901.7
-hold of B, data slew 1500 ps         112.4            304.7
+PCK to Y rise, one fanout            123.2            322.9
+PCK to Y rise, largest load          251.5            564.2
+PCK to Y fall (clear), largest load  149.5            528.3
+PCK to Y_b rise, largest load        251.4            561.1
+PCK to Y_b fall, largest load        147.4            527.6
+Y rise slew, largest load            1123.2           1958.4
+setup of A, data slew 150 ps         -26.0            77.8
+setup of A, data slew 1500 ps        23.0             35.5
+hold of A, data slew 150 ps          140.8            808.1
+hold of A, data slew 1500 ps         167.1            309.8
+setup of B, data slew 150 ps         -26.0            -135.4
+setup of B, data slew 1500 ps        25.9             0.0
+hold of B, data slew 150 ps          151.8            910.4
+hold of B, data slew 1500 ps         92.2             309.8
 ===================================  ===============  ================

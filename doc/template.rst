@@ -72,20 +72,19 @@ Signal pins
 
 Pins are Metal1 shapes at least 0.21 um wide, which is a Via1 with V1.c on each side. An input pin is a bar 0.21 um wide and 0.43 um tall, which meets M1.d, hanging from the contact of one of its gates on track 0, from y 1.69 um to 2.12 um. Where track 0 is taken, it runs up from track 1 over track 2 instead, from y 2.31 um to 2.92 um. Every input pin of the four cells as committed hangs from track 0. An output pin is the bar that cross-couples the latch, 0.22 um tall, which crosses several vertical Metal2 tracks. A Via1 anywhere on these pins keeps its Metal2 pad more than 0.9 um above VDC.
 
-A router reaches a pin from the vertical Metal2 tracks at x = 0.24 um + k 0.48 um. We count a pin as on a track when a Via1 centred on the track fits in the pin shape with V1.c on two opposite sides and V1.c1 on the other two. Every output bar holds such a via. An input bar, as wide as the via with its V1.c, takes one only when it is centred on a track, which A_b of pfal_xor2 and A and B of pfal_maj3 are. The table gives the distance from each other bar's centre to the nearest track.
+A router reaches a pin from the vertical Metal2 tracks at x = 0.24 um + k 0.48 um. We count a pin as on a track when a Via1 centred on the track fits in the pin shape with V1.c on two opposite sides and V1.c1 on the other two. Every output bar holds such a via. An input bar, as wide as the via with its V1.c, takes one only when it is centred on a track, which A_b of pfal_xor2 and A, B and C of pfal_maj3 are. The table gives the distance from each other bar's centre to the nearest track.
 
 ==========  =====  =============
 cell        pin    offset (um)
 ==========  =====  =============
 pfal_buf    A      0.050
 pfal_buf    A_b    0.050
-pfal_xor2   A      0.015
-pfal_xor2   B      0.235
-pfal_xor2   B_b    0.150
-pfal_maj3   A_b    0.010
-pfal_maj3   B_b    0.010
-pfal_maj3   C      0.140
-pfal_maj3   C_b    0.240
+pfal_xor2   A      0.045
+pfal_xor2   B      0.205
+pfal_xor2   B_b    0.120
+pfal_maj3   A_b    0.015
+pfal_maj3   B_b    0.185
+pfal_maj3   C_b    0.100
 dcdb_xor2   A      0.035
 dcdb_xor2   A_b    0.040
 dcdb_xor2   B      0.215

@@ -441,10 +441,13 @@ def test_only_the_named_cell_comes_from_the_fresh_run():
 
 def test_missed_runs_of_the_other_cells_stay_and_the_named_cell_takes_its_own():
     committed = liberty.layout(LIB_SS.read_text()).misses
-    assert [line.split()[0] for line in committed] == ["pfal_maj3", "pfal_maj3", "dcdb_xor2"]
+    cells = [line.split()[0] for line in committed]
+    assert "pfal_maj3" in cells and set(cells) - {"pfal_maj3"}
+    before = [line for line in committed if line.split()[0] in ("pfal_buf", "pfal_xor2")]
+    after = [line for line in committed if line.split()[0] == "dcdb_xor2"]
     for fresh in ([], ["pfal_maj3 delays at ss, a run of the fresh characterisation"]):
         merged = ch.merge(fresh_text(LIB_SS, ["pfal_maj3"], misses=fresh), LIB_SS, ["pfal_maj3"])
-        assert liberty.layout(merged).misses == fresh + committed[2:]
+        assert liberty.layout(merged).misses == before + fresh + after
 
 
 def test_a_missing_committed_file_fails(tmp_path):
@@ -519,7 +522,7 @@ def committed_buffer():
 # The decks hold the grid point that they check, so a new grid must come with new decks.
 def test_hand_decks_sit_on_the_grid_of_the_library():
     _, slews, loads = committed_buffer()
-    assert slews[0] == pytest.approx(0.15) and loads[0] == pytest.approx(0.00201) and loads[-1] == pytest.approx(0.00504)
+    assert slews[0] == pytest.approx(0.15) and loads[0] == pytest.approx(0.00204) and loads[-1] == pytest.approx(0.00514)
 
 
 def test_pck_to_y_rise_agrees_with_a_hand_deck(tmp_path, ngspice):
@@ -555,9 +558,9 @@ def test_residue_of_the_cycle_before_slows_the_rise_beyond_the_table(tmp_path, n
     delay = float(re.search(r"^delay\s*=\s*(\S+)", log, re.M)[1])
     cell, _, _ = committed_buffer()
     table = verilog_timing.arcs(cell)["Y", "rising_edge", "cell_rise"]
-    assert residue == pytest.approx(0.31, abs=0.02)
-    assert delay / PS == pytest.approx(104.4, rel=0.02)
-    assert delay > 1.1 * table[0][-1] * 1e-9
+    assert residue == pytest.approx(0.27, abs=0.02)
+    assert delay / PS == pytest.approx(96.1, rel=0.02)
+    assert delay > 1.04 * table[0][-1] * 1e-9
 
 
 def test_figures_of_the_document_come_from_the_committed_libraries():

@@ -1,4 +1,4 @@
-* pfal_buf at tt: PCK to Y rise at a PCK slew of 150 ps, 5.04 fF on Y and none on Y_b
+* pfal_buf at tt: PCK to Y rise at a PCK slew of 150 ps, 5.14 fF on Y and none on Y_b
 .lib cornerMOSlv.lib mos_tt
 .temp 25
 .include pfal_buf.spice
@@ -10,7 +10,7 @@ Va_b a_b 0 0
 
 * 0 to 1.2 V in 250 ps, so 150 ps from 20% to 80%
 Vpck pck 0 pwl(0 0 0.5n 0 0.75n 1.2)
-Cy y 0 5.04f
+Cy y 0 5.14f
 
 * A largest step of 1.013 ps keeps ngspice's steps off the stop time, which it aborts on when
 * they fall a rounding error short of it.
