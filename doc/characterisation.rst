@@ -146,7 +146,7 @@ Icarus does not run timing checks, so the models also carry the windows as the p
 Building the views
 ------------------
 
-``make lib`` runs ``python -m herecov.sim.characterise`` into ``build/lib`` and ``python -m herecov.sim.verilog_timing`` into ``build/verilog``. ``make`` and ``make test`` run it, so CI rebuilds the views and ``signoff``'s rebuilt check compares them with the committed ones. ``make lib-views`` copies them over ``lib`` and ``verilog``. The committed files come from ``make lib-views JOBS=2`` on an 8-core machine shared with other runs, whose lib step took 491 s for both corners. ``make lib`` uses every core unless JOBS says otherwise, and prints its wall time, which CI keeps.
+``make lib`` runs ``python -m herecov.sim.characterise`` into ``build/lib`` and ``python -m herecov.sim.verilog_timing`` into ``build/verilog``. ``make`` and ``make test`` run it, so CI rebuilds the views and ``signoff``'s rebuilt check compares them with the committed ones. ``make lib-views`` copies them over ``lib`` and ``verilog``. The committed files come from ``make lib-views`` on the resized cells, on an 8-core machine, whose lib step took 145 s for both corners. ``make lib`` uses every core unless JOBS says otherwise, and prints its wall time, which CI keeps.
 
 ``make lib LIB_CELLS=pfal_buf`` characterises pfal_buf alone and takes every other logic cell's group, delay template and unsettled runs from the committed file of each corner, unchanged. It passes ``--recharacterise`` to the characteriser once for each cell named. The short-setup fault builds with ``make lib-views LIB_CELLS=pfal_buf``, so that its build characterises one cell instead of four and signoff's arcs check finds pfal_buf's setup written short. Before any run the characteriser reads both committed files and stops if one is missing, was not written by it, or lacks a logic cell or its delay template. It also stops when anything in a committed file outside the logic cells, such as the corner's voltages or the constraint grid, differs from what the fresh run writes, so that a file of another corner or grid is never mixed in. Without LIB_CELLS every cell is characterised as before.
 

@@ -24,6 +24,8 @@ On a fresh machine of the project's kind, from the repository root:
     make        # builds the Python environment, every cell's GDS and LEF, the Liberty views and the routed block
     make test   # builds, then runs pytest, the energy grid and `signoff run signoff/herecov.toml`
 
+In the last CI run on a clean clone, `.ci/run` took 14 minutes on 8 cores, and `make test` 824 s of it: the Liberty views 139 s, pytest 236 s, the energy grid 221 s and `signoff run` 212 s, of which its five planted faults took 153 s.
+
 The other targets rerun one study or rewrite one view or page.
 
 | target | what it does |
@@ -37,7 +39,7 @@ The other targets rerun one study or rewrite one view or page.
 | `make swing` | the DCDB swing report of `doc/dcdb_xor2_swing.rst` |
 | `make bench` | the operating range of `doc/operating_range.rst` in the four-phase pipeline bench, about 6 minutes on 8 cores |
 | `make dcdb-study` | the study of dcdb_xor2's sizes and VDC in `doc/dcdb_study.rst` |
-| `make energy`, `make energy-table` | the energy grid of `doc/energy.rst` with its recomputation, VDC coupling check, time-step test and comparison with the kit's XOR, about 12 minutes on 8 cores in CI, and its tables |
+| `make energy`, `make energy-table` | the energy grid of `doc/energy.rst` with its recomputation, VDC coupling check, time-step test and comparison with the kit's XOR, 221 s on 8 cores in the last CI run, and its tables |
 | `make chains` | the pfal_xor2 and dcdb_xor2 chains of `doc/energy.rst` |
 | `make static-reference` | the kit's sg13g2_xor2_1 against C VDD^2 (`doc/static_reference.rst`) |
 | `make nwell` | the n-well junction tables of `doc/nwell.rst` |
