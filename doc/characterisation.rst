@@ -95,6 +95,8 @@ max_capacitance
 
 Each output's max_capacitance is the load at which the pipeline bench judges it (section 5 of the plan and design review finding 17). That is the stated wire load of 4 fF, which ``herecov/sim/pipeline.py`` holds as WIRE_LOAD, plus the largest input capacitance that the bench hangs on that output in the cell's own stated points. Y drives the true rail of a fanout and Y_b its complement, so each output takes the capacitance of its own rail.
 
+The fanout is part of that load and cannot be left out. Every output must drive the inputs of a PFAL stage on the next phase. As that stage's PCK falls, its tree gates pull this cell's residual rail down, and without them the cell starts its next evaluation against a larger residue. With wire or a static input alone, pfal_maj3 loses data at ss at its stated frequency, and pfal_buf keeps its value but misses the full-swing levels of ``doc/operating_range.rst``. The kit latch through which the plan reads the shuttle's results is such a static input.
+
 =========  ===================================================================================
 cell       fanouts of a judged stage of the cell
 =========  ===================================================================================

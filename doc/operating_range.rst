@@ -21,4 +21,13 @@ The sweep ran at 100 MHz, 200 MHz, 500 MHz and 1 GHz, with three more points bet
 
 In ``signoff run``, the [[bench]] of each logic cell runs it at its stated frequency as a gate and as a six-stage chain at tt and ss, and binding [[spec]] rows demand no miss, and for dcdb_xor2 levels within the stated ones. dcdb_xor2 runs as a chain at tt only, because no DCDB size in ``doc/dcdb_study.rst`` holds a chain at ss, and as a gate into a pfal_buf at both corners.
 
+Where the figures hold
+~~~~~~~~~~~~~~~~~~~~~~
+
+The highest working frequencies, and the stated frequencies among them, hold at tt and ss only. With a PCK peak of 1.08 V the cells are slower cold than at 125 C. The old high rail keeps a residue of about abs(Vtp) through the wait quarter, the residue grows as the die cools, and the new tree has to overcome it on the lower ramp. A slow die at 1.08 V and 25 C therefore loses data in every PFAL cell at its stated frequency.
+
+They also assume that the four phases come exactly a quarter period apart, as the bench drives them. At ss a small skew on one phase already loses data at the stated frequencies.
+
+dcdb_xor2's gate frequencies above its stated 100 MHz, into pfal_buf too, hold for the bench's data order only, in which the two cycles before each vector carry its two opposite vectors in turn. Another order of the same vectors loses data at those points. It holds one opposite vector for both cycles, which also puts every vector after two cycles of the opposite output, and with a dcdb_xor2 load stage it loses data at the table's highest working frequencies at ss and at tt with VDC 0.3 V. At 100 MHz every order follows.
+
 .. include:: dcdb_study.rst

@@ -19,6 +19,11 @@ on every output rail (architecture, section 5). The stated frequency is 500 MHz 
 200 MHz for pfal_xor2 and pfal_maj3, and no size may lower it. Where the first-drawn size cannot
 keep it at 4 fF, the cell gets wider. dcdb_xor2 is not sized this way and keeps its 1.05 um trees.
 
+The stated frequencies hold at tt and ss only. With a PCK peak of 1.08 V the cells are slower
+cold than at 125 C, and a slow die at 1.08 V and 25 C loses data at these frequencies
+(``doc/operating_range.rst``). The sweep below judges tt and ss alone, so its picks carry the same
+condition.
+
 The sizes
 ~~~~~~~~~
 

@@ -13,7 +13,7 @@ This release holds the row template and these cells. Everything else the library
 | pfal_tap | n-well tie to PCK and substrate tie to VSS | at most every 36 um of row |
 | pfal_fill | rails, n-well and VDC rail only, one site wide | fills gaps in a placed row |
 
-One drawer draws every logic cell from a short description of its trees (`doc/template.rst`), at the widths that the energy sizing of `doc/sizing.rst` picked for the PFAL cells. Every logic cell is judged at its stated frequency as a gate and as a six-stage chain with 4 fF of wire on every output rail, the library's stated wire load, which the Liberty views give as max_capacitance.
+One drawer draws every logic cell from a short description of its trees (`doc/template.rst`), at the widths that the energy sizing of `doc/sizing.rst` picked for the PFAL cells. Every logic cell is judged at its stated frequency as a gate and as a six-stage chain with 4 fF of wire on every output rail, the library's stated wire load, which the Liberty views give as max_capacitance. Every output must also drive the inputs of a PFAL stage on the next phase. With wire or a static input alone, pfal_maj3 loses data at ss at its stated frequency, and pfal_buf keeps its value but misses the full-swing levels. The stated frequencies hold at tt and ss only (`doc/operating_range.rst`). With a PCK peak of 1.08 V the cells are slower cold than at 125 C, and a slow die at 1.08 V and 25 C loses data at these frequencies.
 
 herecov_stack is a verification slice of two rows on different phases, not a library cell.
 
