@@ -8,7 +8,7 @@ The design
 
 ``block/netlist.py`` writes the structural netlist ``build/block/herecov_block.v``. It is generated from a table of stages and never synthesised.
 
-Each output drives one cell input or one port, because the pipeline bench proves every output with one fanout (``doc/characterisation.rst``). Where a value is needed twice, the table makes it twice, on a branch of pfal_bufs from the data input D. A branch is named after the input it ends at, so xor_1_a_1 to xor_1_a_4 carry D round the four phases into A of xor_1, one cycle late. D is a port and may feed any number of inputs, since what drives it lies outside the block.
+Each output drives one cell input or one port, because the pipeline bench proves every output with one fanout (``doc/characterisation.rst``). Where a value is needed twice, the table makes it twice, on a branch of pfal_bufs from the data input D. A branch is named after the input it ends at, so xor_1_a_1 to xor_1_a_4 carry D round the four phases into A of xor_1, one cycle late. D is a port and may feed any number of inputs, since what drives it lies outside the block. Whatever an output port reaches outside the block must be the input of a PFAL stage on the next phase, as for every output (``doc/characterisation.rst``).
 
 The table was laid out when B of pfal_xor2 and dcdb_xor2 and A and B of pfal_maj3 took about 4 fF each, before the energy sizing of ``doc/sizing.rst`` narrowed the PFAL trees. That left a pfal_buf about 1 fF of wire for such an input, too little to reach a neighbouring row with any margin. So the table hangs these inputs on D, on a dcdb_xor2, whose limit covers its own B with the whole wire load, or, for maj_1, on maj_0 and xor_2. maj_0 is a pfal_maj3 with D on all three inputs, which passes D on with the limit of a pfal_maj3. xor_2 leaves about 2 fF of wire to B of maj_1.
 
